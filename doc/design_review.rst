@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan of the section was reviewed before any design work, by reading and hand calculation from the
+SKY130 model cards, and one device check confirmed the first finding. Each finding below was fixed in
+the plan or is covered by a run. A second reading of the plan added the case C1, which concerns the
+fourth-order cascade that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - With the gates at the 0.8 V input DC, a standard ``pfet_01v8`` pair needs about 1.06 V of
+       V_SG at tt and 1.12 V at ss and 0 C, so its common source would sit above a 1.7 V supply and
+       every OTA would lose its transconductance.
+     - serious
+     - The input pair and the CMFB devices at 0.8 V are ``pfet_01v8_lvt`` (or nMOS with room), each
+       pair in its own n-well on the common source. The tail is sized for about 0.1 V of V_dsat.
+     - ``offset`` prints ``tail_margin_mv`` at FC 63 and Q code 15, held by the project row
+       ``tail_margin`` (50 mV or more) at every corner; ``tune`` at ss_cold
+   * - R2
+     - With Cw on ``vdd``, a 10 us supply ramp lifts every floating gate by 0.9 to 1.3 V and a
+       high-ohmic pseudo-resistor takes seconds to bring it back, so every pair is off after power-up.
+       A common-mode start-up check passes anyway, because the CMFB holds the output common mode.
+     - serious
+     - Cw returns to ``vss``. Start-up is timed on the 2 MHz tone at ``bp`` against a run of the same
+       deck started from its operating point.
+     - ``startup.settle_us`` at every corner
+   * - R3
+     - A diode pseudo-resistor of ``pfet_01v8`` is 1e14 to 1e19 ohm, so junction leakage and
+       ngspice's gmin set the gate DC 0.3 to 0.5 V away from the input DC, and the coupler corner
+       reads gmin.
+     - serious
+     - Two diode-connected ``pfet_01v8_lvt`` in series, wells on their own sources, about 1e8 ohm at
+       ff and 85 C and 5e10 ohm at ss and 0 C.
+     - ``coupler`` prints ``gate_dc_error_mv`` at every corner, held by the project row
+       ``gate_dc_error`` (10 mV or less); ``coupler_corner`` at 85 C at every process corner
+   * - R4
+     - Leaving the pair's C_gg out of C_T gives a = 0.18 to 0.26 at FC 63, which puts f_c at FC 63 at
+       2.8 to 4.05 MHz at ss, 85 C and high MIM.
+     - serious
+     - a = 0.35 is set at FC 63 with C_gg and wiring counted, the coupler load a(1-a)C_T enters C_A
+       and C_B, and FC 63 aims at 6 MHz at typical.
+     - ``tune`` at FC 0 and FC 63, rows ``fc_lowest_code`` and ``fc_highest_code``
+   * - R5
+     - A one-sided row can pass on a broken circuit: no peak at FC 0 with a dead integrator, a
+       coupler corner set by gmin, no 0 dB crossing in a saturated CMFB, a dead filter after power-up.
+     - serious
+     - Every measurement refuses a missing feature: a peak and both -3 dB points inside the sweep, a
+       falling phase zero at f_c, a 0 dB crossing, a coupler pole inside a sweep from 10 mHz, a tone
+       that is steady at the end.
+     - pytest cases under ``tests/`` for each missing feature
+   * - R6
+     - Power was counted at 2.7 I_T per OTA with one diode branch in ``dac_q``. A folded cascode with
+       its CMFB and local bias draws 3.0 to 3.5 I_T, which gives 0.60 to 0.70 mW.
+     - minor
+     - The budget is 3.0 I_T per OTA, local bias at most I_T/8, a = 0.35, so I_T is about 22 uA at
+       the 4 MHz code. A lost share of a is won back with C1, never with current.
+     - ``power.mw`` at tt
+   * - R7
+     - The differential DC row takes the worst of 30 seeds, which cannot show a 4.5-sigma tail: an
+       80 mV sigma passes 30 seeds with probability 0.69.
+     - minor
+     - ``make mc`` runs 300 seeds of ``offset``, and the sigma of the differential DC is held to
+       44 mV (200 mV over 4.5).
+     - ``make mc``, recorded in the datasheet once it runs
+   * - C1
+     - The 2 pF external load is most of the ``bp`` capacitance C_A (2.6 pF a side). In a cascade
+       the first section drives only the next section's couplers (about 0.16 pF), so its C_A falls to
+       about 0.76 pF, f_c rises by 1.85, Q falls by as much, and its CMFB loops at ``bp`` see 3.4
+       times less capacitance. Every bench supplies the 2 pF, so no row shows it.
+     - serious
+     - The 2 pF to ``vss`` on each output is part of the filter and is stated so in the ports of the
+       section. The cascade, when it is built, adds a ``cap_mim_m3_1`` per side that brings the first
+       section's ``bp`` load to 2 pF, and its CMFB bench runs there.
+     - not built yet: the project row ``cascade_load`` in ``signoff/pending``

@@ -1,0 +1,38 @@
+* zarqbp Gm-C bandpass biquad section
+
+.include ota.spice
+.include bias.spice
+.include dac_fc.spice
+.include dac_q.spice
+
+.subckt zarqbp inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 q0 q1 q2 q3 vdd vss
+
+* bias and tuning
+xbias iref vbn vdd vss bias
+xdacfc vbn fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd vss dac_fc
+xdacq vbt q0 q1 q2 q3 vbq vdd vss dac_q
+
+* two-integrator loop
+xgin inp inn bpp bpn vcm vbt vdd vss ota
+xg2 bpp bpn lpp lpn vcm vbt vdd vss ota
+* feedback and damping outputs are crossed for the negative sign
+xg1 lpp lpn bpn bpp vcm vbt vdd vss ota
+xgq bpp bpn bpn bpp vcm vbq vdd vss ota
+
+* C_B, four 0.59 pF units a side, so lp carries the same 2.6 pF as bp with its 2 pF load
+xcbp1 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbp2 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbp3 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbp4 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbn1 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbn2 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbn3 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbn4 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* wire estimates, until the section is drawn
+cwire_bpp bpp vss 30f
+cwire_bpn bpn vss 30f
+cwire_lpp lpp vss 20f
+cwire_lpn lpn vss 20f
+
+.ends zarqbp

@@ -1,0 +1,169 @@
+"""Figures of the zarqbp benches, read from the raw files that each deck writes in its run folder."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure import bandpass, coupler, loop, noise, raw, settle, spectrum, worst
+
+COMMON_MODE_WINDOW = 0.1
+TONE = 2e6
+MEASURED_CYCLES = 8
+
+
+def signal(plot, positive, negative):
+    return plot[positive] - plot[negative]
+
+
+def one_plot(folder, name):
+    path = folder / name
+    if not path.exists():
+        raise MeasureError(f"{path} is missing, so the deck did not reach that analysis")
+    return raw.read(path)[-1]
+
+
+def check_operating_points(folder, vcm):
+    """Refuse a bench whose operating point fell back to a transient or left the outputs away from vcm."""
+    log = folder / "run.log"
+    if log.exists() and "transient op" in log.read_text(errors="replace").lower():
+        raise MeasureError("an operating point converged only through ngspice's transient fallback")
+    files = sorted(folder.glob("op*.raw"))
+    if not files:
+        raise MeasureError(f"no operating point was written in {folder}")
+    for path in files:
+        plot = raw.read(path)[-1]
+        pairs = [(name, name[:-2] + "n)") for name in plot.vectors if name.endswith("p)") and name[:-2] + "n)" in plot.vectors]
+        if not pairs:
+            raise MeasureError(f"{path.name} holds no output pair")
+        for positive, negative in pairs:
+            common = (plot[positive][0].real + plot[negative][0].real) / 2
+            if abs(common - vcm) > COMMON_MODE_WINDOW:
+                raise MeasureError(f"{path.name}: common mode of {positive} and {negative} is {common:.3f} V, not within {COMMON_MODE_WINDOW} V of vcm")
+
+
+def section_response(folder, name):
+    plot = one_plot(folder, name)
+    return plot["frequency"].real, signal(plot, "v(bpp)", "v(bpn)")
+
+
+def typ(folder):
+    fc, q, peak = bandpass.figures(*section_response(folder, "typ.raw"))
+    return {"fc_mhz": fc / 1e6, "q": q, "peak_gain_db": peak}
+
+
+def tune(folder):
+    low = bandpass.figures(*section_response(folder, "tune_low.raw"))[0]
+    high = bandpass.figures(*section_response(folder, "tune_high.raw"))[0]
+    return {"fc_low_mhz": low / 1e6, "fc_high_mhz": high / 1e6}
+
+
+def offset(folder):
+    differences = []
+    for name in ("op_low.raw", "op_high.raw"):
+        plot = one_plot(folder, name)
+        differences += [signal(plot, "v(bpp)", "v(bpn)")[0].real, signal(plot, "v(xdut.lpp)", "v(xdut.lpn)")[0].real]
+    margins = [vector[0].real for vector in one_plot(folder, "margin.raw").vectors.values()]
+    return {"diff_dc_mv": 1e3 * worst.largest_magnitude(differences), "tail_margin_mv": 1e3 * worst.smallest(margins)}
+
+
+def gateoffset(folder):
+    plot = one_plot(folder, "follower.raw")
+    return {"vos_mv": 1e3 * signal(plot, "v(outp)", "v(outn)")[0].real}
+
+
+def tone_record(folder, name):
+    plot = one_plot(folder, name)
+    return plot["time"].real, signal(plot, "v(inp)", "v(inn)").real, signal(plot, "v(bpp)", "v(bpn)").real
+
+
+def hd3(folder):
+    time, _, output = tone_record(folder, "hd3.raw")
+    return {"hd3_dbc": spectrum.hd3_dbc(time, output, TONE, MEASURED_CYCLES)}
+
+
+def tone(folder):
+    time, source, output = tone_record(folder, "tone.raw")
+    return {"gain_db": spectrum.gain_db(time, source, output, TONE, MEASURED_CYCLES)}
+
+
+def noise_figure(folder):
+    plot = one_plot(folder, "noise.raw")
+    density = np.abs(plot["inoise_spectrum"])
+    return {"in_uvrms": 1e6 * noise.integrated_rms(plot["frequency"].real, density, 1e6, 4e6)}
+
+
+def cmfb(folder):
+    margins = []
+    for path in sorted(folder.glob("cmfb_*.raw")):
+        plot = raw.read(path)[-1]
+        frequency = plot["frequency"].real
+        for positive, negative in (("v(bpp)", "v(bpn)"), ("v(xdut.lpp)", "v(xdut.lpn)")):
+            common = (plot[positive] + plot[negative]) / 2
+            margins.append(loop.phase_margin(frequency, loop.loop_from_reference(common)))
+    if len(margins) != 8:
+        raise MeasureError(f"expected four cmfb runs with two loops each, found {len(margins)} loops")
+    return {"pm_deg": worst.smallest(margins)}
+
+
+def power(folder):
+    plot = one_plot(folder, "power.raw")
+    time = plot["time"].real
+    settled = time >= time[-1] / 2
+    watts = -(plot["v(vdd)"].real * plot["i(vsupply)"].real)[settled]
+    if watts.size < 10:
+        raise MeasureError("the power record is too short to average")
+    return {"mw": 1e3 * float(np.mean(watts))}
+
+
+def coupler_figures(folder):
+    errors = [vector[0].real for vector in one_plot(folder, "gates.raw").vectors.values()]
+    plot = one_plot(folder, "coupler.raw")
+    transfer = signal(plot, "v(xdut.xgin.gp)", "v(xdut.xgin.gn)") / signal(plot, "v(inp)", "v(inn)")
+    return {"hp_khz": coupler.corner(plot["frequency"].real, transfer) / 1e3,
+            "gate_dc_error_mv": 1e3 * worst.largest_magnitude(errors)}
+
+
+def startup(folder):
+    ramp_end = 10e-6
+    steady = one_plot(folder, "startup_steady.raw")
+    time, output = steady["time"].real, signal(steady, "v(bpp)", "v(bpn)").real
+    spectrum.steady(time, output, TONE, 10, 0.1)
+    reference = spectrum.harmonic(time, output, TONE, 10, 1)
+    ramp = one_plot(folder, "startup_ramp.raw")
+    seconds = settle.settle_time(ramp["time"].real, signal(ramp, "v(bpp)", "v(bpn)").real, TONE, reference, ramp_end)
+    return {"settle_us": seconds * 1e6}
+
+
+BENCHES = {"typ": typ, "tune": tune, "offset": offset, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
+           "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure.post {'|'.join(BENCHES)} [folder]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        if not folder.is_dir() or not str(folder):
+            raise MeasureError("no run folder: give one or set SIGNOFF_DIR")
+        if "SIGNOFF_VCM" not in os.environ:
+            raise MeasureError("SIGNOFF_VCM is not set, so the common mode cannot be checked")
+        check_operating_points(folder, float(os.environ["SIGNOFF_VCM"]))
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {arguments[0]}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
