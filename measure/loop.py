@@ -16,14 +16,14 @@ def loop_from_reference(h):
     return h / (1 - h)
 
 
-def phase_margin(freq, t):
+def phase_margin(freq, t, start_limit_deg=LOW_FREQUENCY_PHASE_LIMIT_DEG):
     freq, t = sweep(freq, t, "loop gain", minimum_points=2)
     magnitude = np.abs(t)
     phase_deg = np.degrees(np.unwrap(np.angle(t)))
 
     # Negative feedback written as 1 + T starts near 0 deg. A start near 180 deg is
     # positive feedback, which is refused because 180 + phase would read as a margin.
-    if abs(phase_deg[0]) > LOW_FREQUENCY_PHASE_LIMIT_DEG:
+    if abs(phase_deg[0]) > start_limit_deg:
         raise MeasureError(f"the loop gain starts at {phase_deg[0]:.1f} deg, not near 0 as negative feedback would")
     if magnitude[0] < 1:
         raise MeasureError("|T| is below 1 at the lowest frequency")

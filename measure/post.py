@@ -66,7 +66,8 @@ def offset(folder):
     for name in ("op_low.raw", "op_high.raw"):
         plot = one_plot(folder, name)
         differences += [signal(plot, "v(bpp)", "v(bpn)")[0].real, signal(plot, "v(xdut.lpp)", "v(xdut.lpn)")[0].real]
-    margins = [vector[0].real for vector in one_plot(folder, "margin.raw").vectors.values()]
+    plot = one_plot(folder, "margin.raw")
+    margins = [plot[f"margin_{name}"][0].real for name in ("gin", "g2", "g1", "gq")]
     return {"diff_dc_mv": 1e3 * worst.largest_magnitude(differences), "tail_margin_mv": 1e3 * worst.smallest(margins)}
 
 
@@ -87,13 +88,29 @@ def hd3(folder):
 
 def tone(folder):
     time, source, output = tone_record(folder, "tone.raw")
-    return {"gain_db": spectrum.gain_db(time, source, output, TONE, MEASURED_CYCLES)}
+    return {"gain_db": spectrum.rms_gain_db(time, source, output, TONE, MEASURED_CYCLES)}
 
 
 def noise_figure(folder):
     plot = one_plot(folder, "noise.raw")
     density = np.abs(plot["inoise_spectrum"])
     return {"in_uvrms": 1e6 * noise.integrated_rms(plot["frequency"].real, density, 1e6, 4e6)}
+
+
+def reference_loop_margin(frequency, closed):
+    """Phase margin of T = H / (1 - H), judged where |T| has fallen to 10.
+
+    The DDA's reference and sense inputs differ in gain by a fraction of a percent, and the section's
+    outputs feed back into the next OTA's common mode, so 1 - H is not trusted where T is large: a 0.3%
+    error there swings the phase of T at 1 kHz by 90 degrees. From |T| = 10 on the error is below 4%.
+    A loop of positive feedback has no operating point at vcm, which check_operating_points refuses.
+    """
+    gain = loop.loop_from_reference(closed)
+    below = np.flatnonzero(np.abs(gain) <= 10)
+    if below.size == 0 or np.abs(gain[0]) <= 10:
+        raise MeasureError("the common-mode loop gain never rises above 10 at the low end of the sweep")
+    start = max(below[0] - 1, 0)
+    return loop.phase_margin(frequency[start:], gain[start:], start_limit_deg=135)
 
 
 def cmfb(folder):
@@ -103,7 +120,7 @@ def cmfb(folder):
         frequency = plot["frequency"].real
         for positive, negative in (("v(bpp)", "v(bpn)"), ("v(xdut.lpp)", "v(xdut.lpn)")):
             common = (plot[positive] + plot[negative]) / 2
-            margins.append(loop.phase_margin(frequency, loop.loop_from_reference(common)))
+            margins.append(reference_loop_margin(frequency, common))
     if len(margins) != 8:
         raise MeasureError(f"expected four cmfb runs with two loops each, found {len(margins)} loops")
     return {"pm_deg": worst.smallest(margins)}
@@ -120,7 +137,8 @@ def power(folder):
 
 
 def coupler_figures(folder):
-    errors = [vector[0].real for vector in one_plot(folder, "gates.raw").vectors.values()]
+    gates = one_plot(folder, "gates.raw")
+    errors = [gates[f"{name}_{side}"][0].real for name in ("gin", "g2", "g1", "gq") for side in "pn"]
     plot = one_plot(folder, "coupler.raw")
     transfer = signal(plot, "v(xdut.xgin.gp)", "v(xdut.xgin.gn)") / signal(plot, "v(inp)", "v(inn)")
     return {"hp_khz": coupler.corner(plot["frequency"].real, transfer) / 1e3,

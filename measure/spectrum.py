@@ -90,3 +90,20 @@ def gain_db(t, vin, vout, f0, cycles, tolerance_db=0.1):
     steady(t, vin, f0, cycles, tolerance_db)
     steady(t, vout, f0, cycles, tolerance_db)
     return float(20 * np.log10(harmonic(t, vout, f0, cycles, 1) / harmonic(t, vin, f0, cycles, 1)))
+
+
+def rms_gain_db(t, vin, vout, f0, cycles):
+    """Whole AC content of the output over that of the input, in the last whole periods.
+
+    Unlike gain_db it asks for no steady tone, so that an output that oscillates at another
+    frequency reads as a large gain and one that is dead reads as a small one.
+    """
+    window_in, _ = _window(t, vin, f0, cycles)
+    window_out, _ = _window(t, vout, f0, cycles)
+    rms_in = np.sqrt(np.mean((window_in - window_in.mean()) ** 2))
+    rms_out = np.sqrt(np.mean((window_out - window_out.mean()) ** 2))
+    if rms_in < TONE_FLOOR:
+        raise MeasureError(f"no input tone in the window (below {TONE_FLOOR:g} V rms)")
+    if rms_out == 0:
+        raise MeasureError("the output is exactly constant over the window")
+    return float(20 * np.log10(rms_out / rms_in))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spectrum import gain_db, harmonic, hd3_dbc, steady
+from measure.spectrum import gain_db, harmonic, hd3_dbc, rms_gain_db, steady
 
 F0 = 2e6
 STEP = 1e-9
@@ -86,3 +86,21 @@ def test_silent_output_refused():
 def test_harmonic_above_nyquist_refused():
     with pytest.raises(MeasureError, match="Nyquist"):
         harmonic(T, tone(T, AMPLITUDE), F0, 20, 250)
+
+
+def test_rms_gain_of_a_clean_tone():
+    vin = tone(T, AMPLITUDE)
+    vout = tone(T, 2 * AMPLITUDE, offset=0.75)
+    assert rms_gain_db(T, vin, vout, F0, 20) == pytest.approx(20 * np.log10(2), abs=1e-6)
+
+
+def test_rms_gain_counts_an_oscillation_at_another_frequency():
+    vin = 0.8 + AMPLITUDE * np.sin(2 * np.pi * F0 * T)
+    vout = 0.8 + AMPLITUDE * np.sin(2 * np.pi * F0 * T) + 10 * AMPLITUDE * np.sin(2 * np.pi * 2.3e6 * T)
+    assert rms_gain_db(T, vin, vout, F0, 8) > 19
+    assert rms_gain_db(T, vout, vin, F0, 8) < -19
+
+
+def test_rms_gain_without_input_refused():
+    with pytest.raises(MeasureError):
+        rms_gain_db(T, np.full(T.size, 0.8), tone(T, AMPLITUDE), F0, 20)
