@@ -5,8 +5,9 @@
 * ad, as, pd and ps assume 0.29 um of contacted diffusion beyond each gate
 
 * k = q_unit_width / 1.3 um, the ratio of each switched unit to the diode below.
-* Move k here only.
-.param q_unit_width=1.3
+* Move k here only. k = 0.95 gives Q = 2.0 at Q code 3 and the 2 MHz code at typical,
+* since the pair's G grows more slowly than its current in moderate inversion.
+.param q_unit_width=1.23
 
 * I_T/8 copy, one finger of the tail diode
 xcopy mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
