@@ -34,3 +34,73 @@ Ringing that was not there
 Base switch drop
    The minimum-width always-on switch of the ``dac_fc`` base dropped 78 mV at high ``vbt`` because of
    body effect. It is W 1 now, and the drop of up to 75 mV moves the current by less than 0.2%.
+
+OTA
+---
+
+Sinks that did not scale
+   A sink of W 24 with six fingers did not carry six times the current of a W 4 device with one,
+   since the two land in different model bins. The output common mode moved by 30 mV. Every current
+   ratio in the cell is now a count of identical units, and the bias pMOS copies use the 12 um finger
+   of the tail.
+
+Gate held off its input by gmin
+   With two equal diode-connected lvt devices in series and their wells on the shared middle node,
+   the gate sat 215 mV below its input at ss and 0 C. There the pseudo-resistance is near 1e11 ohm,
+   so ngspice's 1 pS gmin across the well junction moved the gate (51 mV sigma between the two sides).
+   The two devices are now unequal: the narrow one (0.42/1) from the gate to the middle node sets the
+   resistance, and the wide one (2/0.35) from the middle node to the input carries the well, so the
+   junction and gmin return through the low side. The gate error is 4.7 mV at ss and 0 C and below
+   0.1 mV at 85 C (coupler bench).
+
+Pseudo-resistance spread
+   One lvt diode size cannot give both about 1e8 ohm at ff and 85 C and a few 1e10 ohm at ss and
+   0 C, because the resistance spreads by about 1e4 between those corners. The narrow device is sized
+   for the 85 C corner (6 kHz at ff against the 20 kHz limit), and at ss and 0 C the resistance is
+   near 8e11 ohm, so the coupler pole there is about 0.24 Hz. After a supply ramp the gates therefore
+   sit 0.2 to 0.4 V low for a long time, which the pMOS pair tolerates: the tone at ``bp`` is within
+   1 dB of its steady amplitude at the end of the ramp at every corner checked (startup bench).
+
+Transconductance short at the top code
+   G was only 76 uS at I_T = 45 uA, because the sinks sat 25 mV into saturation and took 16% of the
+   signal current. A wide lvt cascode (40/0.35) gives the sinks 80 to 110 mV of margin and 99.6 uS.
+
+Noise from the sinks
+   The first cell gave 112 nV/sqrt(Hz) at the input, 79% of it from the nMOS sinks, whose channel
+   noise per unit gm is about 3.5 times that of the lvt pair in this model. Sinks of 2/6 at gm/Id
+   near 10 give 92.5 nV/sqrt(Hz).
+
+DDA tails in triode
+   With the DDA tails on the sink gate line, they went into triode at a 90 uA tail (the damping OTA
+   at Q code 15) and the output common mode moved by up to 37 mV. The tails have their own
+   weak-inversion reference now, so the local bias is I_T/4 rather than I_T/8. The cell still draws
+   2.2 to 2.3 I_T.
+
+CMFB margin of 59 degrees
+   With three cells on one node the common-mode loop had 59 degrees and a DC gain near 100, because
+   the top source was in triode. A 1:1 mirror, a top source of 8/1 and a wide short top cascode
+   (16/0.35) give 74 degrees or more and a gain near 240.
+
+Measurement
+-----------
+
+Common-mode loop gain read at 180 degrees
+   The ``cmfb`` bench drives ``vcm`` and reads T = H/(1 - H) from the output common mode. At 1 kHz
+   H came out 1.0033, so T read 300 at -173 degrees and the phase check refused it. The DDA's
+   reference and sense inputs differ in gain by a fraction of a percent, and the section's outputs
+   feed the next OTA's common mode, so 1 - H is not trusted where T is large. The margin is now
+   judged from the point where |T| has fallen to 10, where the error is below 4%. Breaking the loop
+   at the sense gates in a scratch copy of the cell gave margins within 1.5 degrees.
+
+Planted fault read as an error
+   With the damping OTA uncrossed the section oscillates near 2.3 MHz, so the 2 MHz tone was not
+   steady and the tone gain was refused. A refusal is not a failing figure, and the fault went
+   uncaught. The ``tone`` bench now takes the rms gain of the whole output over the last eight
+   periods, which reads 27 to 30 dB for the oscillating section and matches the tone gain of a
+   working one.
+
+Coupler corner refused at 0 C
+   The magnitude method needed a flat lowest decade, and at 0 C the pole sits near 0.24 Hz, so the
+   coupler bench failed at ss_cold and took the gate DC error with it. The corner is now read where
+   the phase of h minus its plateau falls through -45 degrees, which is exact for a first-order
+   shelf and needs no flat low end.

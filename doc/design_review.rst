@@ -37,8 +37,9 @@ fourth-order cascade that is not built yet.
        ngspice's gmin set the gate DC 0.3 to 0.5 V away from the input DC, and the coupler corner
        reads gmin.
      - serious
-     - Two diode-connected ``pfet_01v8_lvt`` in series, wells on their own sources, about 1e8 ohm at
-       ff and 85 C and 5e10 ohm at ss and 0 C.
+     - Two diode-connected ``pfet_01v8_lvt`` in series, wells on their own sources. One size cannot
+       hold the planned window of 1e8 to 5e10 ohm, so the narrow device sets the corner at 85 C and a
+       wide device from the middle node to the input carries the well and gmin.
      - ``coupler`` prints ``gate_dc_error_mv`` at every corner, held by the project row
        ``gate_dc_error`` (10 mV or less); ``coupler_corner`` at 85 C at every process corner
    * - R4
@@ -60,8 +61,9 @@ fourth-order cascade that is not built yet.
      - Power was counted at 2.7 I_T per OTA with one diode branch in ``dac_q``. A folded cascode with
        its CMFB and local bias draws 3.0 to 3.5 I_T, which gives 0.60 to 0.70 mW.
      - minor
-     - The budget is 3.0 I_T per OTA, local bias at most I_T/8, a = 0.35, so I_T is about 22 uA at
-       the 4 MHz code. A lost share of a is won back with C1, never with current.
+     - The budget is 3.0 I_T per OTA, a = 0.35, so I_T is about 22 uA at the 4 MHz code. The cell
+       needs I_T/4 of local bias (the DDA tails have their own reference) and draws 2.2 to 2.3 I_T in
+       all.
      - ``power.mw`` at tt
    * - R7
      - The differential DC row takes the worst of 30 seeds, which cannot show a 4.5-sigma tail: an
@@ -74,7 +76,9 @@ fourth-order cascade that is not built yet.
      - The 2 pF external load is most of the ``bp`` capacitance C_A (2.6 pF a side). In a cascade
        the first section drives only the next section's couplers (about 0.16 pF), so its C_A falls to
        about 0.76 pF, f_c rises by 1.85, Q falls by as much, and its CMFB loops at ``bp`` see 3.4
-       times less capacitance. Every bench supplies the 2 pF, so no row shows it.
+       times less capacitance. Every bench supplies the 2 pF, so no row shows it. The typ, tune and
+       cmfb benches with 0.16 pF loads at tt gave f_c 3.76 MHz and Q 1.07 at the 2 MHz code, 1.19 MHz
+       at FC 0 and a margin of 47 degrees.
      - serious
      - The 2 pF to ``vss`` on each output is part of the filter and is stated so in the ports of the
        section. The cascade, when it is built, adds a ``cap_mim_m3_1`` per side that brings the first

@@ -19,7 +19,7 @@ def test_known_pole(plateau, pole):
 
 def test_sweep_starting_above_pole_refused():
     freq = np.logspace(4, 8, 81)
-    with pytest.raises(MeasureError, match="not flat"):
+    with pytest.raises(MeasureError, match="above the pole"):
         corner(freq, shelf(freq, 0.35, 3e3))
 
 
@@ -32,3 +32,8 @@ def test_sweep_ending_below_pole_refused():
 def test_no_coupler_refused():
     with pytest.raises(MeasureError, match="no pole"):
         corner(FREQ, np.full(FREQ.size, 0.35 + 0j))
+
+
+def test_pole_just_above_the_sweep_start():
+    # at 0 C the pole sits a little over a decade above the 10 mHz start
+    assert corner(FREQ, shelf(FREQ, 0.35, 0.27)) == pytest.approx(0.27, rel=5e-3)
