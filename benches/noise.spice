@@ -10,6 +10,7 @@ vsupply vdd 0 {vdd}
 set num_threads=1
 op
 write op.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
+* .noise finds no data when a save list is given, so this deck keeps every node
 noise v(bpp,bpn) vinp dec 50 100k 20meg
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
