@@ -1,17 +1,25 @@
 # zarqbp
 
 CONFIG := signoff/zarqbp.toml
-PYTHON ?= python3
+VENV := build/venv
+
+# the measurement code runs from signoff's post commands, which find python3 on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: typ test signoff check corners mc
 
-typ:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+typ: $(VENV)/installed
 	signoff sim $(CONFIG) typ --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: $(VENV)/installed
+	python3 -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 # signoff's verdict is kept, and the pending list is printed whatever it was
@@ -21,6 +29,6 @@ check: test
 
 corners: signoff
 
-mc:
+mc: $(VENV)/installed
 	signoff sim $(CONFIG) offset --corner tt --samples 300
 	signoff sim $(CONFIG) gateoffset --corner tt --samples 300

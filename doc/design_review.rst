@@ -71,7 +71,8 @@ fourth-order cascade that is not built yet.
      - minor
      - ``make mc`` runs 300 seeds of ``offset``, and the sigma of the differential DC is held to
        44 mV (200 mV over 4.5).
-     - ``make mc``, recorded in the datasheet once it runs
+     - ``make mc`` at tt: sigma 5.3 mV at ``lp`` and FC 0, the worst node, and 18.8 mV worst of
+       300 seeds
    * - C1
      - The 2 pF external load is most of the ``bp`` capacitance C_A (2.6 pF a side). In a cascade
        the first section drives only the next section's couplers (about 0.16 pF), so its C_A falls to

@@ -62,13 +62,15 @@ def tune(folder):
 
 
 def offset(folder):
-    differences = []
-    for name in ("op_low.raw", "op_high.raw"):
+    # signed values too, so that a run of many seeds gives the sigma of each node
+    signed = {}
+    for code, name in (("low", "op_low.raw"), ("high", "op_high.raw")):
         plot = one_plot(folder, name)
-        differences += [signal(plot, "v(bpp)", "v(bpn)")[0].real, signal(plot, "v(xdut.lpp)", "v(xdut.lpn)")[0].real]
+        signed[f"bp_{code}_mv"] = 1e3 * signal(plot, "v(bpp)", "v(bpn)")[0].real
+        signed[f"lp_{code}_mv"] = 1e3 * signal(plot, "v(xdut.lpp)", "v(xdut.lpn)")[0].real
     plot = one_plot(folder, "margin.raw")
     margins = [plot[f"margin_{name}"][0].real for name in ("gin", "g2", "g1", "gq")]
-    return {"diff_dc_mv": 1e3 * worst.largest_magnitude(differences), "tail_margin_mv": 1e3 * worst.smallest(margins)}
+    return {"diff_dc_mv": worst.largest_magnitude(list(signed.values())), "tail_margin_mv": 1e3 * worst.smallest(margins), **signed}
 
 
 def gateoffset(folder):

@@ -24,7 +24,36 @@ Q = (G / G_q) sqrt(C_A / C_B). `xgin`, `xg1` and `xg2` share the tail current I_
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `make check` (`signoff run signoff/zarqbp.toml`), which simulates the
+schematic with estimated wire loads at the four corners of the limits: tt (1.8 V, 27 C), ss_hot (1.7 V,
+85 C), ss_cold (1.7 V, 0 C) and ff_cold (1.9 V, 0 C). No layout is drawn yet, so no figure comes from
+an extracted netlist, and the rows that the specification asks on the extracted OTA are met on the
+schematic only.
+
+| row | limit | typical (tt) | worst | at |
+|---|---|---|---|---|
+| f_c at FC 0, Q setting 2 | at most 1.0 MHz | 0.645 MHz | 0.705 MHz | ff_cold |
+| f_c at FC 63, Q setting 2 | at least 4.0 MHz | 5.84 MHz | 5.05 MHz | ss_hot |
+| f_c at the 2 MHz code (FC 14), Q setting 2 | 1.9 to 2.1 MHz at tt | 2.038 MHz | | |
+| Q at Q setting 2 (Q code 3), 2 MHz code | 1.7 to 2.3 | 2.006 | 2.114 | ff_cold |
+| peak gain at the 2 MHz code, Q setting 2 | | 6.18 dB | | |
+| differential DC at the OTA outputs, 30 seeds | at most 200 mV | 12.1 mV | 14.4 mV | ss_cold, seed 27 |
+| HD3, 100 mVpp at 2 MHz, Q setting 1 (Q code 8) | at most -36 dBc (stretch -40) | -68.1 dBc | -60.2 dBc | ff_cold |
+| input-referred noise, 1 to 4 MHz, Q setting 2 | at most 800 uVrms (stretch 500) | 288 uVrms | 309 uVrms | ss_hot |
+| CMFB phase margin, worst loop | at least 55 deg | 73.8 deg | 73.6 deg | ff_cold |
+| power at the 4 MHz code (FC 37), Q setting 2 | at most 0.7 mW at tt | 0.480 mW | | |
+| coupler corner at 85 C | at most 20 kHz | 0.54 kHz | 7.17 kHz | ff at 85 C |
+| tone gain at 2 MHz, Q setting 2 (function) | 0 to 12 dB | 6.37 dB | 6.53 dB | ss_cold |
+| start-up after a 10 us ramp | at most 50 us | 0 us | 3 us | ff_cold |
+| tail V_SD minus V_dsat, FC 63, Q code 15 (project row) | at least 50 mV | 363 mV | 149 mV | ss_cold |
+| gate DC minus driving net (project row) | at most 10 mV | 0.21 mV | 4.7 mV | ss_cold |
+| gate-referred offset sigma of one OTA, 30 seeds | reported | 3.28 mV | | |
+| model f_c against transistors | at most 3% | not built | | |
+
+`make mc` (300 seeds of `offset` and `gateoffset` at tt) gave a sigma of the signed differential DC of
+5.31 mV at `lp` and 3.36 mV at `bp` at FC 0 (4.84 and 3.02 mV at FC 63), against the 44 mV that the
+200 mV limit allows at 4.5 sigma, with the worst of 300 seeds at 18.8 mV. The gate-referred offset
+sigma over the same 300 seeds is 3.32 mV.
 
 ## Use
 
@@ -33,9 +62,10 @@ make typ      # the typ bench at typical: prints fc_mhz, q and peak_gain_db
 make check    # pytest, then signoff run signoff/zarqbp.toml whole, then prints signoff/pending
 ```
 
-`bash .ci/run` does the whole set-up on a fresh machine (apt packages, a Python virtual environment
-from `requirements.txt`) and then runs `make check`. `make mc` runs 300 mismatch seeds of the
-`offset` and `gateoffset` benches at typical, and is not part of CI.
+Each target first builds a Python environment in `build/venv` from `requirements.txt` (NumPy and
+pytest), so these two commands are the whole set-up on a fresh machine that has the tools below.
+`.ci/run` installs the few Debian packages it uses and calls `make check`. `make mc` runs 300
+mismatch seeds of the `offset` and `gateoffset` benches at typical, and is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), together
 with ngspice and the sky130A PDK under `$PDK_ROOT`. `signoff run` simulates every bench at the four
