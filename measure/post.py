@@ -29,7 +29,9 @@ def one_plot(folder, name):
 def check_operating_points(folder, vcm):
     """Refuse a bench whose operating point fell back to a transient or left the outputs away from vcm."""
     log = folder / "run.log"
-    if log.exists() and "transient op" in log.read_text(errors="replace").lower():
+    if not log.exists():
+        raise MeasureError(f"{log} is missing, so a transient fallback of the operating point cannot be ruled out")
+    if "transient op" in log.read_text(errors="replace").lower():
         raise MeasureError("an operating point converged only through ngspice's transient fallback")
     files = sorted(folder.glob("op*.raw"))
     if not files:
@@ -166,9 +168,10 @@ def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
         print(f"usage: python3 -m measure.post {'|'.join(BENCHES)} [folder]", file=sys.stderr)
         return 2
-    folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    given = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(given)
     try:
-        if not folder.is_dir() or not str(folder):
+        if not given or not folder.is_dir():
             raise MeasureError("no run folder: give one or set SIGNOFF_DIR")
         if "SIGNOFF_VCM" not in os.environ:
             raise MeasureError("SIGNOFF_VCM is not set, so the common mode cannot be checked")

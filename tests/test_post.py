@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError, loop, post
+
+
+def write_operating_point(path, values):
+    names = list(values)
+    lines = ["Title: operating point written by the test", "Date: Wed Dec 23 00:00:00  2026",
+             "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[names[0]]:.15e}"] + [f"\t{values[name]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+@pytest.fixture
+def folder(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    return tmp_path
+
+
+def test_outputs_at_vcm_pass(folder):
+    write_operating_point(folder / "op.raw", {"v(bpp)": 0.83, "v(bpn)": 0.79, "v(xdut.lpp)": 0.8, "v(xdut.lpn)": 0.81})
+    post.check_operating_points(folder, 0.8)
+
+
+@pytest.mark.parametrize("common", [0.95, 0.65])
+def test_common_mode_away_from_vcm_refused(folder, common):
+    write_operating_point(folder / "op.raw", {"v(bpp)": common, "v(bpn)": common})
+    with pytest.raises(MeasureError, match="common mode"):
+        post.check_operating_points(folder, 0.8)
+
+
+def test_every_operating_point_is_checked(folder):
+    write_operating_point(folder / "op_low.raw", {"v(bpp)": 0.8, "v(bpn)": 0.8})
+    write_operating_point(folder / "op_high.raw", {"v(bpp)": 1.2, "v(bpn)": 1.2})
+    with pytest.raises(MeasureError, match="op_high"):
+        post.check_operating_points(folder, 0.8)
+
+
+def test_transient_fallback_refused(folder):
+    write_operating_point(folder / "op.raw", {"v(bpp)": 0.8, "v(bpn)": 0.8})
+    (folder / "run.log").write_text("Transient op started\nTransient op finished successfully\n")
+    with pytest.raises(MeasureError, match="transient"):
+        post.check_operating_points(folder, 0.8)
+
+
+def test_missing_log_or_operating_point_refused(tmp_path):
+    with pytest.raises(MeasureError, match="run.log"):
+        post.check_operating_points(tmp_path, 0.8)
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(MeasureError, match="no operating point"):
+        post.check_operating_points(tmp_path, 0.8)
+
+
+FREQ = np.logspace(3, 9, 601)
+
+
+def two_pole_loop(gain, first_pole, second_pole):
+    s = 2j * np.pi * FREQ
+    return gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+def test_reference_margin_with_mismatched_reference_gain():
+    # 0.3% more gain on the reference side than on the sensed side, as in the section
+    t = two_pole_loop(3000, 1e3, 5e6)
+    closed = 1.003 * t / (1 + t)
+    exact = loop.phase_margin(FREQ, t)
+    assert 50 < exact < 80
+    assert post.reference_loop_margin(FREQ, closed) == pytest.approx(exact, abs=2)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(FREQ, loop.loop_from_reference(closed))
+
+
+def test_reference_margin_needs_loop_gain():
+    closed = 0.5 * np.ones(FREQ.size, complex)
+    with pytest.raises(MeasureError, match="never rises above 10"):
+        post.reference_loop_margin(FREQ, closed)
