@@ -13,6 +13,7 @@ from measure import bandpass, coupler, loop, noise, raw, settle, spectrum, worst
 COMMON_MODE_WINDOW = 0.1
 TONE = 2e6
 MEASURED_CYCLES = 8
+LEAST_THROUGH_GAIN = 0.1
 
 
 def signal(plot, positive, negative):
@@ -86,7 +87,11 @@ def tone_record(folder, name):
 
 
 def hd3(folder):
-    time, _, output = tone_record(folder, "hd3.raw")
+    time, source, output = tone_record(folder, "hd3.raw")
+    # a dead section still leaks a little of the tone, whose harmonics would read as clean
+    through = spectrum.harmonic(time, output, TONE, MEASURED_CYCLES, 1) / spectrum.harmonic(time, source, TONE, MEASURED_CYCLES, 1)
+    if through < LEAST_THROUGH_GAIN:
+        raise MeasureError(f"the tone reaches bp at {20 * np.log10(through):.1f} dB, so the section does not pass it")
     return {"hd3_dbc": spectrum.hd3_dbc(time, output, TONE, MEASURED_CYCLES)}
 
 

@@ -76,3 +76,31 @@ def test_reference_margin_needs_loop_gain():
     closed = 0.5 * np.ones(FREQ.size, complex)
     with pytest.raises(MeasureError, match="never rises above 10"):
         post.reference_loop_margin(FREQ, closed)
+
+
+def write_tone_record(path, output_gain):
+    time = np.arange(5121) * 1.953125e-9
+    source = 0.05 * np.sin(2 * np.pi * 2e6 * time)
+    output = output_gain * (source + 0.01 * 0.05 * np.sin(3 * 2 * np.pi * 2e6 * time))
+    names = ["time", "v(inp)", "v(inn)", "v(bpp)", "v(bpn)"]
+    columns = [time, 0.8 + source / 2, 0.8 - source / 2, 0.8 + output / 2, 0.8 - output / 2]
+    lines = ["Title: tone written by the test", "Date: Wed Dec 23 00:00:00  2026",
+             "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {time.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(time.size):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+def test_hd3_of_a_passing_section(tmp_path):
+    write_tone_record(tmp_path / "hd3.raw", 1.0)
+    assert post.hd3(tmp_path)["hd3_dbc"] == pytest.approx(-40.0, abs=1e-3)
+
+
+def test_hd3_of_a_dead_section_refused(tmp_path):
+    write_tone_record(tmp_path / "hd3.raw", 1e-3)
+    with pytest.raises(MeasureError, match="does not pass"):
+        post.hd3(tmp_path)
