@@ -13,7 +13,7 @@ from measure import bandpass, coupler, loop, noise, raw, settle, spectrum, worst
 COMMON_MODE_WINDOW = 0.1
 TONE = 2e6
 MEASURED_CYCLES = 8
-LEAST_THROUGH_GAIN = 0.1
+LEAST_THROUGH_GAIN_DB = -20.0
 
 
 def signal(plot, positive, negative):
@@ -89,9 +89,9 @@ def tone_record(folder, name):
 def hd3(folder):
     time, source, output = tone_record(folder, "hd3.raw")
     # a dead section still leaks a little of the tone, whose harmonics would read as clean
-    through = spectrum.harmonic(time, output, TONE, MEASURED_CYCLES, 1) / spectrum.harmonic(time, source, TONE, MEASURED_CYCLES, 1)
-    if through < LEAST_THROUGH_GAIN:
-        raise MeasureError(f"the tone reaches bp at {20 * np.log10(through):.1f} dB, so the section does not pass it")
+    through_db = spectrum.gain_db(time, source, output, TONE, MEASURED_CYCLES)
+    if through_db < LEAST_THROUGH_GAIN_DB:
+        raise MeasureError(f"the tone reaches bp at {through_db:.1f} dB, so the section does not pass it")
     return {"hd3_dbc": spectrum.hd3_dbc(time, output, TONE, MEASURED_CYCLES)}
 
 
@@ -118,7 +118,7 @@ def reference_loop_margin(frequency, closed):
     below = np.flatnonzero(np.abs(gain) <= 10)
     if below.size == 0 or np.abs(gain[0]) <= 10:
         raise MeasureError("the common-mode loop gain never rises above 10 at the low end of the sweep")
-    start = max(below[0] - 1, 0)
+    start = below[0] - 1
     return loop.phase_margin(frequency[start:], gain[start:], start_limit_deg=135)
 
 

@@ -98,10 +98,7 @@ def rms_gain_db(t, vin, vout, f0, cycles):
     Unlike gain_db it asks for no steady tone, so that an output that oscillates at another
     frequency reads as a large gain and one that is dead reads as a small one.
     """
-    window_in, _ = _window(t, vin, f0, cycles)
-    window_out, _ = _window(t, vout, f0, cycles)
-    rms_in = np.sqrt(np.mean((window_in - window_in.mean()) ** 2))
-    rms_out = np.sqrt(np.mean((window_out - window_out.mean()) ** 2))
+    rms_in, rms_out = (np.std(_window(t, v, f0, cycles)[0]) for v in (vin, vout))
     if rms_in < TONE_FLOOR:
         raise MeasureError(f"no input tone in the window (below {TONE_FLOOR:g} V rms)")
     if rms_out == 0:
