@@ -4,8 +4,8 @@ zarqbp gate-referred offset of one OTA as a unity-gain follower
 .param fc_code={fc_2mhz} q_code={q_setting2}
 vsupply vdd 0 {vdd}
 
-xbias iref vbn vdd 0 bias
-xdacfc vbn fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
+xbias iref vdd 0 bias
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
 * outputs crossed back to the inputs
 xdut outn outp outp outn vcm vbt vdd 0 ota
 cloadp outp 0 2p

@@ -42,23 +42,21 @@ xcwn9 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn10 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * pseudo-resistors
-* xpr1 is long and narrow and sets the coupler corner (about 4e7 ohm at ff, 85 C).
-* xpr2 is short and wide, so the leakage of the well at mid, and the simulator's
-* gmin there, drops only millivolts and never flows through xpr1 into the gate.
-* corner device, minimum width
-xprp1 gp gp midp midp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* leakage return, five times wider than xpr1 at minimum length
+* Both devices of a side share one n-well on the driving net. The middle node then has no
+* junction to vss, so no well leakage or gmin current flows through the return device, and
+* the gate stays on the input's DC where the lvt pMOS is slowest (sf, 0 C).
+* corner device, L 2.5 puts the coupler corner near 7 kHz at fs and 85 C, where lvt is fastest
+xprp1 gp gp midp inp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* return device, wide and short so it adds under a tenth of the resistance
 xprp2 midp midp inp inp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* n-well junctions, area in um2 and perim in um
-xwellp1 vss midp sky130_fd_pr__model__parasitic__diode_pd2nw area=6 perim=10
-xwellp2 vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=9 perim=12
-* corner device, minimum width
-xprn1 gn gn midn midn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* leakage return, five times wider than xpr1 at minimum length
+* shared n-well junction, area in um2 and perim in um
+xwellp vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=14 perim=15
+* corner device, L 2.5 puts the coupler corner near 7 kHz at fs and 85 C, where lvt is fastest
+xprn1 gn gn midn inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* return device, wide and short so it adds under a tenth of the resistance
 xprn2 midn midn inn inn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* n-well junctions, area in um2 and perim in um
-xwelln1 vss midn sky130_fd_pr__model__parasitic__diode_pd2nw area=6 perim=10
-xwelln2 vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=9 perim=12
+* shared n-well junction, area in um2 and perim in um
+xwelln vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=14 perim=15
 
 * input pair
 * DAC reference copy, I_T

@@ -8,8 +8,8 @@
 .subckt zarqbp inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 q0 q1 q2 q3 vdd vss
 
 * bias and tuning
-xbias iref vbn vdd vss bias
-xdacfc vbn fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd vss dac_fc
+xbias iref vdd vss bias
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd vss dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vdd vss dac_q
 
 * two-integrator loop
