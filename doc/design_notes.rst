@@ -53,6 +53,28 @@ Gate held off its input by gmin
    junction and gmin return through the low side. The gate error is 4.7 mV at ss and 0 C and below
    0.1 mV at 85 C (coupler bench).
 
+Coupler corner over 20 kHz at fs and 85 C
+   In this kit the fs corner makes ``pfet_01v8_lvt`` about three times faster in weak inversion
+   than ff, so the 0.42/1 corner device put the coupler corner at 22.1 kHz at fs, 85 C, 1.7 V and
+   MIM low, against at most 20 kHz. Its own V_T mismatch moved the corner by about a quarter per
+   sigma on top. The corner device is now 0.42/2.5, which gives 6.59 kHz there and 5.15 to
+   7.89 kHz over 30 seeds (sigma 0.67 kHz), from ``signoff sim signoff/zarqbp.toml coupler
+   --corner fs_hot --samples 30`` on the schematic.
+
+Gate DC error at sf and 0 C
+   With the corner device's n-well on the middle node, the junction of that well and ngspice's
+   gmin across it drew current through the return device to the input. At sf and 0 C the return
+   device is slowest, and the gate sat 15.1 mV off its input (limit 10 mV). Both devices of a side
+   now share one n-well on the driving net, so the middle node has no junction to ``vss`` and
+   nothing flows through the return device. The error at sf_cold fell to 0.002 mV (coupler bench,
+   schematic).
+
+Q raised by the coupler corner
+   Q at setting 2 was 2.33 at fs_hot and fell to 2.18 with the longer corner device alone. Above
+   its corner the coupler passes a - j (1 - a) f_HP / f, so each OTA lags by about
+   (1 - a) f_HP / (a f) radians, 1.2 degrees at 2 MHz with f_HP at 22 kHz. A lag in the two integrators
+   raises Q by about Q times their sum, 8% here. With f_HP at 6.6 kHz the lag is 0.35 degrees.
+
 Pseudo-resistance spread
    One lvt diode size cannot give both about 1e8 ohm at ff and 85 C and a few 1e10 ohm at ss and
    0 C, because the resistance spreads by about 1e4 between those corners. The narrow device is sized
