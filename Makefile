@@ -6,7 +6,7 @@ VENV := build/venv
 # the measurement code runs from signoff's post commands, which find python3 on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ test signoff check corners mc
+.PHONY: typ test signoff check corners crossings mc
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -28,6 +28,24 @@ check: test
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 corners: signoff
+
+# crossings of the specification's ranges, one sample each, outside CI
+BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup
+COLD_CROSSINGS := ss_cold,ss_cold_mim_low,sf_cold_mim_low,sf_cold_mim_high,ff_cold_mim_high
+FF_HOT_CROSSINGS := ff_hot_1v7_mim_low,ff_hot_1v7_mim_high,ff_hot_1v9_mim_low,ff_hot_1v9_mim_high
+FS_HOT_CROSSINGS := fs_hot,fs_hot_1v7_mim_high,fs_hot_1v9_mim_low,fs_hot_1v9_mim_high
+CROSSINGS := $(COLD_CROSSINGS),$(FF_HOT_CROSSINGS),$(FS_HOT_CROSSINGS)
+CROSSINGS_RUN = signoff sim crossings/zarqbp.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+# the table is written whatever signoff sim returned, and the target keeps its status
+crossings: $(VENV)/installed
+	mkdir -p build
+	started="$$(date -u)"; status=0; \
+	timeout 7200 $(CROSSINGS_RUN) > build/crossings.log 2>&1 || status=$$?; \
+	python3 doc/crossings.py --config crossings/zarqbp.toml --log build/crossings.log --benches "$(BENCHES)" \
+		--corners $(CROSSINGS) --command "$(CROSSINGS_RUN)" --started "$$started" --status $$status \
+		--output doc/crossings.md || status=1; \
+	exit $$status
 
 mc: $(VENV)/installed
 	signoff sim $(CONFIG) offset --corner tt --samples 300
