@@ -47,6 +47,18 @@ crossings: $(VENV)/installed
 		--output doc/crossings.md || status=1; \
 	exit $$status
 
+# mismatch seeds at typical, the coupler at 85 C, outside CI
+SAMPLES := 300
+MC_BENCHES := offset gateoffset typ
+MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
+MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot
+
 mc: $(VENV)/installed
-	signoff sim $(CONFIG) offset --corner tt --samples 300
-	signoff sim $(CONFIG) gateoffset --corner tt --samples 300
+	mkdir -p build
+	started="$$(date -u)"; status=0; hot=0; \
+	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
+	timeout 3600 $(MC_HOT_RUN) > build/mc_hot.log 2>&1 || hot=$$?; \
+	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md \
+		--run "$(MC_RUN)" build/mc.log build/mc $$status \
+		--run "$(MC_HOT_RUN)" build/mc_hot.log build/mc_hot $$hot || status=1; \
+	[ $$hot -eq 0 ] || status=$$hot; exit $$status

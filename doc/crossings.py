@@ -104,7 +104,7 @@ def main():
         print(f"error: crossings: {error}", file=sys.stderr)
         return 1
 
-    text = [provenance("doc/crossings.py", arguments.command, arguments.started), "",
+    text = [provenance("doc/crossings.py", [arguments.command], arguments.started), "",
             "# Crossings", "",
             "Each bench of the section was run once, with no mismatch, at the crossings of the specification's "
             "supply, temperature and process ranges below. Every figure is held to the rows of the locked limits "

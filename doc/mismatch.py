@@ -1,0 +1,129 @@
+"""Spread of the mismatch figures over the seeds of make mc, from the logs and run folders of signoff sim."""
+
+import argparse
+import math
+import statistics
+import sys
+from pathlib import Path
+
+from runs import ROOT, RunError, bench_names, configuration, limit_text, provenance, sim_lines
+
+SPAN_SIGMAS = 4.5
+SIGNED_DC = ("bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
+
+
+def sample_figures(folder, bench, samples):
+    """Figures of each sample's post.log, which must all be present and every line a figure."""
+    runs = sorted((ROOT / folder / "spec" / bench).glob("*_sample_*"))
+    prefixes = {run.name.rpartition("_sample_")[0] for run in runs}
+    if len(prefixes) != 1:
+        raise RunError(f"{folder}/spec/{bench} holds samples of {len(prefixes)} conditions, not one")
+    prefix = prefixes.pop()
+    figures = {}
+    for seed in range(1, samples + 1):
+        log = ROOT / folder / "spec" / bench / f"{prefix}_sample_{seed}" / "post.log"
+        if not log.is_file():
+            raise RunError(f"{log.relative_to(ROOT)} is missing")
+        lines = [line for line in log.read_text(errors="replace").splitlines() if line.strip()]
+        if not lines:
+            raise RunError(f"{log.relative_to(ROOT)} is empty")
+        for line in lines:
+            name, equals, value = line.partition(" = ")
+            try:
+                number = float(value)
+            except ValueError:
+                number = math.nan
+            if not equals or not math.isfinite(number):
+                raise RunError(f"{log.relative_to(ROOT)}: unread line {line!r}")
+            figures.setdefault(name, []).append(number)
+    short = [name for name, values in figures.items() if len(values) != samples]
+    if short:
+        raise RunError(f"{bench}: {', '.join(short)} printed in fewer than {samples} samples")
+    return prefix, figures
+
+
+def agrees(mine, printed, digits):
+    # signoff prints the least and greatest to 5 significant digits and sigma to 3
+    return math.isclose(mine, printed, rel_tol=0.6 * 10.0 ** (1 - digits), abs_tol=1e-12)
+
+
+def spreads(log, folder, samples):
+    """Per bench: the conditions, the figures of every seed, and signoff's own least, greatest and sigma."""
+    results = {}
+    for bench, where, mismatch, found in sim_lines(log, bench_names("signoff/zarqbp.toml")):
+        if isinstance(found, str):
+            raise RunError(f"{bench} {where}: {found}")
+        if not mismatch:
+            continue
+        prefix, figures = sample_figures(folder, bench, samples)
+        for name, (least, greatest, sigma) in found.items():
+            values = figures.get(name)
+            if values is None:
+                raise RunError(f"{bench}: {name} is in the log and in no post.log")
+            mine = (min(values), max(values), statistics.stdev(values))
+            if not all(agrees(a, b, digits) for a, b, digits in zip(mine, (least, greatest, sigma), (5, 5, 3))):
+                raise RunError(f"{bench}: {name} over the run folders gives {mine}, and signoff printed {(least, greatest, sigma)}")
+        results[bench] = (where, figures)
+    if not results:
+        raise RunError(f"{log} holds no mismatch line")
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", required=True, type=int)
+    parser.add_argument("--started", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--run", nargs=4, action="append", required=True, metavar=("COMMAND", "LOG", "FOLDER", "STATUS"))
+    arguments = parser.parse_args()
+
+    try:
+        if arguments.samples < 2:
+            raise RunError("a sigma needs two samples or more")
+        _, rows = configuration("signoff/zarqbp.toml")
+        q_row = next(row for row in rows if row["name"] == "q_setting_2")
+        dc_row = next(row for row in rows if row["name"] == "differential_dc")
+        benches, problems = {}, []
+        for command, log, folder, status in arguments.run:
+            if not Path(ROOT / log).is_file():
+                raise RunError(f"{log} is missing, so `{command}` did not run")
+            if status != "0":
+                problems.append(f"`{command}` exited with status {status}{' (the time-out)' if status == '124' else ''}.")
+            benches.update(spreads(ROOT / log, folder, arguments.samples))
+    except (RunError, OSError, KeyError, ValueError, StopIteration) as error:
+        print(f"error: mismatch: {error}", file=sys.stderr)
+        return 1
+
+    text = [provenance("doc/mismatch.py", [command for command, *_ in arguments.run], arguments.started), "",
+            "# Mismatch", "",
+            f"Each bench below was run at {arguments.samples} mismatch seeds of the typical corner (seeds 1 to "
+            f"{arguments.samples}). The figures come from every seed's own run, and their least, greatest and sigma "
+            "agree with what signoff printed. Sigma is the sample standard deviation.", ""]
+    text += problems + ([""] if problems else [])
+    text += ["| bench | conditions | figure | mean | sigma | least | greatest |", "|---|---|---|---|---|---|---|"]
+    for bench, (where, figures) in benches.items():
+        for name, values in figures.items():
+            text.append(f"| {bench} | {where} | {name} | {statistics.fmean(values):.4g} | {statistics.stdev(values):.4g} "
+                        f"| {min(values):.4g} | {max(values):.4g} |")
+    text += ["", f"## Spans of {SPAN_SIGMAS:g} sigma", "",
+             f"The span, the mean plus and minus {SPAN_SIGMAS:g} sigma, is held to the limit that every sample must meet.", "",
+             "| figure | mean | sigma | span | row | limit | verdict |", "|---|---|---|---|---|---|---|"]
+    spans = [("typ", "q", q_row, q_row)] + [("offset", name, dc_row, {"min": -dc_row["max"], "max": dc_row["max"]}) for name in SIGNED_DC]
+    for bench, name, row, bounds in spans:
+        if bench not in benches or name not in benches[bench][1]:
+            text.append(f"| {bench}.{name} | | | not run | {row['name']} | {limit_text(row)} | **MISS** |")
+            continue
+        values = benches[bench][1][name]
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        low, high = mean - SPAN_SIGMAS * sigma, mean + SPAN_SIGMAS * sigma
+        inside = bounds.get("min", low) <= low and high <= bounds.get("max", high)
+        limit = limit_text(row) if bounds is row else f"within plus and minus {dc_row['max']:g} {dc_row.get('unit', '')}"
+        text.append(f"| {bench}.{name} | {mean:.4g} | {sigma:.4g} | {low:.4g} to {high:.4g} | {row['name']} | {limit} "
+                    f"| {'met' if inside else '**MISS**'} |")
+    (ROOT / arguments.output).write_text("\n".join(text) + "\n")
+    print(f"{arguments.output}: {sum(len(figures) for _, figures in benches.values())} figures")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

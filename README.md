@@ -64,8 +64,14 @@ make check    # pytest, then signoff run signoff/zarqbp.toml whole, then prints 
 
 Each target first builds a Python environment in `build/venv` from `requirements.txt` (NumPy and
 pytest), so these two commands are the whole set-up on a fresh machine that has the tools below.
-`.ci/run` installs the few Debian packages it uses and calls `make check`. `make mc` runs 300
-mismatch seeds of the `offset` and `gateoffset` benches at typical, and is not part of CI.
+`.ci/run` installs the few Debian packages it uses and calls `make check`. Two targets are not part
+of CI. `make mc` runs 300 mismatch seeds of `offset`, `gateoffset` and `typ` at typical and of
+`coupler` at typical and 85 C, and writes their spread to `doc/mismatch.md`. `make crossings` runs every
+bench once at the crossings of the specification's ranges, the corners of `crossings/zarqbp.toml`
+(slow and cold, fast and hot at either supply, each with MIM low and high), and writes
+`doc/crossings.md`. For a shorter run, `make crossings` takes `BENCHES` and `CROSSINGS` and `make mc`
+takes `SAMPLES` on the command line. Both write their table even when signoff sim fails, with the
+misses marked.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), together
 with ngspice and the sky130A PDK under `$PDK_ROOT`. `signoff run` simulates every bench at the four
