@@ -145,13 +145,21 @@ def power(folder):
     return {"mw": 1e3 * float(np.mean(watts))}
 
 
-def coupler_figures(folder):
+def gate_figures(folder, errors, gate):
     gates = one_plot(folder, "gates.raw")
-    errors = [gates[f"{name}_{side}"][0].real for name in ("gin", "g2", "g1", "gq") for side in "pn"]
     plot = one_plot(folder, "coupler.raw")
-    transfer = signal(plot, "v(xdut.xgin.gp)", "v(xdut.xgin.gn)") / signal(plot, "v(inp)", "v(inn)")
+    transfer = signal(plot, f"v({gate}p)", f"v({gate}n)") / signal(plot, "v(inp)", "v(inn)")
     return {"hp_khz": coupler.corner(plot["frequency"].real, transfer) / 1e3,
-            "gate_dc_error_mv": 1e3 * worst.largest_magnitude(errors)}
+            "gate_dc_error_mv": 1e3 * worst.largest_magnitude([gates[name][0].real for name in errors])}
+
+
+def coupler_figures(folder):
+    errors = [f"{name}_{side}" for name in ("gin", "g2", "g1", "gq") for side in "pn"]
+    return gate_figures(folder, errors, "xdut.xgin.g")
+
+
+def ota_coupler(folder):
+    return gate_figures(folder, ["gate_p", "gate_n"], "xdut.g")
 
 
 def startup(folder):
@@ -166,7 +174,8 @@ def startup(folder):
 
 
 BENCHES = {"typ": typ, "tune": tune, "offset": offset, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
-           "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup}
+           "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup,
+           "ota_coupler": ota_coupler}
 
 
 def main(arguments):
