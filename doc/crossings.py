@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from runs import ROOT, RunError, configuration, limit_text, provenance, sim_lines, split_where, within
+from runs import ROOT, RunError, configuration, limit_text, provenance, row_complaints, sim_lines, split_where, within
 
 MISS = "**MISS**"
 
@@ -108,10 +108,14 @@ def main():
             "# Crossings", "",
             "Each bench of the section was run once, with no mismatch, at the crossings of the specification's "
             "supply, temperature and process ranges below. Every figure is held to the rows of the locked limits "
-            "and to the project's own rows. A row that the limits hold at typical only is shown for information, "
-            "and a bench that printed no figures at a crossing counts as a miss.", "",
+            "and to the project's own rows. A row that names its corners (typical, or fs_hot) is shown for information "
+            "at the others, and a bench that printed no figures at a crossing counts as a miss.", "",
             f"Benches: {', '.join(benches)}. signoff sim exited with status {arguments.status}"
             f"{' (124 is the time-out)' if arguments.status == 124 else ''}.", ""]
+    complaints = row_complaints(arguments.log)
+    if complaints:
+        text += ["The rows that signoff did not find met are below. Note that --corner replaces the corners that a row "
+                 "names, so these lines judge such rows at every crossing.", "", *[f"- {line}" for line in complaints], ""]
     if misses:
         text += [f"## Misses ({len(misses)})", "", "| corner | bench | conditions | figure | verdict |", "|---|---|---|---|---|", *misses, ""]
     else:

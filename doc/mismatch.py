@@ -6,7 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from runs import ROOT, RunError, bench_names, configuration, limit_text, provenance, sim_lines
+from runs import ROOT, RunError, bench_names, configuration, limit_text, provenance, row_complaints, sim_lines
 
 SPAN_SIGMAS = 4.5
 SIGNED_DC = ("bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
@@ -88,7 +88,10 @@ def main():
             if not Path(ROOT / log).is_file():
                 raise RunError(f"{log} is missing, so `{command}` did not run")
             if status != "0":
-                problems.append(f"`{command}` exited with status {status}{' (the time-out)' if status == '124' else ''}.")
+                complaints = row_complaints(ROOT / log)
+                problems += [f"`{command}` exited with status {status}{' (the time-out)' if status == '124' else ''}"
+                             f"{'. signoff did not find these rows met:' if complaints else '.'}", ""]
+                problems += [f"- {line}" for line in complaints] + ([""] if complaints else [])
             benches.update(spreads(ROOT / log, folder, arguments.samples))
     except (RunError, OSError, KeyError, ValueError, StopIteration) as error:
         print(f"error: mismatch: {error}", file=sys.stderr)
@@ -99,7 +102,7 @@ def main():
             f"Each bench below was run at {arguments.samples} mismatch seeds of the typical corner (seeds 1 to "
             f"{arguments.samples}). The figures come from every seed's own run, and their least, greatest and sigma "
             "agree with what signoff printed. Sigma is the sample standard deviation.", ""]
-    text += problems + ([""] if problems else [])
+    text += problems
     text += ["| bench | conditions | figure | mean | sigma | least | greatest |", "|---|---|---|---|---|---|---|"]
     for bench, (where, figures) in benches.items():
         for name, values in figures.items():

@@ -73,6 +73,12 @@ def sim_lines(log, benches):
     return results
 
 
+def row_complaints(log):
+    """signoff's own verdict lines of the rows that it did not find met."""
+    lines = Path(log).read_text(errors="replace").splitlines()
+    return [line for line in lines if line.startswith("row ") and not re.match(r"row \w+, (met|measured) ", line)]
+
+
 def bench_names(path):
     with open(ROOT / path, "rb") as stream:
         return [bench["name"] for bench in tomllib.load(stream).get("bench", [])]
