@@ -6,7 +6,7 @@ VENV := build/venv
 # the measurement code runs from signoff's post commands, which find python3 on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ test signoff check corners mc
+.PHONY: typ test signoff check corners crossings mc
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -29,6 +29,36 @@ check: test
 
 corners: signoff
 
+# crossings of the specification's ranges, one sample each, outside CI
+BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup
+COLD_CROSSINGS := ss_cold,ss_cold_mim_low,sf_cold_mim_low,sf_cold_mim_high,ff_cold_mim_high
+FF_HOT_CROSSINGS := ff_hot_1v7_mim_low,ff_hot_1v7_mim_high,ff_hot_1v9_mim_low,ff_hot_1v9_mim_high
+FS_HOT_CROSSINGS := fs_hot,fs_hot_1v7_mim_high,fs_hot_1v9_mim_low,fs_hot_1v9_mim_high
+CROSSINGS := $(COLD_CROSSINGS),$(FF_HOT_CROSSINGS),$(FS_HOT_CROSSINGS)
+CROSSINGS_RUN = signoff sim crossings/zarqbp.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+# the table is written whatever signoff sim returned, and the target keeps its status
+crossings: $(VENV)/installed
+	mkdir -p build
+	started="$$(date -u)"; status=0; \
+	timeout 7200 $(CROSSINGS_RUN) > build/crossings.log 2>&1 || status=$$?; \
+	python3 doc/crossings.py --config crossings/zarqbp.toml --log build/crossings.log --benches "$(BENCHES)" \
+		--corners $(CROSSINGS) --command "$(CROSSINGS_RUN)" --started "$$started" --status $$status \
+		--output doc/crossings.md || status=1; \
+	exit $$status
+
+# mismatch seeds at typical, the coupler at 85 C, outside CI
+SAMPLES := 300
+MC_BENCHES := offset gateoffset typ
+MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
+MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot
+
 mc: $(VENV)/installed
-	signoff sim $(CONFIG) offset --corner tt --samples 300
-	signoff sim $(CONFIG) gateoffset --corner tt --samples 300
+	mkdir -p build
+	started="$$(date -u)"; status=0; hot=0; \
+	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
+	timeout 3600 $(MC_HOT_RUN) > build/mc_hot.log 2>&1 || hot=$$?; \
+	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md \
+		--run "$(MC_RUN)" build/mc.log build/mc $$status \
+		--run "$(MC_HOT_RUN)" build/mc_hot.log build/mc_hot $$hot || status=1; \
+	[ $$hot -eq 0 ] || status=$$hot; exit $$status
