@@ -8,8 +8,8 @@ zarqbp input coupler of one OTA alone, gate over input from 10 mHz, and gate DC 
 vsupply vdd 0 {vdd}
 
 * bias as in the section at the 2 MHz code
-xbias iref vbn vdd 0 bias
-xdacfc vbn fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
+xbias iref vdd 0 bias
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vdd 0 dac_q
 
 * 50 ohm differential source at vcm
