@@ -4,7 +4,8 @@ Design review
 The plan of the section was reviewed before any design work, by reading and hand calculation from the
 SKY130 model cards, and one device check confirmed the first finding. Each finding below was fixed in
 the plan or is covered by a run. A second reading of the plan added the case C1, which concerns the
-fourth-order cascade that is not built yet.
+fourth-order cascade that is not built yet. The first cut was then read as netlists and run at the
+crossings of the specification's ranges and over 30 seeds, which gave the cases V1 to V5.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +86,43 @@ fourth-order cascade that is not built yet.
        section. The cascade, when it is built, adds a ``cap_mim_m3_1`` per side that brings the first
        section's ``bp`` load to 2 pF, and its CMFB bench runs there.
      - not built yet: the project row ``cascade_load`` in ``signoff/pending``
+   * - V1
+     - The coupler corner was 22.1 kHz at fs, 85 C, 1.7 V (1.9 V alike) and MIM low, against at
+       most 20 kHz. In this kit fs makes ``pfet_01v8_lvt`` about three times faster in weak
+       inversion than ff, and the 0.42/1 corner device's V_T mismatch moved the corner by about a
+       quarter per sigma on top.
+     - serious
+     - The corner device is 0.42/2.5. The corner at fs_hot is 6.59 kHz, and 5.5 to 8.6 kHz over
+       30 seeds.
+     - project corner ``fs_hot``, where every row runs; project row ``coupler_corner_mismatch``
+       (30 seeds at fs_hot and 85 C); ``make crossings``; ``make mc`` at 85 C
+   * - V2
+     - Q at setting 2 was 2.33 at fs, 85 C, 1.7 V and MIM low (limit 2.3), and spanned 1.876 to
+       2.141 over 30 seeds at tt. The MIM corner moves C_B fully but only a quarter of C_A, the
+       ``dac_q`` devices were about 5 um2 (4.6% sigma of I_Tq over I_T), and the damping pair runs
+       at about half the integrators' current density.
+     - serious
+     - See the design notes for ``dac_q`` and the Q codes.
+     - ``q_setting_2`` at every corner, project corners included; project row ``q_mismatch``
+       (30 seeds at tt); ``make mc`` and ``make crossings``
+   * - V3
+     - The gate DC error was 15.1 mV at sf, 0 C and 1.7 V (project row at most 10 mV). The well of
+       the corner device sat on the middle node, and its junction and ngspice's gmin returned
+       through the return device, which is slowest at sf and 0 C.
+     - moderate
+     - Both pseudo-resistor devices of a side share one n-well on the driving net, so the middle
+       node has no junction to ``vss``. The error at sf_cold is 0.002 mV.
+     - project corner ``sf_cold``, where the ``gate_dc_error`` row runs
+   * - V4
+     - ``bias`` joined ``iref`` to ``vbn`` through an always-on nMOS with no function, because the
+       two were separate nets.
+     - minor
+     - The reference diode sits on ``iref`` and the device is gone.
+     - none needed
+   * - V5
+     - HD3 against amplitude at tt, 2 MHz and Q setting 1 is -68.1, -57.4, -54.7, -40.7 and
+       -33.6 dBc at 100, 200, 400, 600 and 800 mVpp. Nothing fails, but the curve belongs in the
+       datasheet.
+     - note
+     - None in the circuit. The curve is a record too long for CI, so it is taken from the model.
+     - not built yet: the model and the datasheet, listed in ``signoff/pending``
