@@ -35,17 +35,17 @@ schematic only.
 | f_c at FC 0, Q setting 2 | at most 1.0 MHz | 0.645 MHz | 0.705 MHz | ff_cold |
 | f_c at FC 63, Q setting 2 | at least 4.0 MHz | 5.84 MHz | 5.05 MHz | ss_hot |
 | f_c at the 2 MHz code (FC 14), Q setting 2 | 1.9 to 2.1 MHz at tt | 2.038 MHz | | |
-| Q at Q setting 2 (Q code 3), 2 MHz code | 1.7 to 2.3 | 2.006 | 2.114 | ff_cold |
-| peak gain at the 2 MHz code, Q setting 2 | | 6.18 dB | | |
+| Q at Q setting 2 (Q code 3), 2 MHz code | 1.7 to 2.3 | 1.902 | 1.820 | ss_hot |
+| peak gain at the 2 MHz code, Q setting 2 | | 5.72 dB | | |
 | differential DC at the OTA outputs, 30 seeds | at most 200 mV | 12.1 mV | 14.4 mV | ss_cold, seed 27 |
-| HD3, 100 mVpp at 2 MHz, Q setting 1 (Q code 8) | at most -36 dBc (stretch -40) | -68.1 dBc | -60.2 dBc | ff_cold |
+| HD3, 100 mVpp at 2 MHz, Q setting 1 (Q code 7) | at most -36 dBc (stretch -40) | -67.1 dBc | -59.4 dBc | ff_cold |
 | input-referred noise, 1 to 4 MHz, Q setting 2 | at most 800 uVrms (stretch 500) | 288 uVrms | 309 uVrms | ss_hot |
-| CMFB phase margin, worst loop | at least 55 deg | 73.8 deg | 73.6 deg | ff_cold |
-| power at the 4 MHz code (FC 37), Q setting 2 | at most 0.7 mW at tt | 0.480 mW | | |
+| CMFB phase margin, worst loop | at least 55 deg | 74.0 deg | 73.8 deg | ff_cold |
+| power at the 4 MHz code (FC 37), Q setting 2 | at most 0.7 mW at tt | 0.503 mW | | |
 | coupler corner at 85 C | at most 20 kHz | 0.54 kHz | 7.17 kHz | ff at 85 C |
-| tone gain at 2 MHz, Q setting 2 (function) | 0 to 12 dB | 6.37 dB | 6.53 dB | ss_cold |
-| start-up after a 10 us ramp | at most 50 us | 0 us | 3 us | ff_cold |
-| tail V_SD minus V_dsat, FC 63, Q code 15 (project row) | at least 50 mV | 363 mV | 149 mV | ss_cold |
+| tone gain at 2 MHz, Q setting 2 (function) | 0 to 12 dB | 5.88 dB | 5.09 dB | ss_hot |
+| start-up after a 10 us ramp | at most 50 us | 0 us | 2.5 us | ff_cold |
+| tail V_SD minus V_dsat, FC 63, Q code 15 (project row) | at least 50 mV | 353 mV | 139 mV | ss_cold |
 | gate DC minus driving net (project row) | at most 10 mV | 0.21 mV | 4.7 mV | ss_cold |
 | gate-referred offset sigma of one OTA, 30 seeds | reported | 3.28 mV | | |
 | model f_c against transistors | at most 3% | not built | | |
