@@ -25,7 +25,26 @@ One wide device is not sixteen units
 
 ``dac_q`` slow at FC 0
    W 3, L 8 units took 1.9 us to settle within 1% after a code step, because 0.41 uA charged about
-   3 pF of gate on the unit node. L 4 and W 1.3 settle in 0.53 us at the worst corner.
+   3 pF of gate on the unit node. L 4 and W 1.3 settled in 0.53 us at the worst corner. The
+   units have since grown for matching (next note), and a copy of four tail fingers (I_T/2) now
+   charges the larger gate, so a step from FC 4 to FC 0 settles in 0.40 to 0.46 us.
+
+``dac_q`` ratio spread of 3.8%
+   With the diode and the units near 5 um2 each, I_Tq over I_T had a sigma of 3.8% over 30 seeds
+   at tt (a scratch deck reading the tails of ``xg1``, ``xg2`` and ``xgq``), and Q at setting 2
+   spanned 1.876 to 2.141. The diode is now four units of 2.6/8 and each switched unit is 2.5/8,
+   which gives 2.0%. Most of what is left comes from the 96/1 tails inside the OTA cells.
+
+Q off centre over the corners
+   Q at setting 2 was centred near 2.10 over the crossings and reached 2.33 at fs and 85 C. Part
+   of the spread is the MIM corner, which moves all of C_B but only about a quarter of C_A, and
+   part is the excess phase of the integrators, which raises Q as Q0 / (1 - 2 Q0 phi) with phi
+   the lag of each. The lag of one cell at 2 MHz was 1.56 degrees at tt and 2.56 degrees at fs,
+   both at 85 C. Neither cancels in the section, so k in ``dac_q`` now sets Q at 1.96 at tt,
+   which spans 1.85 (ff, 0 C, 1.9 V, MIM high) to 2.13 (ss, 0 C, MIM low). Q setting 1 moved from
+   Q code 8 to Q code 7 with it. The damping pair still runs at about half the integrators'
+   current density, because the four OTAs must stay one drawn cell, and the ratio of pair
+   transconductances moved only 1.914 to 1.964 over the corners.
 
 Ringing that was not there
    The trapezoidal integrator made the replica tail currents ring by 5% between time points, which
