@@ -49,16 +49,10 @@ xcwn10 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xprp1 gp gp midp midp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leakage return, five times wider than xpr1 at minimum length
 xprp2 midp midp inp inp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* n-well junctions, area in um2 and perim in um
-xwellp1 vss midp sky130_fd_pr__model__parasitic__diode_pd2nw area=6 perim=10
-xwellp2 vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=9 perim=12
 * corner device, minimum width
 xprn1 gn gn midn midn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leakage return, five times wider than xpr1 at minimum length
 xprn2 midn midn inn inn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* n-well junctions, area in um2 and perim in um
-xwelln1 vss midn sky130_fd_pr__model__parasitic__diode_pd2nw area=6 perim=10
-xwelln2 vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=9 perim=12
 
 * input pair
 * DAC reference copy, I_T
@@ -66,8 +60,6 @@ xtail cs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9
 * 25 um2 each for 3 mV gate offset sigma, gm/Id 17 at 5.5 uA
 xinp foldn gp cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xinn foldp gn cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* pair n-well junction
-xwellcs vss cs sky130_fd_pr__model__parasitic__diode_pd2nw area=200 perim=60
 
 * folded cascode
 * Sinks and cascodes share vbn as self-cascodes of the replica below, so the fold
@@ -145,15 +137,5 @@ xdummy0 dummymid dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 
 xdummy1 dummymid dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdummyc0 dummy dummy dummymid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdummyc1 dummy dummy dummymid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-
-* wire estimates
-cwire_gp gp vss 4f
-cwire_gn gn vss 4f
-cwire_cs cs vss 5f
-cwire_foldp foldp vss 3f
-cwire_foldn foldn vss 3f
-cwire_outp outp vss 6f
-cwire_outn outn vss 6f
-cwire_vcmfb vcmfb vss 4f
 
 .ends ota
