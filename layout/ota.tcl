@@ -1,0 +1,405 @@
+# ota: hand-placed layout of ip/ota.spice, written to build/layout/ota.gds
+
+# pseudo-resistor sizes
+set pr1 {w 0.42 l 1 count 1}
+set pr2 {w 2 l 0.35 count 1}
+
+# coupler array, top row first: A = C1p, a = C1n, W = Cwp, w = Cwn, D = dummy
+set mim_map {
+    DDDDDDDD
+    DwwaAWWD
+    DWAwWawD
+    DwawWAWD
+    DAWaAwaD
+    DWaWwAwD
+    DWwaAWwD
+    DDDDDDDD
+}
+
+# m3 trunks, left to right; nets used in one row only get none
+set trunk_order {vss vdd inp inn gp gn outp outn vcm vbt cs foldp foldn vbn bmid vcmfb tailp tailn vbtail dummy topp topn loadmid dummymid}
+set trunk_pitch 0.8
+set x_devices [expr {[llength $trunk_order] * $trunk_pitch + 1.0}]
+
+proc q {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { pad m1 $x $y 0.16; pad m2 $x $y 0.16; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad m2 $x $y 0.185; pad m3 $x $y 0.2; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad m3 $x $y 0.2; pad m4 $x $y 0.2; pad via3 $x $y 0.16 }
+
+# every terminal leaves as an m1 stub going up to its net's track
+proc stub {net x y} {
+    global stubs
+    lappend stubs [list $net $x $y]
+}
+
+# MOS island: diffusion along x, nf poly fingers along y.
+# cols holds the nf+1 diffusion nets, gates the nf gate nets. Fingers on the
+# first gate net are strapped above the island, the others below.
+proc mos {kind x y wf l cols gates} {
+    if {[string match p* $kind]} { set diff pdiff; set cont pdc } else { set diff ndiff; set cont ndc }
+    set nf [llength $gates]
+    set pitch [expr {$l + 0.28}]
+    set cx0 [expr {$x + 0.145}]
+    set xr [expr {$cx0 + $nf * $pitch + 0.145}]
+    set ytop [expr {$y + $wf + 0.34}]
+    set ybot [expr {$y - 0.34}]
+    set top [lindex $gates 0]
+    rect $diff $x $y $xr [expr {$y + $wf}]
+
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {$cx0 + $k * $pitch + 0.14}]
+        rect $kind $gx $y [expr {$gx + $l}] [expr {$y + $wf}]
+        if {[lindex $gates $k] eq $top} {
+            rect poly $gx [expr {$y + $wf}] [expr {$gx + $l}] [expr {$ytop + 0.35}]
+            rect poly $gx [expr {$y - 0.13}] [expr {$gx + $l}] $y
+        } else {
+            set bottom [lindex $gates $k]
+            rect poly $gx [expr {$y + $wf}] [expr {$gx + $l}] [expr {$y + $wf + 0.13}]
+            rect poly $gx [expr {$ybot - 0.35}] [expr {$gx + $l}] $y
+        }
+    }
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$cx0 + $k * $pitch}]
+        rect $cont [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
+        rect li [expr {$cx - 0.085}] [expr {$y - 0.02}] [expr {$cx + 0.085}] [expr {$y + $wf + 0.02}]
+        rect mcon [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
+        rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] [expr {$y + $wf}]
+        stub [lindex $cols $k] $cx $y
+    }
+
+    # gate straps, contacted beyond the island's ends
+    rect poly [expr {$cx0 + 0.14}] $ytop [expr {$xr + 0.6}] [expr {$ytop + 0.35}]
+    gate_contact [expr {$xr + 0.385}] [expr {$ytop + 0.175}]
+    stub $top [expr {$xr + 0.385}] [expr {$ytop + 0.175}]
+    if {[info exists bottom]} {
+        rect poly [expr {$x - 0.6}] [expr {$ybot - 0.35}] [expr {$cx0 + ($nf - 1) * $pitch + 0.14 + $l}] $ybot
+        gate_contact [expr {$x - 0.385}] [expr {$ybot - 0.175}]
+        stub $bottom [expr {$x - 0.385}] [expr {$ybot - 0.175}]
+    }
+    return $xr
+}
+
+proc gate_contact {x y} {
+    pad pc $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    pad mcon $x $y 0.085
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+# substrate or well tap with one contact
+proc tap {kind x y net} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    pad $diff $x $y 0.25
+    pad $cont $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    pad mcon $x $y 0.085
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    stub $net $x $y
+}
+
+# one schematic instance as its own island: columns alternate source and drain
+proc unit {kind x y wf l nf d g s} {
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$k % 2 ? $d : $s}] }
+    return [mos $kind $x $y $wf $l $cols [lrepeat $nf $g]]
+}
+
+# Input pair, A = xinp, B = xinn, fingers A BB AA BB AA BB AA BB AA BB A about
+# the centre. Each drain column is shared by two fingers of one side, so the
+# single A fingers at the ends are what makes the pattern common-centroid.
+# The dummies are islands of their own tied to cs, so neither fold node
+# carries their gate.
+proc pair {x y} {
+    set wf 5
+    set l 0.5
+    set xr [mos pfetlvt $x $y $wf $l {cs cs} {cs}]
+    set x [expr {$xr + 1.5}]
+    set cols {}
+    for {set k 0} {$k <= 20} {incr k} {
+        if {$k % 2} { lappend cols cs } elseif {($k / 2) % 2} { lappend cols foldp } else { lappend cols foldn }
+    }
+    set gates {}
+    foreach side [split "ABBAABBAABBAABBAABBA" ""] { lappend gates [expr {$side eq "A" ? "gp" : "gn"}] }
+    set xr [mos pfetlvt $x $y $wf $l $cols $gates]
+    set xr [mos pfetlvt [expr {$xr + 1.2}] $y $wf $l {cs cs} {cs}]
+    tap n [expr {$xr + 1.05}] [expr {$y - 0.75}] cs
+    return [expr {$xr + 1.3}]
+}
+
+# pseudo-resistor chain from top to bottom, each device in an n-well on its own source
+proc chain {x y spec top bottom name} {
+    global wells
+    set n [dict get $spec count]
+    for {set k 1} {$k <= $n} {incr k} {
+        set s [expr {$k == $n ? $bottom : "${name}_$k"}]
+        set xr [placed pfetlvt $x $y [dict get $spec w] [dict get $spec l] 1 $top $top $s $s]
+        lappend wells [list $s [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + [dict get $spec w] + 1.05}]]
+        set x [expr {$xr + 3.0}]
+        set top $s
+    }
+    return $x
+}
+
+# a unit with its body tap on the left
+proc placed {kind x y wf l nf d g s body} {
+    tap [expr {[string match p* $kind] ? "n" : "p"}] [expr {$x + 0.25}] [expr {$y + 0.25}] $body
+    return [unit $kind [expr {$x + 0.9}] $y $wf $l $nf $d $g $s]
+}
+
+# Device row: devices left to right, then m1 stubs, m2 tracks and via1s.
+# Returns the y of the top track.
+proc row {y devices tracks {well ""}} {
+    global stubs rows wells x_devices
+    set stubs {}
+    set x $x_devices
+    set height 0
+    foreach spec $devices {
+        lassign $spec kind wf l nf d g s
+        set body [expr {[string match p* $kind] ? $well : "vss"}]
+        set x [expr {[placed $kind $x $y $wf $l $nf $d $g $s $body] + 0.8}]
+        set height [expr {max($height, $wf)}]
+    }
+    if {$well ne ""} {
+        lappend wells [list $well [expr {$x_devices - 0.45}] [expr {$y - 0.45}] [expr {$x - 0.3}] [expr {$y + $height + 0.85}]]
+    }
+    return [tracks [expr {$y + $height + 1.2}] $tracks]
+}
+
+proc tracks {y0 names} {
+    global stubs rows
+    set track [dict create]
+    set k 0
+    foreach net $names {
+        dict set track $net [expr {$y0 + 0.5 * $k}]
+        incr k
+    }
+    lappend rows [list $track $stubs]
+    set stubs {}
+    return [expr {$y0 + 0.5 * ($k - 1)}]
+}
+
+# Stubs, tracks, trunks and their vias, once every row is placed.
+proc wire {} {
+    global rows trunk_order trunk_pitch trunk_span
+    set seen {}
+    foreach r $rows {
+        foreach net [dict keys [lindex $r 0]] {
+            if {$net in $seen && $net ni $trunk_order} { error "net $net spans rows but has no trunk" }
+            lappend seen $net
+        }
+    }
+    foreach r $rows {
+        lassign $r track list
+        set span [dict create]
+        foreach s $list {
+            lassign $s net x y
+            set ty [dict get $track $net]
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
+            via1 $x $ty
+            dict lappend span $net $x
+        }
+        dict for {net xs} $span {
+            set ty [dict get $track $net]
+            set k [lsearch $trunk_order $net]
+            if {$k >= 0} {
+                set tx [expr {0.5 + $k * $trunk_pitch}]
+                lappend xs $tx
+                via2 $tx $ty
+                dict lappend trunk_span $net $ty
+            }
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$ty + 0.15}]
+        }
+    }
+    dict for {net ys} $trunk_span {
+        set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+        rect m3 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {$tx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+    }
+}
+
+# Coupler array, units on a 6 um pitch. Each bottom plate has a tab on its
+# right that takes a via2 down to its net's m2 lane; each top plate contact
+# sits under its net's m4 lane. Lanes run along each row to the trunks.
+proc mim_array {x0 y0} {
+    global mim_map trunk_order trunk_pitch trunk_span
+    set bottom {A inp a inn W vss w vss D vss}
+    set top {A gp W gp a gn w gn D vss}
+    set lane_m2 {inp 0.6 vss 2.0 inn 3.4}
+    set lane_m4 {gp 0.9 vss 2.0 gn 3.1}
+    set rows [lmap line $mim_map { string trim $line }]
+    set n [llength $rows]
+    for {set j 0} {$j < $n} {incr j} {
+        set y [expr {$y0 + ($n - 1 - $j) * 6.0}]
+        set cells [split [lindex $rows $j] ""]
+        set xend [expr {$x0 + [llength $cells] * 6.0}]
+        set k 0
+        foreach c $cells {
+            set x [expr {$x0 + $k * 6.0}]
+            set yb [expr {$y + [dict get $lane_m2 [dict get $bottom $c]]}]
+            set yt [expr {$y + [dict get $lane_m4 [dict get $top $c]]}]
+            rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 4.14}] [expr {$y + 4.14}]
+            rect m3 [expr {$x + 4.0}] [expr {$yb - 0.2}] [expr {$x + 4.54}] [expr {$yb + 0.2}]
+            via2 [expr {$x + 4.3}] $yb
+            rect mimcap $x $y [expr {$x + 4.0}] [expr {$y + 4.0}]
+            rect mimcc [expr {$x + 0.5}] [expr {$yt - 0.25}] [expr {$x + 3.5}] [expr {$yt + 0.25}]
+            incr k
+        }
+        dict for {net dy} $lane_m2 {
+            set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+            rect m2 [expr {$tx - 0.185}] [expr {$y + $dy - 0.15}] [expr {$xend - 1.3}] [expr {$y + $dy + 0.15}]
+            via2 $tx [expr {$y + $dy}]
+            dict lappend trunk_span $net [expr {$y + $dy}]
+        }
+        dict for {net dy} $lane_m4 {
+            set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+            rect m4 [expr {$tx - 0.2}] [expr {$y + $dy - 0.3}] [expr {$xend - 2.0}] [expr {$y + $dy + 0.3}]
+            via3 $tx [expr {$y + $dy}]
+            dict lappend trunk_span $net [expr {$y + $dy}]
+        }
+    }
+}
+
+drc off
+snap internal
+load ota
+set stubs {}
+set rows {}
+set wells {}
+set trunk_span [dict create]
+
+# DDA tails and tail reference
+set y 1.0
+set y [row $y {
+    {nfet 8 4 4 tailp vbtail vss}
+    {nfet 8 4 4 vbtail vbtail vss}
+    {nfet 8 4 4 tailn vbtail vss}
+} {vss tailp tailn vbtail}]
+
+# DDA tails and inputs
+set y [row [expr {$y + 1.2}] {
+    {nfet 8 4 4 tailn vbtail vss}
+    {nfet 8 4 4 tailp vbtail vss}
+    {nfetlvt 6 1 2 dummy outp tailp}
+    {nfetlvt 6 1 2 vcmfb vcm tailp}
+    {nfetlvt 6 1 2 vcmfb vcm tailn}
+    {nfetlvt 6 1 2 dummy outn tailn}
+} {vss tailp tailn vbtail dummy outp vcmfb vcm outn}]
+
+# sinks, interleaved, and the sink replica
+set y [row [expr {$y + 1.2}] {
+    {nfet 2 6 1 foldp vbn vss}
+    {nfet 2 6 1 foldn vbn vss}
+    {nfet 2 6 1 foldp vbn vss}
+    {nfet 2 6 1 foldn vbn vss}
+    {nfet 2 6 1 foldp vbn vss}
+    {nfet 2 6 1 foldn vbn vss}
+    {nfet 2 6 1 bmid vbn vss}
+} {vss foldp foldn vbn bmid}]
+
+set y [row [expr {$y + 1.2}] {
+    {nfet 2 6 1 foldn vbn vss}
+    {nfet 2 6 1 foldp vbn vss}
+    {nfet 2 6 1 foldn vbn vss}
+    {nfet 2 6 1 foldp vbn vss}
+    {nfet 2 6 1 foldn vbn vss}
+    {nfet 2 6 1 foldp vbn vss}
+} {vss foldp foldn vbn}]
+
+# cascodes about the cascode replica
+set y [row [expr {$y + 1.2}] {
+    {nfetlvt 10 0.35 4 outp vbn foldp}
+    {nfetlvt 10 0.35 4 outn vbn foldn}
+    {nfetlvt 10 0.35 4 vbn vbn bmid}
+    {nfetlvt 10 0.35 4 outn vbn foldn}
+    {nfetlvt 10 0.35 4 outp vbn foldp}
+} {vss outp outn vbn foldp foldn bmid}]
+
+# tail, bias copies, top sources, CMFB loads
+set y [row [expr {$y + 2.0}] {
+    {pfet 12 1 8 cs vbt vdd}
+    {pfet 12 1 1 vbn vbt vdd}
+    {pfet 12 1 1 vbtail vbt vdd}
+    {pfetlvt 8 1 1 topp vcmfb vdd}
+    {pfetlvt 8 1 1 topn vcmfb vdd}
+    {pfetlvt 8 1 1 loadmid vcmfb vdd}
+    {pfetlvt 8 1 1 dummymid dummy vdd}
+    {pfetlvt 8 1 1 dummymid dummy vdd}
+    {pfetlvt 8 1 1 loadmid vcmfb vdd}
+    {pfetlvt 8 1 1 topn vcmfb vdd}
+    {pfetlvt 8 1 1 topp vcmfb vdd}
+} {vdd cs vbt vbn vbtail vcmfb dummy topp topn loadmid dummymid} vdd]
+
+# top cascodes and load cascodes
+set y [row [expr {$y + 0.5}] {
+    {pfetlvt 8 0.35 2 outp vcmfb topp}
+    {pfetlvt 8 0.35 2 outn vcmfb topn}
+    {pfetlvt 8 0.35 2 vcmfb vcmfb loadmid}
+    {pfetlvt 8 0.35 2 dummy dummy dummymid}
+    {pfetlvt 8 0.35 2 dummy dummy dummymid}
+    {pfetlvt 8 0.35 2 vcmfb vcmfb loadmid}
+    {pfetlvt 8 0.35 2 outn vcmfb topn}
+    {pfetlvt 8 0.35 2 outp vcmfb topp}
+} {vdd outp outn vcmfb dummy topp topn loadmid dummymid} vdd]
+
+# pseudo-resistors either side of the input pair
+set y [expr {$y + 2.5}]
+set x [chain $x_devices $y $pr1 gp midp prp1]
+set x [chain $x $y $pr2 midp inp prp2]
+tap n [expr {$x + 0.25}] [expr {$y + 0.25}] cs
+set xr [pair [expr {$x + 1.3}] [expr {$y + 1.0}]]
+lappend wells [list cs [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + 7.1}]]
+set x [expr {$xr + 3.0}]
+set x [chain $x $y $pr1 gn midn prn1]
+set x [chain $x $y $pr2 midn inn prn2]
+set y [tracks [expr {$y + 7.6}] {gp gn cs foldp foldn midp midn inp inn}]
+
+# n-wells
+foreach w $wells {
+    lassign $w net x1 y1 x2 y2
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+wire
+
+set mim_x [expr {$x_devices + 1.0}]
+mim_array $mim_x [expr {$y + 3.0}]
+dict for {net ys} $trunk_span {
+    set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+    rect m3 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {$tx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+}
+
+# ports on the trunks
+foreach net {inp inn outp outn vcm vbt vdd vss} {
+    set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+    set ty [tcl::mathfunc::min {*}[dict get $trunk_span $net]]
+    box [q $tx]um [q [expr {$ty - 0.3}]]um [q $tx]um [q [expr {$ty - 0.3}]]um
+    label $net c metal3
+    port make
+}
+
+select top cell
+file mkdir build/layout
+cd build/layout
+save ota
+gds write ota.gds
+cd ../..
+
+if {[info exists env(OTA_DRC)]} {
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC count: [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "DRC $why : [llength $boxes] [lrange [lindex $boxes 0] 0 3]" }
+}
+quit -noprompt
