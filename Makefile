@@ -38,10 +38,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Magic returns 0 after a script error, so the GDS is removed first and must come back
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/ota_core.gds build/layout/ota_wells.txt
+	rm -f build/layout/ota.gds
 	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s build/layout/ota_core.gds -a -s build/layout/ota_wells.txt || { tail -20 build/layout/magic.log; exit 1; }
-	timeout 120 $${PYTHON_EXE:-python3} layout/ota_wells.py build/layout/ota_core.gds build/layout/ota_wells.txt ip/ota.spice build/layout/ota_wells.spice
+	test -s build/layout/ota.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 layout-png: layout
-	timeout 300 $${PYTHON_EXE:-python3} layout/ota_png.py build/layout/ota_core.gds doc/ota_layout.png
+	timeout 300 $${PYTHON_EXE:-python3} layout/ota_png.py build/layout/ota.gds doc/ota_layout.png

@@ -20,13 +20,13 @@ write op_high.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 alterparam q_code=15
 reset
 save v(vdd) v(xdut.xgin.cs) v(xdut.xg2.cs) v(xdut.xg1.cs) v(xdut.xgq.cs) v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
-save @m.xdut.xgin.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xg2.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xg1.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xgq.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xgin.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xg2.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xg1.xtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xgq.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 op
-let margin_gin = v(vdd) - v(xdut.xgin.cs) - @m.xdut.xgin.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_g2 = v(vdd) - v(xdut.xg2.cs) - @m.xdut.xg2.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_g1 = v(vdd) - v(xdut.xg1.cs) - @m.xdut.xg1.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_gq = v(vdd) - v(xdut.xgq.cs) - @m.xdut.xgq.xcore.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_gin = v(vdd) - v(xdut.xgin.cs) - @m.xdut.xgin.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_g2 = v(vdd) - v(xdut.xg2.cs) - @m.xdut.xg2.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_g1 = v(vdd) - v(xdut.xg1.cs) - @m.xdut.xg1.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_gq = v(vdd) - v(xdut.xgq.cs) - @m.xdut.xgq.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 write op_q15.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 write margin.raw margin_gin margin_g2 margin_g1 margin_gq
 .endc

@@ -1,16 +1,6 @@
 * ota: capacitively coupled folded-cascode OTA with DDA common-mode feedback
 
-* Magic extracts no n-well junction, and LVS refuses one that it cannot find, so
-* the junctions sit one level above the drawn core, on pins of the core. The
-* gates and cs are pins too, so that benches still probe them as xota.gp.
 .subckt ota inp inn outp outn vcm vbt vdd vss
-xcore inp inn outp outn vcm vbt vdd vss gp gn cs midp midn ota_core
-* n-well junctions, measured on the drawn wells by make layout (build/layout/ota_wells.spice)
-xwells vss midp inp midn inn cs ota_wells
-.ends ota
-
-* drawn part, layout/ota.tcl
-.subckt ota_core inp inn outp outn vcm vbt vdd vss gp gn cs midp midn
 
 * input couplers
 * unit cap_mim_m3_1 4 x 4 um, C1:Cw = 7:11 gives a = 0.35 at I_T = 45 uA with the pair's Cgg
@@ -148,4 +138,4 @@ xdummy1 dummymid dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 
 xdummyc0 dummy dummy dummymid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdummyc1 dummy dummy dummymid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-.ends ota_core
+.ends ota

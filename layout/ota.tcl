@@ -1,4 +1,4 @@
-# ota_core: hand-placed layout of the drawn part of ip/ota.spice, written to build/layout/ota_core.gds
+# ota: hand-placed layout of ip/ota.spice, written to build/layout/ota.gds
 
 # pseudo-resistor sizes
 set pr1 {w 0.42 l 1 count 1}
@@ -191,7 +191,7 @@ proc tracks {y0 names} {
 
 # Stubs, tracks, trunks and their vias, once every row is placed.
 proc wire {} {
-    global rows trunk_order trunk_pitch trunk_span track_at
+    global rows trunk_order trunk_pitch trunk_span
     set seen {}
     foreach r $rows {
         foreach net [dict keys [lindex $r 0]] {
@@ -218,10 +218,7 @@ proc wire {} {
                 via2 $tx $ty
                 dict lappend trunk_span $net $ty
             }
-            set x1 [tcl::mathfunc::min {*}$xs]
-            set x2 [tcl::mathfunc::max {*}$xs]
-            rect m2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
-            dict set track_at $net [list $x1 $x2 $ty]
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$ty + 0.15}]
         }
     }
     dict for {net ys} $trunk_span {
@@ -274,9 +271,8 @@ proc mim_array {x0 y0} {
 
 drc off
 snap internal
-load ota_core
+load ota
 set stubs {}
-set track_at [dict create]
 set rows {}
 set wells {}
 set trunk_span [dict create]
@@ -383,7 +379,7 @@ dict for {net ys} $trunk_span {
 }
 
 # ports on the trunks
-foreach net {inp inn outp outn vcm vbt vdd vss gp gn cs} {
+foreach net {inp inn outp outn vcm vbt vdd vss} {
     set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
     set ty [tcl::mathfunc::min {*}[dict get $trunk_span $net]]
     box [q $tx]um [q [expr {$ty - 0.3}]]um [q $tx]um [q [expr {$ty - 0.3}]]um
@@ -391,27 +387,12 @@ foreach net {inp inn outp outn vcm vbt vdd vss gp gn cs} {
     port make
 }
 
-# well pins for the junctions one level up
-foreach net {midp midn} {
-    lassign [dict get $track_at $net] x1 x2 ty
-    box [q [expr {$x1 + 0.4}]]um [q $ty]um [q [expr {$x1 + 0.4}]]um [q $ty]um
-    label $net c metal2
-    port make
-}
-
 select top cell
 file mkdir build/layout
 cd build/layout
-save ota_core
-gds write ota_core.gds
+save ota
+gds write ota.gds
 cd ../..
-
-# wells whose junction to the substrate is simulated, for layout/ota_wells.py
-set file [open build/layout/ota_wells.txt w]
-foreach w $wells {
-    if {[lindex $w 0] ne "vdd"} { puts $file $w }
-}
-close $file
 
 if {[info exists env(OTA_DRC)]} {
     drc on

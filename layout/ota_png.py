@@ -1,4 +1,4 @@
-# Writes doc/ota_layout.png from build/layout/ota_core.gds (run by make layout-png)
+# Writes doc/ota_layout.png from build/layout/ota.gds (run by make layout-png)
 import struct
 import sys
 import zlib
@@ -39,7 +39,7 @@ view.zoom_fit()
 view.save_image(png, 700, 1100)
 
 # say in the file what drew it
-text = b"Comment\0Drawn by layout/ota_png.py from build/layout/ota_core.gds (make layout-png)"
+text = b"Comment\0Drawn by layout/ota_png.py from build/layout/ota.gds (make layout-png)"
 chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
 with open(png, "rb") as file:
     data = file.read()
