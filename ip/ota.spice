@@ -49,10 +49,16 @@ xcwn10 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xprp1 gp gp midp midp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leakage return, five times wider than xpr1 at minimum length
 xprp2 midp midp inp inp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n-well junctions as drawn, area in um2 and perim in um
+xwellp1 vss midp sky130_fd_pr__model__parasitic__diode_pd2nw area=7.814 perim=11.98
+xwellp2 vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=11.97 perim=13.84
 * corner device, minimum width
 xprn1 gn gn midn midn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leakage return, five times wider than xpr1 at minimum length
 xprn2 midn midn inn inn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n-well junctions as drawn, area in um2 and perim in um
+xwelln1 vss midn sky130_fd_pr__model__parasitic__diode_pd2nw area=7.814 perim=11.98
+xwelln2 vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=11.97 perim=13.84
 
 * input pair
 * DAC reference copy, I_T
@@ -60,6 +66,8 @@ xtail cs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9
 * 25 um2 each for 3 mV gate offset sigma, gm/Id 17 at 5.5 uA
 xinp foldn gp cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xinn foldp gn cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* pair n-well junction as drawn
+xwellcs vss cs sky130_fd_pr__model__parasitic__diode_pd2nw area=188.2 perim=64.96
 
 * folded cascode
 * Sinks and cascodes share vbn as self-cascodes of the replica below, so the fold
