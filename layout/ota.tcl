@@ -191,7 +191,7 @@ proc tracks {y0 names} {
 
 # Stubs, tracks, trunks and their vias, once every row is placed.
 proc wire {} {
-    global rows trunk_order trunk_pitch trunk_span
+    global rows trunk_order trunk_pitch trunk_span track_at
     set seen {}
     foreach r $rows {
         foreach net [dict keys [lindex $r 0]] {
@@ -218,7 +218,9 @@ proc wire {} {
                 via2 $tx $ty
                 dict lappend trunk_span $net $ty
             }
-            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$ty + 0.15}]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            rect m2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$ty + 0.15}]
+            dict set track_at $net [list $x1 $ty]
         }
     }
     dict for {net ys} $trunk_span {
@@ -273,6 +275,7 @@ drc off
 snap internal
 load ota
 set stubs {}
+set track_at [dict create]
 set rows {}
 set wells {}
 set trunk_span [dict create]
@@ -387,12 +390,39 @@ foreach net {inp inn outp outn vcm vbt vdd vss} {
     port make
 }
 
+# Labels, not ports, on every inner net, so that the extraction made here
+# keeps the schematic's names for probes and for the n-well junctions
+dict for {net at} $track_at {
+    if {$net in {inp inn outp outn vcm vbt vdd vss}} continue
+    lassign $at x ty
+    box [q [expr {$x + 0.4}]]um [q $ty]um [q [expr {$x + 0.4}]]um [q $ty]um
+    label $net c metal2
+}
+
 select top cell
 file mkdir build/layout
 cd build/layout
 save ota
 gds write ota.gds
+
+# the same extraction as signoff's, for layout/ota_wells.py
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o ota_magic.spice
 cd ../..
+
+# wells whose junction to the substrate is simulated
+set file [open build/layout/ota_wells.txt w]
+foreach w $wells {
+    if {[lindex $w 0] ne "vdd"} { puts $file $w }
+}
+close $file
 
 if {[info exists env(OTA_DRC)]} {
     drc on
