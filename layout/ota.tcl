@@ -151,18 +151,28 @@ proc chain {x y spec top bottom name} {
     return $x
 }
 
+proc chain_width {spec} {
+    expr {[dict get $spec count] * (4.47 + [dict get $spec l])}
+}
+
 # a unit with its body tap on the left
 proc placed {kind x y wf l nf d g s body} {
     tap [expr {[string match p* $kind] ? "n" : "p"}] [expr {$x + 0.25}] [expr {$y + 0.25}] $body
     return [unit $kind [expr {$x + 0.9}] $y $wf $l $nf $d $g $s]
 }
 
-# Device row: devices left to right, then m1 stubs, m2 tracks and via1s.
-# Returns the y of the top track.
+# Device row, centred under the coupler array where it fits. Returns the y
+# of its top track.
 proc row {y devices tracks {well ""}} {
-    global stubs rows wells x_devices
+    global stubs rows wells x_devices centre
     set stubs {}
-    set x $x_devices
+    set width -0.8
+    foreach spec $devices {
+        lassign $spec kind wf l nf
+        set width [expr {$width + 1.99 + $nf * ($l + 0.28)}]
+    }
+    set x [expr {max($x_devices, $centre - $width / 2)}]
+    set x0 $x
     set height 0
     foreach spec $devices {
         lassign $spec kind wf l nf d g s
@@ -171,7 +181,7 @@ proc row {y devices tracks {well ""}} {
         set height [expr {max($height, $wf)}]
     }
     if {$well ne ""} {
-        lappend wells [list $well [expr {$x_devices - 0.45}] [expr {$y - 0.45}] [expr {$x - 0.3}] [expr {$y + $height + 0.85}]]
+        lappend wells [list $well [expr {$x0 - 0.45}] [expr {$y - 0.45}] [expr {$x - 0.3}] [expr {$y + $height + 0.85}]]
     }
     return [tracks [expr {$y + $height + 1.2}] $tracks]
 }
@@ -281,6 +291,7 @@ set wells {}
 set trunk_span [dict create]
 
 # DDA tails and tail reference
+set centre [expr {$x_devices + 24.0}]
 set y 1.0
 set y [row $y {
     {nfet 8 4 4 tailp vbtail vss}
@@ -327,19 +338,19 @@ set y [row [expr {$y + 1.2}] {
     {nfetlvt 10 0.35 4 outp vbn foldp}
 } {vss outp outn vbn foldp foldn bmid}]
 
-# tail, bias copies, top sources, CMFB loads
+# tail in the middle, then CMFB loads, top sources and bias copies outwards
 set y [row [expr {$y + 2.0}] {
-    {pfet 12 1 8 cs vbt vdd}
     {pfet 12 1 1 vbn vbt vdd}
+    {pfetlvt 8 1 1 topp vcmfb vdd}
+    {pfetlvt 8 1 1 topn vcmfb vdd}
+    {pfetlvt 8 1 1 loadmid vcmfb vdd}
+    {pfetlvt 8 1 1 dummymid dummy vdd}
+    {pfet 12 1 8 cs vbt vdd}
+    {pfetlvt 8 1 1 dummymid dummy vdd}
+    {pfetlvt 8 1 1 loadmid vcmfb vdd}
+    {pfetlvt 8 1 1 topn vcmfb vdd}
+    {pfetlvt 8 1 1 topp vcmfb vdd}
     {pfet 12 1 1 vbtail vbt vdd}
-    {pfetlvt 8 1 1 topp vcmfb vdd}
-    {pfetlvt 8 1 1 topn vcmfb vdd}
-    {pfetlvt 8 1 1 loadmid vcmfb vdd}
-    {pfetlvt 8 1 1 dummymid dummy vdd}
-    {pfetlvt 8 1 1 dummymid dummy vdd}
-    {pfetlvt 8 1 1 loadmid vcmfb vdd}
-    {pfetlvt 8 1 1 topn vcmfb vdd}
-    {pfetlvt 8 1 1 topp vcmfb vdd}
 } {vdd cs vbt vbn vbtail vcmfb dummy topp topn loadmid dummymid} vdd]
 
 # top cascodes and load cascodes
@@ -354,12 +365,16 @@ set y [row [expr {$y + 0.5}] {
     {pfetlvt 8 0.35 2 outp vcmfb topp}
 } {vdd outp outn vcmfb dummy topp topn loadmid dummymid} vdd]
 
-# pseudo-resistors either side of the input pair
+# Pseudo-resistors either side of the input pair, which is centred under the
+# coupler array. The chains nearest the pair are the gate ends (xpr1).
 set y [expr {$y + 2.5}]
-set x [chain $x_devices $y $pr1 gp midp prp1]
+set pair_x [expr {$centre - 1.07 - 1.5 - (0.29 + 20 * 0.78) / 2}]
+set x [expr {$pair_x - 1.3 - [chain_width $pr1] - [chain_width $pr2]}]
+if {$x < $x_devices} { error "the pseudo-resistors do not fit left of the pair" }
 set x [chain $x $y $pr2 midp inp prp2]
+set x [chain $x $y $pr1 gp midp prp1]
 tap n [expr {$x + 0.25}] [expr {$y + 0.25}] cs
-set xr [pair [expr {$x + 1.3}] [expr {$y + 1.0}]]
+set xr [pair $pair_x [expr {$y + 1.0}]]
 lappend wells [list cs [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + 7.1}]]
 set x [expr {$xr + 3.0}]
 set x [chain $x $y $pr1 gn midn prn1]

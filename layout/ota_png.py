@@ -23,7 +23,7 @@ layers = [
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 cell_view = view.active_cellview()
 layout = cell_view.layout()
