@@ -139,10 +139,11 @@ proc pair {x y} {
 
 # pseudo-resistor chain from top to bottom, each device in an n-well on its own source
 proc chain {x y spec top bottom name} {
-    global wells
+    global wells chain_nets
     set n [dict get $spec count]
     for {set k 1} {$k <= $n} {incr k} {
         set s [expr {$k == $n ? $bottom : "${name}_$k"}]
+        if {$k < $n} { lappend chain_nets $s }
         set xr [placed pfetlvt $x $y [dict get $spec w] [dict get $spec l] 1 $top $top $s $s]
         lappend wells [list $s [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + [dict get $spec w] + 1.05}]]
         set x [expr {$xr + 3.0}]
@@ -365,21 +366,25 @@ set y [row [expr {$y + 0.5}] {
     {pfetlvt 8 0.35 2 outp vcmfb topp}
 } {vdd outp outn vcmfb dummy topp topn loadmid dummymid} vdd]
 
-# Pseudo-resistors either side of the input pair, which is centred under the
-# coupler array. The chains nearest the pair are the gate ends (xpr1).
+# pseudo-resistors, gate ends nearest the centre line
+set y [expr {$y + 2.5}]
+set chain_nets {}
+set x [expr {$centre + 1.3 - [chain_width $pr1] - [chain_width $pr2]}]
+if {$x < $x_devices} { error "the pseudo-resistors do not fit left of the centre line" }
+set x [chain $x $y $pr2 midp inp prp2]
+chain $x $y $pr1 gp midp prp1
+set x [chain [expr {$centre + 1.3}] $y $pr1 gn midn prn1]
+chain $x $y $pr2 midn inn prn2
+set height [expr {max([dict get $pr1 w], [dict get $pr2 w])}]
+set y [tracks [expr {$y + $height + 1.2}] [list gp gn midp midn inp inn {*}$chain_nets]]
+
+# input pair, centred under the coupler array
 set y [expr {$y + 2.5}]
 set pair_x [expr {$centre - 1.07 - 1.5 - (0.29 + 20 * 0.78) / 2}]
-set x [expr {$pair_x - 1.3 - [chain_width $pr1] - [chain_width $pr2]}]
-if {$x < $x_devices} { error "the pseudo-resistors do not fit left of the pair" }
-set x [chain $x $y $pr2 midp inp prp2]
-set x [chain $x $y $pr1 gp midp prp1]
-tap n [expr {$x + 0.25}] [expr {$y + 0.25}] cs
+tap n [expr {$pair_x - 1.05}] [expr {$y + 0.25}] cs
 set xr [pair $pair_x [expr {$y + 1.0}]]
-lappend wells [list cs [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + 7.1}]]
-set x [expr {$xr + 3.0}]
-set x [chain $x $y $pr1 gn midn prn1]
-set x [chain $x $y $pr2 midn inn prn2]
-set y [tracks [expr {$y + 7.6}] {gp gn cs foldp foldn midp midn inp inn}]
+lappend wells [list cs [expr {$pair_x - 1.9}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + 7.1}]]
+set y [tracks [expr {$y + 7.6}] {gp gn cs foldp foldn}]
 
 # n-wells
 foreach w $wells {
