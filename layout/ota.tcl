@@ -1,6 +1,7 @@
 # ota: hand-placed layout of ip/ota.spice, written to build/layout/ota.gds
 
-# pseudo-resistor sizes
+# pseudo-resistors: xpr1 is the corner device at minimum width, xpr2 the
+# leakage return at five times its width; count is the devices in series
 set pr1 {w 0.42 l 1 count 1}
 set pr2 {w 2 l 0.35 count 1}
 
@@ -16,15 +17,15 @@ set mim_map {
     DDDDDDDD
 }
 
-# m3 trunks, left to right; nets used in one row only get none
+# m3 trunks, left to right, for the ports and every net that joins rows
 set trunk_order {vss vdd inp inn gp gn outp outn vcm vbt cs foldp foldn vbn bmid vcmfb tailp tailn vbtail dummy topp topn loadmid dummymid}
 set trunk_pitch 0.8
 set x_devices [expr {[llength $trunk_order] * $trunk_pitch + 1.0}]
 
-proc q {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
@@ -142,12 +143,12 @@ proc chain {x y spec top bottom name} {
     global wells chain_nets
     set n [dict get $spec count]
     for {set k 1} {$k <= $n} {incr k} {
-        set s [expr {$k == $n ? $bottom : "${name}_$k"}]
-        if {$k < $n} { lappend chain_nets $s }
-        set xr [placed pfetlvt $x $y [dict get $spec w] [dict get $spec l] 1 $top $top $s $s]
-        lappend wells [list $s [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + [dict get $spec w] + 1.05}]]
+        set source [expr {$k == $n ? $bottom : "${name}_$k"}]
+        if {$k < $n} { lappend chain_nets $source }
+        set xr [placed pfetlvt $x $y [dict get $spec w] [dict get $spec l] 1 $top $top $source $source]
+        lappend wells [list $source [expr {$x - 0.6}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + [dict get $spec w] + 1.05}]]
         set x [expr {$xr + 3.0}]
-        set top $s
+        set top $source
     }
     return $x
 }
@@ -204,17 +205,17 @@ proc tracks {y0 names} {
 proc wire {} {
     global rows trunk_order trunk_pitch trunk_span track_at
     set seen {}
-    foreach r $rows {
-        foreach net [dict keys [lindex $r 0]] {
+    foreach entry $rows {
+        foreach net [dict keys [lindex $entry 0]] {
             if {$net in $seen && $net ni $trunk_order} { error "net $net spans rows but has no trunk" }
             lappend seen $net
         }
     }
-    foreach r $rows {
-        lassign $r track list
+    foreach entry $rows {
+        lassign $entry track list
         set span [dict create]
-        foreach s $list {
-            lassign $s net x y
+        foreach terminal $list {
+            lassign $terminal net x y
             set ty [dict get $track $net]
             rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
             via1 $x $ty
@@ -240,9 +241,10 @@ proc wire {} {
     }
 }
 
-# Coupler array, units on a 6 um pitch. Each bottom plate has a tab on its
-# right that takes a via2 down to its net's m2 lane; each top plate contact
-# sits under its net's m4 lane. Lanes run along each row to the trunks.
+# Coupler array. A capm must keep 1.34 um from any m3 but its own plate,
+# which with the via2 tab on the right of each plate sets the 6 um pitch.
+# The tab takes the bottom plate down to its net's m2 lane, and each top
+# plate contact sits under its net's m4 lane. Lanes run to the trunks.
 proc mim_array {x0 y0} {
     global mim_map trunk_order trunk_pitch trunk_span
     set bottom {A inp a inn W vss w vss D vss}
@@ -405,7 +407,7 @@ dict for {net ys} $trunk_span {
 foreach net {inp inn outp outn vcm vbt vdd vss} {
     set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
     set ty [tcl::mathfunc::min {*}[dict get $trunk_span $net]]
-    box [q $tx]um [q [expr {$ty - 0.3}]]um [q $tx]um [q [expr {$ty - 0.3}]]um
+    box [grid $tx]um [grid [expr {$ty - 0.3}]]um [grid $tx]um [grid [expr {$ty - 0.3}]]um
     label $net c metal3
     port make
 }
@@ -415,7 +417,7 @@ foreach net {inp inn outp outn vcm vbt vdd vss} {
 dict for {net at} $track_at {
     if {$net in {inp inn outp outn vcm vbt vdd vss}} continue
     lassign $at x ty
-    box [q [expr {$x + 0.4}]]um [q $ty]um [q [expr {$x + 0.4}]]um [q $ty]um
+    box [grid [expr {$x + 0.4}]]um [grid $ty]um [grid [expr {$x + 0.4}]]um [grid $ty]um
     label $net c metal2
 }
 
