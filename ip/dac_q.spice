@@ -5,9 +5,9 @@
 * ad, as, pd and ps assume 0.29 um of contacted diffusion beyond each gate
 
 * k = q_unit_width / 2.6 um, the ratio of each switched unit to one diode unit below.
-* Move k here only. k = 0.96 puts Q at Q code 3 and the 2 MHz code in the middle of its corners
-* and crossings (1.85 to 2.13), with 1.96 at typical.
-.param q_unit_width=2.50
+* Move k here only. k = 1.03 puts Q at Q code 3 and the 2 MHz code in the middle of its corners
+* and crossings with the extracted OTA (1.86 to 2.13), with 1.97 at typical.
+.param q_unit_width=2.68
 
 * I_T/2 copy, four fingers of the tail diode
 * Four fingers give mid four times the gm of one, so it still settles fast at FC 0 with the larger units.

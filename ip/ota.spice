@@ -3,7 +3,8 @@
 .subckt ota inp inn outp outn vcm vbt vdd vss
 
 * input couplers
-* unit cap_mim_m3_1 4 x 4 um, C1:Cw = 7:11 gives a = 0.35 at I_T = 45 uA with the pair's Cgg
+* unit cap_mim_m3_1 4 x 4 um, C1:Cw = 7:7 gives a = 0.35 at the 2 MHz code with the pair's Cgg
+* and the drawn wiring, which adds about five units to the gate
 xc1p0 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1p1 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1p2 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -18,10 +19,6 @@ xcwp3 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp4 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp5 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp6 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwp7 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwp8 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwp9 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwp10 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n0 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n1 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n2 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -36,10 +33,6 @@ xcwn3 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn4 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn5 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn6 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwn7 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwn8 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwn9 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcwn10 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * pseudo-resistors
 * Both devices of a side share one n-well on the driving net. The middle node then has no

@@ -6,15 +6,15 @@ set pr1 {w 0.42 l 2.5 count 1}
 set pr2 {w 2 l 0.35 count 1}
 
 # coupler array, top row first: A = C1p, a = C1n, W = Cwp, w = Cwn, D = dummy
+# Seven units of each kind, mirrored about the centre column, with each kind's
+# rows chosen so that its centroid sits within a fourteenth of a row of the centre
 set mim_map {
-    DDDDDDDD
-    DwwaAWWD
-    DWAwWawD
-    DwawWAWD
-    DAWaAwaD
-    DWaWwAwD
-    DWwaAWwD
-    DDDDDDDD
+    DDDDDDDDD
+    DawWAWwaD
+    DAWawaWAD
+    DwAAWAAwD
+    DWawawaWD
+    DDDDDDDDD
 }
 
 # m3 trunks, left to right, for the ports and every net that joins rows
