@@ -22,9 +22,12 @@ test: $(VENV)/installed
 signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
-# signoff's verdict is kept, and the pending list is printed whatever it was
-check: test
-	status=0; for config in $(CONFIG) signoff/ota.toml signoff/ota_lvs.toml; do \
+# every configuration in signoff/, each run whole; the worst verdict is kept and the
+# pending list is printed whatever it was
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test layout
+	status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=$$?; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -145,3 +145,47 @@ Coupler corner refused at 0 C
    coupler bench failed at ss_cold and took the gate DC error with it. The corner is now read where
    the phase of h minus its plateau falls through -45 degrees, which is exact for a first-order
    shelf and needs no flat low end.
+
+Layout
+------
+
+Divider ratio lost to wiring
+   The first drawn cell kept the 7:11 coupler ratio, and its extraction gave a = 0.285 at the
+   2 MHz code against 0.354 on the schematic, so f_c at FC 14 fell from 2.05 to 1.46 MHz. Each row
+   of the coupler array carries an m4 lane for ``gp``, ``vss`` and ``gn`` over every unit, which put
+   86 fF from each gate to ``vss``, 26 fF between the gates and 10 fF from each gate to the other
+   input. The array now holds 7:7 units, which gives a = 0.352 on the extracted cell. The rest of
+   the drop comes from the extra capacitance on ``bp`` and ``lp`` and was taken up by the fc codes
+   (16 and 43 in place of 14 and 37) and by k in ``dac_q``.
+
+n-well junctions at LVS
+   Magic extracts each n-well's capacitance to the substrate but draws no junction device, so the
+   ``diode_pd2nw`` lines of the schematic fail LVS. A netlist of the project's own that adds them
+   is refused too, because only resistors and capacitors may be added to an extraction. The
+   junctions stay in the schematic, sized as drawn, and ``make layout`` adds them to Magic's
+   extraction with the area and perimeter of each drawn well (``layout/ota_wells.py``). That
+   netlist is what every bench simulates. LVS of ``signoff/ota.toml`` stays open under a
+   ``tool:`` row, and ``signoff/ota_lvs.toml`` matches every drawn device against the schematic
+   less the junction lines. The capacitance of each well is then counted twice, once by Magic and
+   once in the junction model, which is a few femtofarads on nets that are driven. Since the pseudo-resistor
+   devices moved into the driving net's well, no junction sits on a floating node, and the gate
+   DC error no longer depends on them.
+
+Cell name taken from the path
+   Magic's ``save build/layout/ota`` named the cell after the path, so the GDS held no cell
+   ``ota``. The script changes into ``build/layout`` before it saves.
+
+Labels on vias
+   Port labels placed on a via moved onto the via layer. They now sit 0.3 um off the via.
+
+Short m3 trunks
+   Short trunks broke the m3 minimum area rule (met3.6). Every trunk now runs 0.4 um past its
+   end vias.
+
+Latch-up spacing at the pair
+   The right half of the input pair was more than 15 um from an n-tap (LU.3). A second ``cs`` tap
+   sits at the right end.
+
+Automatic net names
+   Magic's own names for inner nets broke the benches' probes on ``gp``, ``cs`` and the like.
+   Every inner net is labelled in the cell.
