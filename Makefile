@@ -44,7 +44,7 @@ CROSSINGS_RUN = signoff sim crossings/zarqbp.toml $(BENCHES) --corner $(CROSSING
 # the table is written whatever signoff sim returned, and the target keeps its status
 crossings: $(VENV)/installed
 	mkdir -p build
-	started="$$(date -u)"; status=0; \
+	started="$$(python3 doc/runs.py)"; status=0; \
 	timeout 7200 $(CROSSINGS_RUN) > build/crossings.log 2>&1 || status=$$?; \
 	python3 doc/crossings.py --config crossings/zarqbp.toml --log build/crossings.log --benches "$(BENCHES)" \
 		--corners $(CROSSINGS) --command "$(CROSSINGS_RUN)" --started "$$started" --status $$status \
@@ -59,7 +59,7 @@ MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(
 
 mc: $(VENV)/installed
 	mkdir -p build
-	started="$$(date -u)"; status=0; hot=0; \
+	started="$$(python3 doc/runs.py)"; status=0; hot=0; \
 	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
 	timeout 3600 $(MC_HOT_RUN) > build/mc_hot.log 2>&1 || hot=$$?; \
 	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md \
