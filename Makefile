@@ -13,13 +13,19 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-typ: $(VENV)/installed
+# the section's benches run the extracted OTA, built here when it is missing or older than its sources
+LAYOUT_NETLIST := build/layout/ota_extracted.spice
+
+$(LAYOUT_NETLIST): layout/ota.tcl layout/ota_wells.py ip/ota.spice
+	$(MAKE) layout
+
+typ: $(VENV)/installed $(LAYOUT_NETLIST)
 	signoff sim $(CONFIG) typ --corner tt
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed $(LAYOUT_NETLIST)
 	signoff run $(CONFIG)
 
 # every configuration in signoff/, each run whole; the worst verdict is kept and the
@@ -42,7 +48,7 @@ CROSSINGS := $(COLD_CROSSINGS),$(FF_HOT_CROSSINGS),$(FS_HOT_CROSSINGS)
 CROSSINGS_RUN = signoff sim crossings/zarqbp.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
 # the table is written whatever signoff sim returned, and the target keeps its status
-crossings: $(VENV)/installed
+crossings: $(VENV)/installed $(LAYOUT_NETLIST)
 	mkdir -p build
 	started="$$(python3 doc/runs.py)"; status=0; \
 	timeout 7200 $(CROSSINGS_RUN) > build/crossings.log 2>&1 || status=$$?; \
@@ -57,7 +63,7 @@ MC_BENCHES := offset gateoffset typ
 MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
 MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot
 
-mc: $(VENV)/installed
+mc: $(VENV)/installed $(LAYOUT_NETLIST)
 	mkdir -p build
 	started="$$(python3 doc/runs.py)"; status=0; hot=0; \
 	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \

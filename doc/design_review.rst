@@ -92,8 +92,8 @@ crossings of the specification's ranges and over 30 seeds, which gave the cases 
        inversion than ff, and the 0.42/1 corner device's V_T mismatch moved the corner by about a
        quarter per sigma on top.
      - serious
-     - The corner device is 0.42/2.5. The corner at fs_hot is 6.59 kHz, and 5.5 to 8.6 kHz over
-       30 seeds.
+     - The corner device is 0.42/2.5. On the extracted OTA the corner at fs_hot is 6.36 kHz, and
+       4.70 to 7.43 kHz over 30 seeds.
      - project corner ``fs_hot``, where every row runs; project row ``coupler_corner_mismatch``
        (30 seeds at fs_hot and 85 C); ``make crossings``; ``make mc`` at 85 C
    * - V2
@@ -102,7 +102,12 @@ crossings of the specification's ranges and over 30 seeds, which gave the cases 
        ``dac_q`` devices were about 5 um2 (4.6% sigma of I_Tq over I_T), and the damping pair runs
        at about half the integrators' current density.
      - serious
-     - See the design notes for ``dac_q`` and the Q codes.
+     - The ``dac_q`` diode is four units of 2.6/8 and each switched unit is 2.68/8, fed by a copy
+       of four tail fingers, which halves the spread of I_Tq over I_T (3.8% to 2.0%). k = 1.03
+       centres Q over the corners and crossings. On the extracted OTA Q spans 1.894 to 2.128 over
+       the six corners, 1.862 to 2.128 over the crossings, and 1.79 to 2.17 at 4.5 sigma of 300
+       seeds at tt. The damping pair still runs at half the integrators' density, because all
+       four OTAs are one drawn cell.
      - ``q_setting_2`` at every corner, project corners included; project row ``q_mismatch``
        (30 seeds at tt); ``make mc`` and ``make crossings``
    * - V3
@@ -111,7 +116,8 @@ crossings of the specification's ranges and over 30 seeds, which gave the cases 
        through the return device, which is slowest at sf and 0 C.
      - moderate
      - Both pseudo-resistor devices of a side share one n-well on the driving net, so the middle
-       node has no junction to ``vss``. The error at sf_cold is 0.002 mV.
+       node has no junction to ``vss``. The largest error is now 0.12 mV (ff_cold), with
+       0.002 mV at sf_cold.
      - project corner ``sf_cold``, where the ``gate_dc_error`` row runs
    * - V4
      - ``bias`` joined ``iref`` to ``vbn`` through an always-on nMOS with no function, because the

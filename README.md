@@ -24,47 +24,82 @@ Q = (G / G_q) sqrt(C_A / C_B). `xgin`, `xg1` and `xg2` share the tail current I_
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run signoff/zarqbp.toml`), which simulates the
-schematic with estimated wire loads at the four corners of the limits: tt (1.8 V, 27 C), ss_hot (1.7 V,
-85 C), ss_cold (1.7 V, 0 C) and ff_cold (1.9 V, 0 C). No layout is drawn yet, so no figure comes from
-an extracted netlist, and the rows that the specification asks on the extracted OTA are met on the
-schematic only.
+The figures below come from `signoff run signoff/zarqbp.toml` on commit fe45873 (the design as it
+stands), at the four corners of the limits, tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, MIM high), ss_cold
+(1.7 V, 0 C, MIM high) and ff_cold (1.9 V, 0 C, MIM low), and at two corners of the project's own,
+fs_hot (fs, 1.7 V, 85 C, MIM low) and sf_cold (sf, 1.7 V, 0 C). Every section bench runs the OTA
+as extracted from its layout in all four places, with the n-well junctions of the drawn wells. The
+bias, the two DACs, C_B and the section's wiring are not drawn and stay schematic, with estimated
+wire loads on `bp` and `lp`, so signoff labels these rows "met on the schematic".
 
 | row | limit | typical (tt) | worst | at |
 |---|---|---|---|---|
-| f_c at FC 0, Q setting 2 | at most 1.0 MHz | 0.645 MHz | 0.705 MHz | ff_cold |
-| f_c at FC 63, Q setting 2 | at least 4.0 MHz | 5.84 MHz | 5.05 MHz | ss_hot |
-| f_c at the 2 MHz code (FC 14), Q setting 2 | 1.9 to 2.1 MHz at tt | 2.038 MHz | | |
-| Q at Q setting 2 (Q code 3), 2 MHz code | 1.7 to 2.3 | 1.902 | 1.820 | ss_hot |
-| peak gain at the 2 MHz code, Q setting 2 | | 5.72 dB | | |
-| differential DC at the OTA outputs, 30 seeds | at most 200 mV | 12.1 mV | 14.4 mV | ss_cold, seed 27 |
-| HD3, 100 mVpp at 2 MHz, Q setting 1 (Q code 7) | at most -36 dBc (stretch -40) | -67.1 dBc | -59.4 dBc | ff_cold |
-| input-referred noise, 1 to 4 MHz, Q setting 2 | at most 800 uVrms (stretch 500) | 288 uVrms | 309 uVrms | ss_hot |
-| CMFB phase margin, worst loop | at least 55 deg | 74.0 deg | 73.8 deg | ff_cold |
-| power at the 4 MHz code (FC 37), Q setting 2 | at most 0.7 mW at tt | 0.503 mW | | |
-| coupler corner at 85 C | at most 20 kHz | 0.54 kHz | 7.17 kHz | ff at 85 C |
-| tone gain at 2 MHz, Q setting 2 (function) | 0 to 12 dB | 5.88 dB | 5.09 dB | ss_hot |
-| start-up after a 10 us ramp | at most 50 us | 0 us | 2.5 us | ff_cold |
-| tail V_SD minus V_dsat, FC 63, Q code 15 (project row) | at least 50 mV | 353 mV | 139 mV | ss_cold |
-| gate DC minus driving net (project row) | at most 10 mV | 0.21 mV | 4.7 mV | ss_cold |
-| gate-referred offset sigma of one OTA, 30 seeds | reported | 3.28 mV | | |
+| f_c at FC 0, Q setting 2 | at most 1.0 MHz | 0.580 MHz | 0.618 MHz | sf_cold |
+| f_c at FC 63, Q setting 2 | at least 4.0 MHz | 5.25 MHz | 4.54 MHz | fs_hot |
+| f_c at the 2 MHz code (FC 16), Q setting 2 | 1.9 to 2.1 MHz at tt | 1.996 MHz | | |
+| Q at Q setting 2 (Q code 3), 2 MHz code | 1.7 to 2.3 | 1.972 | 1.894 and 2.128 | ss_hot and fs_hot |
+| Q at Q setting 2, 30 seeds at tt (project row) | 1.7 to 2.3 | | 1.905 and 2.076 | seeds 28 and 11 |
+| differential DC at the OTA outputs, 30 seeds | at most 200 mV | 3.02 mV (seed 1) | 9.46 mV | ff_cold, seed 13 |
+| HD3, 100 mVpp at 2 MHz, Q setting 1 (Q code 7) | at most -36 dBc (stretch -40) | -68.6 dBc | -61.8 dBc | sf_cold |
+| input-referred noise, 1 to 4 MHz, Q setting 2 | at most 800 uVrms (stretch 500) | 275 uVrms | 338 uVrms | fs_hot |
+| CMFB phase margin, worst loop | at least 55 deg | 71.7 deg | 67.9 deg | fs_hot |
+| power at the 4 MHz code (FC 43), Q setting 2 | at most 0.7 mW at tt | 0.575 mW | | |
+| coupler corner at 85 C | at most 20 kHz | 0.21 kHz | 6.36 kHz | fs_hot |
+| coupler corner at 85 C, 30 seeds at fs_hot (project row) | at most 20 kHz | | 7.43 kHz | seed 21 |
+| tone gain at 2 MHz, Q setting 2 (function) | 0 to 12 dB | 5.89 dB | 5.16 dB | fs_hot |
+| start-up after a 10 us ramp | at most 50 us | 0 us | 0 us | every corner |
+| tail V_SD minus V_dsat, FC 63, Q code 15 (project row) | at least 50 mV | 347 mV | 82 mV | sf_cold |
+| gate DC minus driving net (project row) | at most 10 mV | 0.029 mV | 0.12 mV | ff_cold |
+| gate-referred offset sigma of one OTA, 30 seeds | reported | 3.31 mV | | |
 | model f_c against transistors | at most 3% | not built | | |
 
-`make mc` (300 seeds of `offset` and `gateoffset` at tt) gave a sigma of the signed differential DC of
-5.31 mV at `lp` and 3.36 mV at `bp` at FC 0 (4.84 and 3.02 mV at FC 63), against the 44 mV that the
-200 mV limit allows at 4.5 sigma, with the worst of 300 seeds at 18.8 mV. The gate-referred offset
-sigma over the same 300 seeds is 3.32 mV.
+The drawn OTA alone is judged by `signoff run signoff/ota.toml` on the same commit: DRC is clean in
+KLayout and in Magic, and the coupler corner of the extracted cell at 85 C is 6.16 kHz at fs_hot
+against at most 20 kHz (0.20 kHz at tt). Its LVS stays open, because Magic draws no device for the
+n-well junctions that the schematic holds. `signoff/ota_lvs.toml` matches every drawn device against
+the schematic less those junctions, and catches the planted layout fault.
+
+`make crossings` ran every bench once at 13 crossings of the specification's ranges (ss and sf at
+0 C and 1.7 V, ff and fs at 85 C at both supplies, ff at 0 C and 1.9 V, each with MIM low or high),
+on commit a703e36 with the same design, and no figure missed its row. The closest were f_c at FC 63
+of 4.43 MHz (fs, 85 C, 1.7 V, MIM high), Q of 1.862 (ff, 0 C, 1.9 V, MIM high) and 2.128 (fs_hot),
+the tail margin of 82 mV (sf, 0 C, MIM high) and HD3 of -60.7 dBc (sf, 0 C, MIM low). The whole
+table is in `doc/crossings.md`.
+
+`make mc` ran 300 seeds at tt on the same commit (`doc/mismatch.md`). Q at setting 2 has a sigma of
+0.042, so its 4.5-sigma span of 1.79 to 2.17 lies inside 1.7 to 2.3. The signed differential DC has
+its largest sigma at `lp` at FC 0, 5.59 mV, which spans plus and minus 26 mV at 4.5 sigma against the
+200 mV limit, and the worst of 300 seeds is 18.5 mV. The gate-referred offset sigma over the same
+seeds is 3.19 mV, and the coupler corner at 85 C spans 0.13 to 0.36 kHz at tt.
+
+## Layout
+
+![The drawn OTA](doc/ota_layout.png)
+
+`make layout` runs `layout/ota.tcl` in Magic, which draws the `ota` cell alone (77.6 x 144 um) and
+writes `build/layout/ota.gds`. The coupler array sits at the top: 7 units of C1 and 7 of Cw a side,
+each a 4 x 4 um `cap_mim_m3_1`, mirrored about the centre column and ringed by dummy units. Below it
+are the pseudo-resistors, each side's pair in one n-well on its input, and the lvt input pair with
+its ten fingers a side interdigitated about the centre and dummies at both ends, in its own n-well on
+`cs`. The rows below hold the folded cascode, the top sources, the DDA common-mode feedback and the
+local bias, each ratio drawn as repeated unit devices. Every port is labelled on metal 3 and every
+inner net on metal 2, so that the extraction keeps the schematic's names for the benches' probes.
+`make layout` also extracts the cell with Magic and adds each n-well's junction to `vss` with the
+area and perimeter measured on the drawn well (`layout/ota_wells.py`), which gives the netlist that
+every bench simulates. `make layout-png` draws the picture above with KLayout.
 
 ## Use
 
 ```
 make typ      # the typ bench at typical: prints fc_mhz, q and peak_gain_db
-make check    # pytest, then signoff run signoff/zarqbp.toml whole, then prints signoff/pending
+make check    # pytest, make layout, then signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
 Each target first builds a Python environment in `build/venv` from `requirements.txt` (NumPy and
-pytest), so these two commands are the whole set-up on a fresh machine that has the tools below.
-`.ci/run` installs the few Debian packages it uses and calls `make check`. Two targets are not part
+pytest), and `make check` draws and extracts the OTA with `make layout`, so these two commands are the
+whole set-up on a fresh machine that has the tools below. `make typ`, `make crossings` and `make mc` build the
+layout first where it is missing, since the section runs the extracted OTA. `.ci/run` installs the few Debian
+packages it uses and calls `make check`. Two targets are not part
 of CI. `make mc` runs 300 mismatch seeds of `offset`, `gateoffset` and `typ` at typical and of
 `coupler` at typical and 85 C, and writes their spread to `doc/mismatch.md`. `make crossings` runs every
 bench once at the crossings of the specification's ranges, the corners of `crossings/zarqbp.toml`
@@ -74,9 +109,10 @@ takes `SAMPLES` on the command line. Both write their table even when signoff si
 misses marked.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), together
-with ngspice and the sky130A PDK under `$PDK_ROOT`. `signoff run` simulates every bench at the four
-corners of the locked limits, with 30 mismatch seeds where a row asks for them, and holds each figure
-to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+with ngspice, Magic, netgen, KLayout (its Python module in `$PYTHON_EXE`) and the sky130A PDK under
+`$PDK_ROOT`. `signoff run` simulates every bench at the corners of each configuration, with 30 mismatch
+seeds where a row asks for them, and holds each figure to its limit. For the drawn OTA it also runs
+DRC in KLayout and Magic, LVS with netgen and a capacitance extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
 ## Ports
@@ -101,8 +137,10 @@ capacitance beside it or its f_c, Q and CMFB phase margin move.
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file: `ota`, `bias`, `dac_fc`, `dac_q`, and the section `zarqbp` |
+| `layout/` | the Magic Tcl that draws the OTA, the script that adds its well junctions to the extraction, and the one that draws its picture |
 | `benches/` | ngspice decks, their shared source and pins (`section.spice`, `pins.spice`) and the code constants (`codes.spice`) |
 | `measure/` | Python measurement code that reads the raw files (`post.py` turns each bench's files into figures) |
-| `signoff/` | the configuration, the locked limits copied from the specification, and `pending` |
+| `signoff/` | the configurations (`zarqbp.toml` for the section, `ota.toml` and `ota_lvs.toml` for the drawn OTA), the locked limits copied from the specification, and `pending` |
+| `crossings/` | the configuration of the crossings, outside CI |
 | `tests/` | pytest for `measure/`, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the crossings and mismatch tables with their generators, and the layout picture |
