@@ -140,6 +140,12 @@ Planted fault read as an error
    periods, which reads 27 to 30 dB for the oscillating section and matches the tone gain of a
    working one.
 
+Gate DC error taken for a missing unit prefix
+   With the pseudo-resistors in the driving net's well, the gate DC error fell to microvolts at
+   85 C (2.5e-5 mV at fs_hot), and signoff read such a small figure in a row of mV as one that
+   lacks its unit prefix and refused it. The post script prints the figure in mV on purpose, so
+   the ``coupler`` bench lists ``gate_dc_error_mv`` in its ``as_printed``.
+
 Coupler corner refused at 0 C
    The magnitude method needed a flat lowest decade, and at 0 C the pole sits near 0.24 Hz, so the
    coupler bench failed at ss_cold and took the gate DC error with it. The corner is now read where

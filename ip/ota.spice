@@ -38,13 +38,13 @@ xcwn6 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Both devices of a side share one n-well on the driving net. The middle node then has no
 * junction to vss, so no well leakage or gmin current flows through the return device, and
 * the gate stays on the input's DC where the lvt pMOS is slowest (sf, 0 C).
-* corner device, L 2.5 puts the coupler corner near 7 kHz at fs and 85 C, where lvt is fastest
+* corner device, L 2.5 puts the coupler corner near 6 kHz at fs and 85 C, where lvt is fastest
 xprp1 gp gp midp inp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * return device, wide and short so it adds under a tenth of the resistance
 xprp2 midp midp inp inp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * shared n-well junction as drawn, area in um2 and perim in um
 xwellp vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=36.37 perim=27.78
-* corner device, L 2.5 puts the coupler corner near 7 kHz at fs and 85 C, where lvt is fastest
+* corner device, L 2.5 puts the coupler corner near 6 kHz at fs and 85 C, where lvt is fastest
 xprn1 gn gn midn inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * return device, wide and short so it adds under a tenth of the resistance
 xprn2 midn midn inn inn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
