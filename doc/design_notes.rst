@@ -141,10 +141,10 @@ Planted fault read as an error
    working one.
 
 Gate DC error taken for a missing unit prefix
-   With the pseudo-resistors in the driving net's well, the gate DC error fell to microvolts at
-   85 C (2.5e-5 mV at fs_hot), and signoff read such a small figure in a row of mV as one that
-   lacks its unit prefix and refused it. The post script prints the figure in mV on purpose, so
-   the ``coupler`` bench lists ``gate_dc_error_mv`` in its ``as_printed``.
+   With the pseudo-resistors in the driving net's well, the largest gate DC error over the six
+   corners fell to 0.12 mV against the 10 mV limit, and signoff reported the row as not measured,
+   since a figure that far under its limit seems not to be printed in mV. The post script prints
+   it in mV on purpose, so the ``coupler`` bench lists ``gate_dc_error_mv`` in its ``as_printed``.
 
 Coupler corner refused at 0 C
    The magnitude method needed a flat lowest decade, and at 0 C the pole sits near 0.24 Hz, so the
