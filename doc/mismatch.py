@@ -6,7 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from runs import ROOT, RunError, bench_names, configuration, limit_text, provenance, row_complaints, sim_lines
+from runs import ROOT, RunError, bench_names, configuration, limit_text, provenance, row_complaints, sim_lines, within
 
 SPAN_SIGMAS = 4.5
 SIGNED_DC = ("bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
@@ -119,7 +119,7 @@ def main():
         values = benches[bench][1][name]
         mean, sigma = statistics.fmean(values), statistics.stdev(values)
         low, high = mean - SPAN_SIGMAS * sigma, mean + SPAN_SIGMAS * sigma
-        inside = bounds.get("min", low) <= low and high <= bounds.get("max", high)
+        inside = within(bounds, low) and within(bounds, high)
         limit = limit_text(row) if bounds is row else f"within plus and minus {dc_row['max']:g} {dc_row.get('unit', '')}"
         text.append(f"| {bench}.{name} | {mean:.4g} | {sigma:.4g} | {low:.4g} to {high:.4g} | {row['name']} | {limit} "
                     f"| {'met' if inside else '**MISS**'} |")
