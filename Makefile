@@ -6,7 +6,7 @@ VENV := build/venv
 # the measurement code runs from signoff's post commands, which find python3 on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ test signoff check corners crossings mc layout layout-png
+.PHONY: typ test signoff check corners crossings mc model layout layout-png
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -72,6 +72,27 @@ mc: $(VENV)/installed $(LAYOUT_NETLIST)
 		--run "$(MC_RUN)" build/mc.log build/mc $$status \
 		--run "$(MC_HOT_RUN)" build/mc_hot.log build/mc_hot $$hot || status=1; \
 	[ $$hot -eq 0 ] || status=$$hot; exit $$status
+
+# the fitted model at every corner over every code, beside transistor points at tt, outside CI
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,fs_hot,sf_cold
+AMPLITUDES := 0.1,0.2,0.4,0.6,0.8,1.0,1.2
+MODEL_RUN = signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model/sim
+POINTS_RUN = signoff sim $(CONFIG) hd3 tone --corner tt --samples 0 --at amplitude=$(AMPLITUDES) -j 3 --out build/model/transistor
+NOISE_RUN = signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/model/transistor_noise
+
+# signoff sim also judges the rows at each amplitude, so the status of the transistor points is
+# kept in their log, and the tables fail the target where a figure is missing
+model: $(VENV)/installed $(LAYOUT_NETLIST)
+	rm -rf build/model
+	mkdir -p build/model
+	started="$$(python3 doc/runs.py)"; status=0; \
+	timeout 3600 $(MODEL_RUN) > build/model/sim.log 2>&1 || status=$$?; \
+	timeout 3600 $(POINTS_RUN) > build/model/transistor.log 2>&1 || echo "signoff sim exited $$? on the transistor points" >> build/model/transistor.log; \
+	timeout 1800 $(NOISE_RUN) > build/model/transistor_noise.log 2>&1 || echo "signoff sim exited $$? on the noise run" >> build/model/transistor_noise.log; \
+	printf 'command = %s\nstarted = %s\nstatus = %s\n' "$(MODEL_RUN)" "$$started" "$$status" > build/model/run.txt; \
+	[ $$status -eq 0 ] || echo "make model: signoff sim exited $$status on the model bench, see build/model/sim.log"; \
+	python3 -m model.sweep --started "$$started" --command "$(MODEL_RUN)" --command "$(POINTS_RUN)" --command "$(NOISE_RUN)" \
+		|| status=1; exit $$status
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,0 +1,267 @@
+"""Parameters of model/zarqbp.va, fitted from the block runs of one corner."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model import ModelError, blocks
+from model.spice import codes, environment
+
+ORDER = 3
+MODEL_NAME = "zarqbp_fit"
+
+# laws of one ota against its tail current, fitted on ln I; the first set on ln of the value
+LOG_LAWS = {"g": "g", "vl": "v_l", "tau": "tau", "gcm": "g_cm", "sv": "noise", "supply": "supply"}
+LINEAR_LAWS = {"go": "g_o", "cin": "c_in", "cout": "c_out"}
+
+
+def bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def binary_weights(currents, count):
+    """Base and bit currents of a binary DAC by least squares over every code, and the worst misfit."""
+    codes_ = np.arange(currents.size)
+    matrix = np.array([[1] + bits(int(code), count) for code in codes_], dtype=float)
+    weights, *_ = np.linalg.lstsq(matrix, currents, rcond=None)
+    misfit = np.max(np.abs(matrix @ weights - currents) / currents)
+    return weights, float(misfit)
+
+
+# share of the largest current up to which the DC transfer is fitted
+TANH_SPAN = 0.9
+# half-width of the centre of the DC transfer that gives its slope
+SLOPE_WINDOW = 0.02
+
+
+def tanh_curve(x, y):
+    """Slope, V_L and V_os of y = G V_L tanh((x - V_os) / V_L), with G the curve's own slope where it crosses zero.
+
+    The fold's current sources limit the ota abruptly above about 90% of its largest current, which
+    no tanh follows. The fit stops there, so that the tanh holds the curvature that sets HD3.
+    """
+    if x.size < 10 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ModelError("the DC transfer of the ota is short or not finite")
+    rising = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
+    if rising.size != 1:
+        raise ModelError(f"the DC transfer of the ota crosses zero upwards {rising.size} times, not once")
+    k = rising[0]
+    zero = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    centre = np.abs(x - zero) <= SLOPE_WINDOW
+    if np.count_nonzero(centre) < 5:
+        raise ModelError("the DC transfer has too few points at its centre")
+    slope = float(np.polynomial.polynomial.polyfit(x[centre] - zero, y[centre], 3)[1])
+    span = float(np.max(np.abs(y)))
+    if not span > 0 or not slope > 0:
+        raise ModelError("the DC transfer of the ota does not rise")
+    kept = np.abs(y) <= TANH_SPAN * span
+
+    def residual(p):
+        v_l, v_os = p
+        return (slope * v_l * np.tanh((x[kept] - v_os) / v_l) - y[kept]) / span
+
+    result = least_squares(residual, [span / slope, 0.0], bounds=([1e-3, -0.1], [1.0, 0.1]), x_scale=[0.05, 0.001])
+    if not result.success:
+        raise ModelError(f"the tanh fit of the DC transfer failed: {result.message}")
+    v_l, v_os = result.x
+    return slope, float(v_l), float(v_os)
+
+
+def in_band(ota, norm):
+    """The ota's admittances and noise at each tail current, read at the f_c that its G gives.
+
+    f_c follows G, so a tail current whose low-frequency G is x times that of the 2 MHz code
+    is read at x times 2 MHz. The output conductance changes sign within the band, so a
+    single frequency would misplace Q at the ends of the code range.
+    """
+    currents, frequency = ota["i_t"], ota["frequency"]
+    low = ota["y21"][:, 0].real
+    reference = np.exp(np.interp(np.log(norm), np.log(currents), np.log(low)))
+    where = blocks.FIT_FREQUENCY * low / reference
+    if np.any(where < frequency[0]) or np.any(where > frequency[-1]):
+        raise ModelError("a tail current's f_c falls outside the ota's AC sweep")
+
+    def at(values, index, scale=frequency):
+        x = np.log(where[index])
+        return np.interp(x, np.log(scale), values.real) + 1j * np.interp(x, np.log(scale), values.imag)
+
+    table = {"i_t": currents, "frequency": where, "g_cm": ota["g_cm"], "supply": ota["supply"]}
+    rows = {key: [] for key in ("g", "tau", "g_o", "c_out", "c_in", "noise")}
+    for index in range(currents.size):
+        omega = 2 * np.pi * where[index]
+        y21, y11, y22 = (at(ota[name][index], index) for name in ("y21", "y11", "y22"))
+        rows["g"].append(y21.real)
+        rows["tau"].append(-np.angle(y21) / omega)
+        rows["g_o"].append(y22.real)
+        rows["c_out"].append(y22.imag / omega)
+        rows["c_in"].append(y11.imag / omega)
+        rows["noise"].append(at(ota["noise"][index], index, ota["noise_frequency"]).real)
+    table.update({key: np.array(values) for key, values in rows.items()})
+    return table
+
+
+def law(currents, values, norm, logarithmic):
+    """Coefficients c0..c3 of value (or ln value) against L = ln(I / norm), and the worst relative misfit."""
+    x = np.log(currents / norm)
+    if logarithmic:
+        if np.any(values <= 0):
+            raise ModelError("a law fitted on its logarithm holds a value that is not positive")
+        target = np.log(values)
+    else:
+        target = values
+    coefficients = np.polynomial.polynomial.polyfit(x, target, ORDER)
+    fitted = np.polynomial.polynomial.polyval(x, coefficients)
+    if logarithmic:
+        misfit = np.max(np.abs(np.exp(fitted - target) - 1))
+    else:
+        misfit = np.max(np.abs(fitted - target)) / np.max(np.abs(target))
+    return [float(c) for c in coefficients], float(misfit)
+
+
+def evaluate(coefficients, current, norm, logarithmic):
+    value = np.polynomial.polynomial.polyval(np.log(current / norm), coefficients)
+    return float(np.exp(value)) if logarithmic else float(value)
+
+
+def fit(data, reference_current, code_constants):
+    """Every model parameter, with the misfit of each law, from the block data of one corner."""
+    fc_code, q_code = code_constants["fc_2mhz"], code_constants["q_setting2"]
+    parameters, misfits = {}, {}
+
+    # reference
+    parameters["i_ref"] = reference_current
+    parameters["v_ref"] = data["dac_fc"]["v_iref"]
+
+    # dac_fc
+    main = data["dac_fc"]["i_t"]
+    weights, misfits["dac_fc"] = binary_weights(main, 6)
+    parameters["i_fc_base"] = float(weights[0])
+    for bit in range(6):
+        parameters[f"i_fc_bit{bit}"] = float(weights[bit + 1])
+    norm = float(main[fc_code])
+    parameters["i_norm"] = norm
+
+    # dac_q: share of the main tail at the 2 MHz code, then its drift over the fc codes
+    q_codes = data["dac_q"]["codes"]
+    share, misfits["dac_q"] = binary_weights(q_codes["i_tq"] / q_codes["i_t"], 4)
+    parameters["r_q_base"] = float(share[0])
+    for bit in range(4):
+        parameters[f"r_q_bit{bit}"] = float(share[bit + 1])
+    over_fc = data["dac_q"]["fc"]
+    drift = (over_fc["i_tq"] / over_fc["i_t"]) / (q_codes["i_tq"][q_code] / q_codes["i_t"][q_code])
+    parameters["q_exponent"] = float(np.polyfit(np.log(over_fc["i_t"] / norm), np.log(drift), 1)[0])
+    copy = (q_codes["supply"] - q_codes["i_tq"]) / q_codes["i_t"]
+    parameters["r_copy"] = float(np.mean(copy))
+
+    # one ota against its tail current, each law read where the section uses it
+    ota = in_band(data["ota"], norm)
+    curves = np.array([tanh_curve(data["ota"]["dc_input"], output) for output in data["ota"]["dc_output"]])
+    g_dc, v_l_dc, v_os_dc = curves.T
+    # at DC the gate follows the input, and in band it sees a = G / G_dc of it,
+    # so the linear range and the offset at the input are those at the gate over a
+    ota["v_l"] = v_l_dc * g_dc / ota["g"]
+    v_os = v_os_dc * g_dc / ota["g"]
+    currents = ota["i_t"]
+    for key, name in LOG_LAWS.items():
+        coefficients, misfits[name] = law(currents, ota[name], norm, True)
+        for index, value in enumerate(coefficients):
+            parameters[f"{key}_c{index}"] = value
+    for key, name in LINEAR_LAWS.items():
+        coefficients, misfits[name] = law(currents, ota[name], norm, False)
+        for index, value in enumerate(coefficients):
+            parameters[f"{key}_c{index}"] = value
+
+    # offsets at the 2 MHz code and Q setting 2
+    damping = float(q_codes["i_tq"][q_code])
+    offset_law, _ = law(currents, v_os, norm, False)
+    for name in ("vos_in", "vos_2", "vos_1"):
+        parameters[name] = evaluate(offset_law, norm, norm, False)
+    parameters["vos_q"] = evaluate(offset_law, damping, norm, False)
+
+    # section capacitors a side
+    capacitors = data["capacitors"]
+    parameters["c_bp"] = _pair(capacitors, "bp")
+    parameters["c_lp"] = _pair(capacitors, "lp")
+
+    for name, value in parameters.items():
+        if not np.isfinite(value):
+            raise ModelError(f"parameter {name} came out {value}")
+    summary = {
+        "i_t_2mhz_code": norm,
+        "i_tq_setting2": damping,
+        "g_2mhz_code": evaluate([parameters[f"g_c{i}"] for i in range(ORDER + 1)], norm, norm, True),
+        "a_coupling": float(np.interp(np.log(norm), np.log(currents), ota["g"] / g_dc)),
+    }
+    return parameters, misfits, summary
+
+
+def _pair(capacitors, net):
+    positive, negative = capacitors.get(f"{net}p"), capacitors.get(f"{net}n")
+    if positive is None or negative is None:
+        raise ModelError(f"the section netlist holds no capacitor on {net}p and {net}n")
+    if abs(positive - negative) > 0.01 * max(positive, negative):
+        raise ModelError(f"{net}p and {net}n carry {positive:.4g} F and {negative:.4g} F, which the model cannot split")
+    return (positive + negative) / 2
+
+
+def model_card(parameters):
+    lines = [f"* parameters fitted by model/fit.py", f".model {MODEL_NAME} zarqbp_model"]
+    lines += [f"+ {name}={value:.10g}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_blocks(folder, header, netlist):
+    code_constants = codes()
+    folder = Path(folder)
+    data = {
+        "capacitors": blocks.section_capacitors(folder / "capacitors", header),
+        "dac_fc": blocks.dac_fc(folder / "dac_fc", header, netlist),
+        "dac_q": blocks.dac_q(folder / "dac_q", header, netlist, code_constants["fc_2mhz"], code_constants["q_setting2"]),
+        "ota": blocks.ota(folder / "ota", header, netlist),
+    }
+    return data, code_constants
+
+
+def reference_current(header):
+    """The corner's iref, as the header sets it for the decks."""
+    value = None
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("iref="):
+            value = float(words[1].split("=", 1)[1])
+    if value is None:
+        raise ModelError(f"{header} sets no iref")
+    return value
+
+
+def fit_corner(folder, header, netlist):
+    """Block runs and fit in FOLDER; writes params.json and the model card, and returns them."""
+    folder = Path(folder)
+    data, code_constants = run_blocks(folder / "blocks", header, netlist)
+    parameters, misfits, summary = fit(data, reference_current(header), code_constants)
+    (folder / "params.json").write_text(json.dumps({"parameters": parameters, "misfits": misfits, "summary": summary}, indent=1) + "\n")
+    card = folder / f"{MODEL_NAME}.model"
+    card.write_text(model_card(parameters))
+    return parameters, misfits, summary, card
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="where the block runs and the fitted parameters go")
+    options = parser.parse_args(arguments)
+    paths = environment()
+    _, misfits, summary, card = fit_corner(options.folder, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"])
+    print(f"model card {card}")
+    for name, value in {**summary, **misfits}.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ModelError as error:
+        sys.exit(f"model/fit.py: {error}")

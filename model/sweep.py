@@ -1,0 +1,201 @@
+"""make model: the fitted model over every code at each corner, at large signals and over a wide band."""
+
+import argparse
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.codes import smallest_step_pct
+from model import ModelError
+from model.fit import MODEL_NAME
+from model.section import Section, in_band_noise_uvrms
+from model.spice import ROOT, codes, plots
+
+sys.path.insert(0, str(ROOT / "doc"))
+from runs import RunError, provenance, sim_lines, split_where  # noqa: E402
+
+CONFIG = "signoff/zarqbp.toml"
+AMPLITUDES = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
+RESPONSE_CODES = (0, 16, 32, 43, 63)
+NOISE_BAND = (1e3, 100e6)
+
+
+def corner_names(path=CONFIG):
+    """Corners of the configuration and of what it includes, in their order."""
+    with open(ROOT / path, "rb") as stream:
+        data = tomllib.load(stream)
+    names = []
+    includes = data.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        names += corner_names(included)
+    return names + [corner["name"] for corner in data.get("corner", [])]
+
+
+def fitted(sim, corner):
+    """The model that the bench fitted at CORNER, and the bench's own record."""
+    folder = ROOT / sim / "spec" / "model" / corner
+    card, osdi, header = folder / "fit" / f"{MODEL_NAME}.model", folder / "zarqbp.osdi", folder / "header.spice"
+    record = folder / "agreement.json"
+    for path in (card, osdi, header, record):
+        if not path.is_file():
+            raise ModelError(f"{path.relative_to(ROOT)} is missing, so the model bench did not finish at {corner}")
+    return Section(header, osdi=osdi, card=card), json.loads(record.read_text())
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def number(value, digits=6):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def transistor_points(log, bench, figure):
+    """Figure of BENCH at each amplitude of the signoff sim log, None where no figure came."""
+    points = {amplitude: None for amplitude in AMPLITUDES}
+    for name, where, _, figures in sim_lines(log, [bench]):
+        corner, settings = split_where(where)
+        amplitude = settings.get("amplitude")
+        if corner == "tt" and amplitude is not None and isinstance(figures, dict) and figure in figures:
+            for key in points:
+                if abs(key - amplitude) < 1e-9:
+                    points[key] = figures[figure]
+    return points
+
+
+def transistor_noise(folder):
+    path = ROOT / folder / "spec" / "noise" / "tt" / "noise.raw"
+    if not path.is_file():
+        return None
+    plot = plots(path.parent, path.name)[-1]
+    return plot["frequency"].real, np.abs(plot["inoise_spectrum"])
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path("build/model"))
+    parser.add_argument("--sim", default="build/model/sim")
+    parser.add_argument("--points-log", type=Path, default=Path("build/model/transistor.log"))
+    parser.add_argument("--noise", default="build/model/transistor_noise")
+    parser.add_argument("--started", required=True)
+    parser.add_argument("--command", action="append", default=[], help="each run behind the tables")
+    parser.add_argument("--table", type=Path, default=Path("doc/model.md"))
+    options = parser.parse_args(arguments)
+    out = ROOT / options.out
+    constants = codes()
+    fc_code, q1, q2 = constants["fc_2mhz"], constants["q_setting1"], constants["q_setting2"]
+    missing = []
+
+    # every code at each corner
+    agreement, fc_rows, q_rows, models = [], [], [], {}
+    for corner in corner_names():
+        model, record = fitted(options.sim, corner)
+        models[corner] = model
+        over_fc = model.responses(out / corner, "fc_codes", [(code, q2) for code in range(64)])
+        over_q = model.responses(out / corner, "q_codes", [(fc_code, code) for code in range(16)])
+        fc_rows += [[corner, code, number(r["fc_mhz"]), number(r["q"]), number(r["peak_db"], 4)] for code, r in enumerate(over_fc)]
+        q_rows += [[corner, code, number(r["fc_mhz"]), number(r["q"]), number(r["peak_db"], 4)] for code, r in enumerate(over_q)]
+        m, t, f = record["model"], record["transistors"], record["figures"]
+        agreement.append([corner, number(m["fc_mhz"]), number(t["fc_mhz"]), number(f["fc_error_pct"], 4),
+                          number(m["q"]), number(t["q"]), number(f["q_error_pct"], 4),
+                          number(m["peak_db"], 4), number(t["peak_db"], 4), number(f["peak_gain_error_db"], 3),
+                          number(smallest_step_pct([r["fc_mhz"] for r in over_fc]), 4)])
+    write_csv(out / "agreement.csv", ["corner", "fc_model_mhz", "fc_transistor_mhz", "fc_error_pct", "q_model", "q_transistor",
+                                      "q_error_pct", "peak_model_db", "peak_transistor_db", "peak_error_db", "fc_step_min_pct"], agreement)
+    write_csv(out / "fc_codes.csv", ["corner", "fc_code", "fc_mhz", "q", "peak_db"], fc_rows)
+    write_csv(out / "q_codes.csv", ["corner", "q_code", "fc_mhz", "q", "peak_db"], q_rows)
+
+    # responses at tt
+    typical = models["tt"]
+    responses = typical.responses(out / "tt", "response", [(code, q2) for code in RESPONSE_CODES])
+    write_csv(out / "response.csv", ["fc_code", "freq_hz", "gain_db"],
+              [[code, number(f, 8), number(g, 5)] for code, r in zip(RESPONSE_CODES, responses) for f, g in zip(r["frequency"], r["gain_db"])])
+
+    # large signals at tt, the model beside the transistor points
+    distortion = typical.tone(out / "tt", "hd3", fc_code, q1, AMPLITUDES)
+    gain = typical.tone(out / "tt", "gain", fc_code, q2, AMPLITUDES)
+    log = ROOT / options.points_log
+    if not log.is_file():
+        raise ModelError(f"{options.points_log} is missing, so the transistor points were not run")
+    hd3_points = transistor_points(log, "hd3", "hd3_dbc")
+    gain_points = transistor_points(log, "tone", "gain_db")
+    missing += [f"transistor HD3 at {a:g} Vpp" for a, v in hd3_points.items() if v is None]
+    missing += [f"transistor tone gain at {a:g} Vpp" for a, v in gain_points.items() if v is None]
+    rows = [["model", a, number(d["hd3_dbc"], 4), number(g["gain_db"], 4)] for a, d, g in zip(AMPLITUDES, distortion, gain)]
+    rows += [["extracted", a, number(hd3_points[a], 4), number(gain_points[a], 4)] for a in AMPLITUDES]
+    write_csv(out / "amplitude.csv", ["source", "amplitude_vpp", "hd3_dbc", "gain_db"], rows)
+
+    # noise density at tt
+    frequency, density = typical.noise(out / "tt", "noise", fc_code, q2, *NOISE_BAND)
+    rows = [["model", number(f, 8), number(1e9 * d, 5)] for f, d in zip(frequency, density)]
+    measured = transistor_noise(options.noise)
+    if measured is None:
+        missing.append("transistor noise spectrum")
+    else:
+        rows += [["extracted", number(f, 8), number(1e9 * d, 5)] for f, d in zip(*measured)]
+    write_csv(out / "noise.csv", ["source", "freq_hz", "density_nv_rthz"], rows)
+
+    table = report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, gain_points,
+                   in_band_noise_uvrms(frequency, density), None if measured is None else in_band_noise_uvrms(*measured), missing)
+    (ROOT / options.table).write_text(table)
+    if missing:
+        print("make model: no figure for " + ", ".join(missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, gain_points, noise_model, noise_transistors, missing):
+    lines = [provenance("model/sweep.py", options.command, options.started), ""]
+    lines += ["# Fitted model over every code", "",
+              "The model (model/zarqbp.va) was fitted at each corner by the model bench from block runs of",
+              "the netlist that signoff simulates, with the OTA extracted from its layout. The transistor",
+              "figures are of the whole section on the same netlist.", "",
+              "## Agreement at the 2 MHz code and Q setting 2", "",
+              "| corner | f_c model (MHz) | f_c transistors (MHz) | f_c error (%) | Q model | Q transistors | Q error (%) | peak model (dB) | peak transistors (dB) | peak error (dB) | least f_c step (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in agreement]
+    lines += ["", "## f_c at Q setting 2 against fc code (model, MHz)", ""]
+    corners = [row[0] for row in agreement]
+    shown = (0, 8, 16, 24, 31, 32, 40, 43, 48, 56, 63)
+    lines += ["| fc code | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for code in shown:
+        values = [row[2] for row in fc_rows if row[1] == code]
+        lines.append(f"| {code} | " + " | ".join(values) + " |")
+    lines += ["", "## Q at the 2 MHz code against Q code (model)", ""]
+    lines += ["| Q code | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for code in range(16):
+        values = [row[3] for row in q_rows if row[1] == code]
+        lines.append(f"| {code} | " + " | ".join(values) + " |")
+    lines += ["", "## Large signals at tt", "",
+              "HD3 is taken at Q setting 1 and the gain at Q setting 2, for a 2 MHz tone at the 2 MHz code.",
+              "The transistor points are of the section with the extracted OTA.", "",
+              "| amplitude (Vpp) | HD3 model (dBc) | HD3 transistors (dBc) | gain model (dB) | gain transistors (dB) |",
+              "|---|---|---|---|---|"]
+    for amplitude, d, g in zip(AMPLITUDES, distortion, gain):
+        lines.append(f"| {amplitude:g} | {d['hd3_dbc']:.1f} | {_text(hd3_points[amplitude], 1)} | {g['gain_db']:.2f} | {_text(gain_points[amplitude], 2)} |")
+    lines += ["", "## Noise at tt", "",
+              f"Input-referred noise from 1 to 4 MHz at the 2 MHz code and Q setting 2 is {noise_model:.0f} uVrms in the model"
+              + (f" and {noise_transistors:.0f} uVrms on the transistors." if noise_transistors is not None else ", with no transistor run."),
+              "The model's noise is white, so it holds no flicker noise below the band.", ""]
+    if missing:
+        lines += ["## Not measured", ""] + [f"- {item}" for item in missing] + [""]
+    return "\n".join(lines)
+
+
+def _text(value, digits):
+    return "not measured" if value is None else f"{value:.{digits}f}"
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (ModelError, MeasureError, RunError) as error:
+        sys.exit(f"model/sweep.py: {error}")

@@ -1,0 +1,181 @@
+// zarqbp section as four fitted transconductors around C_A and C_B
+`include "constants.vams"
+`include "disciplines.vams"
+
+module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, q0, q1, q2, q3, vdd, vss);
+    inout inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, q0, q1, q2, q3, vdd, vss;
+    electrical inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, q0, q1, q2, q3, vdd, vss;
+
+    // integrator outputs
+    electrical lpp, lpn;
+    // lagged inputs of xgin, xg2, xg1 and xgq
+    electrical lag_in, lag_2, lag_1, lag_q;
+    // input-referred noise of each transconductor, as a voltage on 1 ohm
+    electrical noise_in, noise_2, noise_1, noise_q;
+
+    // reference: iref sinks the reference current at v_ref
+    parameter real i_ref = 10e-6 from (0:inf);
+    parameter real v_ref = 0.7 from (0:inf);
+
+    // dac_fc: base and binary bit currents of the main tail at i_ref
+    parameter real i_fc_base = 3.3e-6;
+    parameter real i_fc_bit0 = 0.65e-6;
+    parameter real i_fc_bit1 = 1.3e-6;
+    parameter real i_fc_bit2 = 2.6e-6;
+    parameter real i_fc_bit3 = 5.2e-6;
+    parameter real i_fc_bit4 = 10.4e-6;
+    parameter real i_fc_bit5 = 20.8e-6;
+
+    // dac_q: damping tail as a share of the main tail, with a power law in the main tail
+    parameter real r_q_base = 0.13;
+    parameter real r_q_bit0 = 0.13;
+    parameter real r_q_bit1 = 0.26;
+    parameter real r_q_bit2 = 0.52;
+    parameter real r_q_bit3 = 1.04;
+    parameter real q_exponent = 0;
+    parameter real r_copy = 0.5;
+
+    // laws of one ota against its tail current I, in L = ln(I / i_norm)
+    parameter real i_norm = 10e-6 from (0:inf);
+    // G = exp(poly)
+    parameter real g_c0 = -11.2, g_c1 = 0.8, g_c2 = 0, g_c3 = 0;
+    // V_L = exp(poly)
+    parameter real vl_c0 = -1.6, vl_c1 = 0.1, vl_c2 = 0, vl_c3 = 0;
+    // lag of the transconductance, tau = exp(poly)
+    parameter real tau_c0 = -19.5, tau_c1 = -0.8, tau_c2 = 0, tau_c3 = 0;
+    // output conductance, poly
+    parameter real go_c0 = 0, go_c1 = 0, go_c2 = 0, go_c3 = 0;
+    // common-mode output conductance of the CMFB, exp(poly)
+    parameter real gcm_c0 = -11, gcm_c1 = 1, gcm_c2 = 0, gcm_c3 = 0;
+    // port capacitances to vss, poly
+    parameter real cin_c0 = 0.3e-12, cin_c1 = 0, cin_c2 = 0, cin_c3 = 0;
+    parameter real cout_c0 = 0.15e-12, cout_c1 = 0, cout_c2 = 0, cout_c3 = 0;
+    // input-referred white noise in V^2/Hz, exp(poly)
+    parameter real sv_c0 = -32, sv_c1 = -0.8, sv_c2 = 0, sv_c3 = 0;
+    // supply current of one ota, exp(poly)
+    parameter real supply_c0 = -10.7, supply_c1 = 1, supply_c2 = 0, supply_c3 = 0;
+
+    // input offsets
+    parameter real vos_in = 0, vos_2 = 0, vos_1 = 0, vos_q = 0;
+
+    // section capacitance to vss of bp and lp a side, less the ota ports
+    parameter real c_bp = 30e-15 from [0:inf);
+    parameter real c_lp = 2.4e-12 from (0:inf);
+
+    // width of the code pins' logic threshold
+    parameter real bit_width = 0.02 from (0:inf);
+
+    real scale, b0, b1, b2, b3, b4, b5, c0, c1, c2, c3, half;
+    real i_t, i_tq, l_t, l_q;
+    real g, vl, tau, go, gcm, cin, cout, sv, supply;
+    real g_q, vl_q, tau_q, go_q, gcm_q, cin_q, cout_q, sv_q, supply_q;
+    real i_in, i_2, i_1, i_q, v_cm_bp, v_cm_lp;
+
+    analog function real poly;
+        input c0, c1, c2, c3, x;
+        real c0, c1, c2, c3, x;
+        begin
+            poly = c0 + x * (c1 + x * (c2 + x * c3));
+        end
+    endfunction
+
+    analog begin
+        // reference and codes
+        I(iref, vss) <+ V(iref, vss) * i_ref / v_ref;
+        // floored, so that the first iterations of an operating point take no log of zero
+        scale = max(V(iref, vss), 1e-3 * v_ref) / v_ref;
+        half = 0.5 * V(vdd, vss);
+        b0 = 0.5 * (1 + tanh((V(fc0, vss) - half) / bit_width));
+        b1 = 0.5 * (1 + tanh((V(fc1, vss) - half) / bit_width));
+        b2 = 0.5 * (1 + tanh((V(fc2, vss) - half) / bit_width));
+        b3 = 0.5 * (1 + tanh((V(fc3, vss) - half) / bit_width));
+        b4 = 0.5 * (1 + tanh((V(fc4, vss) - half) / bit_width));
+        b5 = 0.5 * (1 + tanh((V(fc5, vss) - half) / bit_width));
+        c0 = 0.5 * (1 + tanh((V(q0, vss) - half) / bit_width));
+        c1 = 0.5 * (1 + tanh((V(q1, vss) - half) / bit_width));
+        c2 = 0.5 * (1 + tanh((V(q2, vss) - half) / bit_width));
+        c3 = 0.5 * (1 + tanh((V(q3, vss) - half) / bit_width));
+
+        // tail currents
+        i_t = scale * (i_fc_base + b0 * i_fc_bit0 + b1 * i_fc_bit1 + b2 * i_fc_bit2
+                       + b3 * i_fc_bit3 + b4 * i_fc_bit4 + b5 * i_fc_bit5);
+        i_tq = i_t * (r_q_base + c0 * r_q_bit0 + c1 * r_q_bit1 + c2 * r_q_bit2 + c3 * r_q_bit3)
+               * pow(i_t / i_norm, q_exponent);
+        l_t = ln(i_t / i_norm);
+        l_q = ln(i_tq / i_norm);
+
+        // xgin, xg2 and xg1 at I_T
+        g = exp(poly(g_c0, g_c1, g_c2, g_c3, l_t));
+        vl = exp(poly(vl_c0, vl_c1, vl_c2, vl_c3, l_t));
+        tau = exp(poly(tau_c0, tau_c1, tau_c2, tau_c3, l_t));
+        go = poly(go_c0, go_c1, go_c2, go_c3, l_t);
+        gcm = exp(poly(gcm_c0, gcm_c1, gcm_c2, gcm_c3, l_t));
+        cin = poly(cin_c0, cin_c1, cin_c2, cin_c3, l_t);
+        cout = poly(cout_c0, cout_c1, cout_c2, cout_c3, l_t);
+        sv = exp(poly(sv_c0, sv_c1, sv_c2, sv_c3, l_t));
+        supply = exp(poly(supply_c0, supply_c1, supply_c2, supply_c3, l_t));
+
+        // xgq at I_Tq
+        g_q = exp(poly(g_c0, g_c1, g_c2, g_c3, l_q));
+        vl_q = exp(poly(vl_c0, vl_c1, vl_c2, vl_c3, l_q));
+        tau_q = exp(poly(tau_c0, tau_c1, tau_c2, tau_c3, l_q));
+        go_q = poly(go_c0, go_c1, go_c2, go_c3, l_q);
+        gcm_q = exp(poly(gcm_c0, gcm_c1, gcm_c2, gcm_c3, l_q));
+        cin_q = poly(cin_c0, cin_c1, cin_c2, cin_c3, l_q);
+        cout_q = poly(cout_c0, cout_c1, cout_c2, cout_c3, l_q);
+        sv_q = exp(poly(sv_c0, sv_c1, sv_c2, sv_c3, l_q));
+        supply_q = exp(poly(supply_c0, supply_c1, supply_c2, supply_c3, l_q));
+
+        // input noise sources
+        I(noise_in) <+ V(noise_in);
+        I(noise_in) <+ white_noise(sv, "xgin");
+        I(noise_2) <+ V(noise_2);
+        I(noise_2) <+ white_noise(sv, "xg2");
+        I(noise_1) <+ V(noise_1);
+        I(noise_1) <+ white_noise(sv, "xg1");
+        I(noise_q) <+ V(noise_q);
+        I(noise_q) <+ white_noise(sv_q, "xgq");
+
+        // lagged inputs, v_lag (1 + s tau) = v_in + v_noise - V_os
+        I(lag_in) <+ V(lag_in) - (V(inp, inn) + V(noise_in) - vos_in) + ddt(tau * V(lag_in));
+        I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(noise_2) - vos_2) + ddt(tau * V(lag_2));
+        I(lag_1) <+ V(lag_1) - (V(lpp, lpn) + V(noise_1) - vos_1) + ddt(tau * V(lag_1));
+        I(lag_q) <+ V(lag_q) - (V(bpp, bpn) + V(noise_q) - vos_q) + ddt(tau_q * V(lag_q));
+
+        // transconductors, G V_L tanh(v / V_L) into each output a side
+        i_in = g * vl * tanh(V(lag_in) / vl);
+        i_2 = g * vl * tanh(V(lag_2) / vl);
+        i_1 = g * vl * tanh(V(lag_1) / vl);
+        i_q = g_q * vl_q * tanh(V(lag_q) / vl_q);
+
+        // bp: xgin drives it, xg1 and xgq feed back with their outputs crossed
+        I(bpp, vss) <+ -i_in + i_1 + i_q;
+        I(bpn, vss) <+ i_in - i_1 - i_q;
+        // lp: xg2
+        I(lpp, vss) <+ -i_2;
+        I(lpn, vss) <+ i_2;
+
+        // differential output conductance, g_o a side
+        I(bpp, bpn) <+ 0.5 * (2 * go + go_q) * V(bpp, bpn);
+        I(lpp, lpn) <+ 0.5 * go * V(lpp, lpn);
+
+        // CMFB of each output pair
+        v_cm_bp = 0.5 * (V(bpp, vss) + V(bpn, vss)) - V(vcm, vss);
+        v_cm_lp = 0.5 * (V(lpp, vss) + V(lpn, vss)) - V(vcm, vss);
+        I(bpp, vss) <+ (2 * gcm + gcm_q) * v_cm_bp;
+        I(bpn, vss) <+ (2 * gcm + gcm_q) * v_cm_bp;
+        I(lpp, vss) <+ gcm * v_cm_lp;
+        I(lpn, vss) <+ gcm * v_cm_lp;
+
+        // capacitance a side: the section's own, the ota outputs and the ota inputs on each net
+        I(inp, vss) <+ ddt(cin * V(inp, vss));
+        I(inn, vss) <+ ddt(cin * V(inn, vss));
+        I(bpp, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin + cin_q) * V(bpp, vss));
+        I(bpn, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin + cin_q) * V(bpn, vss));
+        I(lpp, vss) <+ ddt((c_lp + cout + cin) * V(lpp, vss));
+        I(lpn, vss) <+ ddt((c_lp + cout + cin) * V(lpn, vss));
+
+        // supply: dac_fc diode, dac_q copy and diode, four otas
+        I(vdd, vss) <+ i_t + r_copy * i_t + i_tq + 3 * supply + supply_q;
+    end
+endmodule

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from model import ModelError
+from model.fit import binary_weights, in_band, law, tanh_curve
+
+
+def dac(base, unit, bits, missing_in=None):
+    codes = np.arange(2 ** bits)
+    units = np.array([[(code >> bit) & 1 for bit in range(bits)] for code in codes]) @ (2 ** np.arange(bits))
+    currents = (base + units) * unit
+    if missing_in is not None:
+        currents = currents - unit * ((codes >> missing_in) & 1)
+    return currents
+
+
+def test_binary_weights_of_an_exact_dac():
+    weights, misfit = binary_weights(dac(5, 0.65e-6, 6), 6)
+    assert weights == pytest.approx([5 * 0.65e-6] + [0.65e-6 * 2 ** bit for bit in range(6)], rel=1e-9)
+    assert misfit < 1e-9
+
+
+def test_binary_weights_see_a_missing_unit():
+    weights, _ = binary_weights(dac(5, 1e-6, 6, missing_in=5), 6)
+    assert weights[6] == pytest.approx(31e-6)
+    # codes 31 and 32 then carry the same current
+    currents = dac(5, 1e-6, 6, missing_in=5)
+    assert currents[31] == pytest.approx(currents[32])
+
+
+@pytest.mark.parametrize("v_os", [-3e-3, 0.0, 2e-3])
+def test_tanh_curve_recovers_its_parameters(v_os):
+    x = np.arange(-0.3, 0.3001, 0.005)
+    slope, v_l = 40e-6, 0.06
+    fitted = tanh_curve(x, slope * v_l * np.tanh((x - v_os) / v_l))
+    assert fitted[0] == pytest.approx(slope, rel=1e-3)
+    assert fitted[1] == pytest.approx(v_l, rel=1e-3)
+    assert fitted[2] == pytest.approx(v_os, abs=1e-5)
+
+
+def test_tanh_curve_refuses_a_falling_or_broken_curve():
+    x = np.arange(-0.3, 0.3001, 0.005)
+    with pytest.raises(ModelError):
+        tanh_curve(x, -np.tanh(x / 0.05))
+    y = np.tanh(x / 0.05)
+    y[10] = np.nan
+    with pytest.raises(ModelError):
+        tanh_curve(x, y)
+
+
+def test_law_of_a_power_law():
+    currents = np.geomspace(1e-6, 60e-6, 17)
+    coefficients, misfit = law(currents, 2e-5 * (currents / 10e-6) ** 0.85, 10e-6, True)
+    assert coefficients[:2] == pytest.approx([np.log(2e-5), 0.85], abs=1e-9)
+    assert misfit < 1e-9
+
+
+def test_log_law_refuses_a_value_below_zero():
+    with pytest.raises(ModelError):
+        law(np.array([1e-6, 2e-6, 4e-6, 8e-6, 16e-6]), np.array([1.0, 2.0, -1.0, 4.0, 5.0]), 4e-6, True)
+
+
+def test_in_band_reads_each_current_at_the_f_c_of_its_g():
+    # G proportional to I, and an output conductance that falls through zero with frequency
+    currents = np.array([5e-6, 10e-6, 20e-6])
+    frequency = np.geomspace(1e5, 2e7, 24)
+    g = 1.5e-6 * currents / 1e-6
+    ota = {
+        "i_t": currents, "frequency": frequency, "noise_frequency": frequency,
+        "y21": np.array([np.full(frequency.size, value, dtype=complex) for value in g]),
+        "y11": np.array([2j * np.pi * frequency * 0.3e-12 for _ in g]),
+        "y22": np.array([1e-7 * (1 - frequency / 2e6) + 2j * np.pi * frequency * 0.15e-12 for _ in g]),
+        "noise": np.array([np.full(frequency.size, 1e-14) for _ in g]),
+        "g_cm": g, "supply": 2 * currents,
+    }
+    table = in_band(ota, 10e-6)
+    assert table["frequency"] == pytest.approx([1e6, 2e6, 4e6])
+    assert table["g_o"] == pytest.approx([0.5e-7, 0.0, -1e-7], abs=2e-9)
+    assert table["c_in"] == pytest.approx([0.3e-12] * 3, rel=1e-6)
+    assert table["c_out"] == pytest.approx([0.15e-12] * 3, rel=1e-6)
