@@ -68,7 +68,7 @@ mc: $(VENV)/installed $(LAYOUT_NETLIST)
 	started="$$(python3 doc/runs.py)"; status=0; hot=0; \
 	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
 	timeout 3600 $(MC_HOT_RUN) > build/mc_hot.log 2>&1 || hot=$$?; \
-	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md \
+	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md --seeds doc/mismatch_seeds.csv \
 		--run "$(MC_RUN)" build/mc.log build/mc $$status \
 		--run "$(MC_HOT_RUN)" build/mc_hot.log build/mc_hot $$hot || status=1; \
 	[ $$hot -eq 0 ] || status=$$hot; exit $$status

@@ -10,6 +10,7 @@ from runs import ROOT, RunError, bench_names, configuration, limit_text, provena
 
 SPAN_SIGMAS = 4.5
 SIGNED_DC = ("bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
+SEED_COLUMNS = (("typ", "q"), ("offset", "diff_dc_mv")) + tuple(("offset", name) for name in SIGNED_DC)
 
 
 def sample_figures(folder, bench, samples):
@@ -69,11 +70,23 @@ def spreads(log, folder, samples):
     return results
 
 
+def seed_table(benches, samples, first_line):
+    """Per-seed Q and differential DC, for the histograms of the datasheet."""
+    missing = [f"{bench}.{name}" for bench, name in SEED_COLUMNS if bench not in benches or name not in benches[bench][1]]
+    if missing:
+        raise RunError(f"the seed table needs {', '.join(missing)}, which no run printed")
+    columns = [benches[bench][1][name] for bench, name in SEED_COLUMNS]
+    lines = [f"# {first_line}", ",".join(["seed"] + [name for _, name in SEED_COLUMNS])]
+    lines += [",".join([str(seed)] + [repr(values[seed - 1]) for values in columns]) for seed in range(1, samples + 1)]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", required=True, type=int)
     parser.add_argument("--started", required=True)
     parser.add_argument("--output", required=True)
+    parser.add_argument("--seeds", required=True, help="CSV of the per-seed Q and differential DC")
     parser.add_argument("--run", nargs=4, action="append", required=True, metavar=("COMMAND", "LOG", "FOLDER", "STATUS"))
     arguments = parser.parse_args()
 
@@ -97,7 +110,8 @@ def main():
         print(f"error: mismatch: {error}", file=sys.stderr)
         return 1
 
-    text = [provenance("doc/mismatch.py", [command for command, *_ in arguments.run], arguments.started), "",
+    first_line = provenance("doc/mismatch.py", [command for command, *_ in arguments.run], arguments.started)
+    text = [first_line, "",
             "# Mismatch", "",
             f"Each bench below was run at {arguments.samples} mismatch seeds of the typical corner (seeds 1 to "
             f"{arguments.samples}). The figures come from every seed's own run, and their least, greatest and sigma "
@@ -124,7 +138,14 @@ def main():
         text.append(f"| {bench}.{name} | {mean:.4g} | {sigma:.4g} | {low:.4g} to {high:.4g} | {row['name']} | {limit} "
                     f"| {'met' if inside else '**MISS**'} |")
     (ROOT / arguments.output).write_text("\n".join(text) + "\n")
-    print(f"{arguments.output}: {sum(len(figures) for _, figures in benches.values())} figures")
+
+    # the spread table above marks what did not run, while the seed table must be whole
+    try:
+        (ROOT / arguments.seeds).write_text(seed_table(benches, arguments.samples, first_line))
+    except (RunError, OSError) as error:
+        print(f"error: mismatch: {error}", file=sys.stderr)
+        return 1
+    print(f"{arguments.output}: {sum(len(figures) for _, figures in benches.values())} figures; {arguments.seeds}: {arguments.samples} seeds")
     return 0
 
 
