@@ -1,0 +1,22 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| centre frequency at FC 0 and Q setting 2, extracted OTA | at most 1 | 0.61767 | MHz | sf_cold | 0.51454 | 0.61767 | met on the schematic |
+| centre frequency at FC 63 and Q setting 2, extracted OTA | at least 4 | 4.5385 | MHz | fs_hot | 4.5385 | 5.6774 | met on the schematic |
+| Q at Q setting 2 and the fc code nearest 2 MHz at typical | at least 1.7, at most 2.3 | 2.1284 |  | fs_hot | 1.8943 | 2.1284 | met on the schematic |
+| largest differential DC at the OTA outputs, untrimmed, FC 0 and FC 63, Q setting 2 | at most 200 | 9.4604 | mV | ff_cold sample 13 | 1.1513 | 9.4604 | met on the schematic |
+| 100 mVpp differential at 2 MHz, the 2 MHz code, Q setting 1 | at most -36 | -61.772 | dBc | sf_cold | -77.431 | -61.772 | met on the schematic |
+| input-referred noise from 1 to 4 MHz, the 2 MHz code, Q setting 2, .noise on the extracted netlist | at most 800 | 337.76 | uVrms | fs_hot | 239.95 | 337.76 | met on the schematic |
+| worst CMFB loop, the loops that share a node broken together | at least 55 | 67.934 | deg | fs_hot | 67.934 | 75.007 | met on the schematic |
+| supply power at the fc code nearest 4 MHz and Q setting 2, reference current included | at most 0.7 | 0.57506 | mW | tt | 0.57506 | 0.57506 | met on the schematic |
+| high-pass corner of the input couplers at 85 C | at most 20 | 6.3592 | kHz | fs_hot temp=85 | 0.005922 | 6.3592 | met on the schematic |
+| gate-referred offset of one OTA, reported with no limit | no limit | 3.3098 | mV | tt, sigma of 30 samples | 3.3098 | 3.3098 | measured on the schematic (stretch) |
+| hd3_stretch | at most -40 | -61.772 | dBc | sf_cold | -77.431 | -61.772 | met on the schematic (stretch) |
+| noise_stretch | at most 500 | 337.76 | uVrms | fs_hot | 239.95 | 337.76 | met on the schematic (stretch) |
+| centre frequency of the whole section at the 2 MHz code, Q setting 2 | at least 1.9, at most 2.1 | 1.996 | MHz | tt | 1.996 | 1.996 | met on the schematic |
+| gain of a 2 MHz, 100 mVpp tone through the whole section in transient, the 2 MHz code, Q setting 2 | at least 0, at most 12 | 5.1566 | dB | fs_hot | 5.1566 | 5.9814 | met on the schematic |
+| time from the end of a 10 us supply ramp from zero until a 2 MHz, 100 mVpp tone at bp stays within 1 dB of its amplitude in a run started from the operating point, the 2 MHz code, Q setting 2 | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
+| model against transistors, centre frequency at the 2 MHz code, Q setting 2 | at most 3 |  | % |  |  |  | not measured |
+| tail V_SD minus V_dsat, worst OTA, FC 63 and Q code 15 | at least 50 | 81.849 | mV | sf_cold | 81.849 | 497.72 | met on the schematic |
+| largest floating-gate DC minus its driving net, every OTA input | at most 10 | 0.12237 | mV | ff_cold | 2.5449e-05 | 0.12237 | met on the schematic |
+| high-pass corner of the input couplers at 85 C over 30 mismatch seeds | at most 20 | 7.4305 | kHz | fs_hot temp=85 sample 21 | 4.701 | 7.4305 | met on the schematic |
+| Q at Q setting 2 and the 2 MHz code over 30 mismatch seeds | at least 1.7, at most 2.3 | 1.905 |  | tt sample 28 | 1.905 | 2.0759 | met on the schematic |
