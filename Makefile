@@ -6,7 +6,7 @@ VENV := build/venv
 # the measurement code runs from signoff's post commands, which find python3 on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ test signoff check corners crossings mc layout layout-png
+.PHONY: typ test signoff check corners crossings mc layout layout-png datasheet
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -38,6 +38,27 @@ check: test layout
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 corners: signoff
+
+# the datasheet runs only the sign-off runs whose report is missing; a failed run loses its
+# report, so that the next make runs it again, and fails the target
+SIGNOFF_REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
+
+$(SIGNOFF_REPORTS) &: | $(VENV)/installed
+	$(MAKE) $(LAYOUT_NETLIST)
+	status=0; for config in $(CONFIGS); do \
+		report=build/signoff/$$(basename $$config .toml)/report.json; \
+		[ -f $$report ] && continue; \
+		signoff run $$config || { status=$$?; rm -f $$report; }; done; \
+	exit $$status
+
+# make model writes the model's tables into build/model
+MODEL_AGREEMENT := build/model/agreement.csv
+
+$(MODEL_AGREEMENT):
+	$(MAKE) model
+
+datasheet: $(VENV)/installed $(SIGNOFF_REPORTS) $(MODEL_AGREEMENT)
+	python3 doc/datasheet.py
 
 # crossings of the specification's ranges, one sample each, outside CI
 BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup
