@@ -6,7 +6,7 @@ VENV := build/venv
 # the measurement code runs from signoff's post commands, which find python3 on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ test signoff check corners crossings mc model layout layout-png
+.PHONY: typ test signoff check corners crossings mc model layout layout-png datasheet
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -39,6 +39,27 @@ check: test layout
 
 corners: signoff
 
+# the datasheet runs only the sign-off runs whose report is missing; a failed run loses its
+# report, so that the next make runs it again, and fails the target
+SIGNOFF_REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
+
+$(SIGNOFF_REPORTS) &: | $(VENV)/installed
+	$(MAKE) $(LAYOUT_NETLIST)
+	status=0; for config in $(CONFIGS); do \
+		report=build/signoff/$$(basename $$config .toml)/report.json; \
+		[ -f $$report ] && continue; \
+		signoff run $$config || { status=$$?; rm -f $$report; }; done; \
+	exit $$status
+
+# make model writes the model's tables into build/model
+MODEL_AGREEMENT := build/model/agreement.csv
+
+$(MODEL_AGREEMENT):
+	$(MAKE) model
+
+datasheet: $(VENV)/installed $(SIGNOFF_REPORTS) $(MODEL_AGREEMENT)
+	python3 doc/datasheet.py
+
 # crossings of the specification's ranges, one sample each, outside CI
 BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup
 COLD_CROSSINGS := ss_cold,ss_cold_mim_low,sf_cold_mim_low,sf_cold_mim_high,ff_cold_mim_high
@@ -68,7 +89,7 @@ mc: $(VENV)/installed $(LAYOUT_NETLIST)
 	started="$$(python3 doc/runs.py)"; status=0; hot=0; \
 	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
 	timeout 3600 $(MC_HOT_RUN) > build/mc_hot.log 2>&1 || hot=$$?; \
-	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md \
+	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md --seeds doc/mismatch_seeds.csv \
 		--run "$(MC_RUN)" build/mc.log build/mc $$status \
 		--run "$(MC_HOT_RUN)" build/mc_hot.log build/mc_hot $$hot || status=1; \
 	[ $$hot -eq 0 ] || status=$$hot; exit $$status
