@@ -46,7 +46,7 @@ MODEL_FILES = {
 }
 TEXT_COLUMNS = {"corner", "source", "row", "where", "unit", "netlist"}
 EMPTY_ALLOWED = {"amplitude.csv": ("hd3_dbc", "gain_db")}
-MODEL_ROWS = {"model.fc_error_pct": "fc_error_pct"}
+MODEL_ROWS = {"model.fc_error_pct": "fc_error_pct", "model.fc_step_min_pct": "fc_step_min_pct"}
 SEED_COLUMNS = ("seed", "q", "diff_dc_mv", "bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
 EXTRACTED_SECTION = "section with the extracted OTA"
 
@@ -633,8 +633,8 @@ class Plots:
         return path.name
 
 
-def plain_log(axis):
-    axis.set_major_locator(ticker.LogLocator(subs=(1, 2, 5)))
+def plain_log(axis, subs=(1, 2, 5)):
+    axis.set_major_locator(ticker.LogLocator(subs=subs))
     axis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
     axis.set_minor_formatter(ticker.NullFormatter())
 
@@ -724,7 +724,8 @@ def draw_plots(plots, section, record, tables, seeds, codes, noise, corners):
     axes.axvspan(1, 4, color="grey", alpha=0.1, label="1 to 4 MHz, integrated by the noise row")
     axes.set(xlabel="frequency (MHz)", ylabel="input-referred noise (nV/rtHz)",
              title=f"Input-referred noise density at tt, FC {codes['fc_2mhz']}, Q setting 2")
-    plain_log(axes.xaxis)
+    # the model's sweep spans five decades, where 2 and 5 would crowd the labels
+    plain_log(axes.xaxis, subs=(1,))
     plain_log(axes.yaxis)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)

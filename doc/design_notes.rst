@@ -195,3 +195,52 @@ Latch-up spacing at the pair
 Automatic net names
    Magic's own names for inner nets broke the benches' probes on ``gp``, ``cs`` and the like.
    Every inner net is labelled in the cell.
+
+Behavioural model
+-----------------
+
+``model/zarqbp.va`` describes the section as its four transconductors. Each one drives
+G V_L tanh((v_in - V_os) / V_L) into its output pair, through a lag of time constant tau, with an
+output conductance g_o a side, the input capacitance and output capacitance of one ``ota`` on its
+nets, a common-mode conductance for its CMFB and a white input-referred noise. ``xgin``, ``xg2`` and
+``xg1`` take I_T = I_base + sum of the ``dac_fc`` bit currents, and ``xgq`` takes I_T times the
+``dac_q`` share of its code. Each law of one ``ota`` (G, V_L, tau, g_o, g_cm, C_in, C_out, the noise
+density and the supply current) is a cubic in ln(I / I_norm), with I_norm the tail current of the
+2 MHz code. C_B and the wiring on ``bp`` and ``lp`` are the section's own capacitors, read from
+``ip/zarqbp.spice`` and simulated with the corner's MIM model.
+
+``model/fit.py`` takes every parameter from block runs at the corner, through the header and netlist
+that signoff hands the model bench. These are the currents of ``dac_fc`` at all 64 codes and of
+``dac_q`` at all 16 Q codes and all fc codes, and one extracted ``ota`` at 17 tail currents from
+1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode. At each current we run AC from 100 kHz to
+20 MHz with the inputs or the outputs driven differentially, AC at 1 kHz with the outputs driven in
+common mode, a DC sweep of the differential input and ``.noise``. The model bench then runs the
+compiled model and the transistor section at the 2 MHz code and Q setting 2, and sweeps every fc code
+with the model.
+
+The fit met three failures on the way, each at tt in scratch runs of the bench.
+
+Laws over too wide a range
+   Over 0.3 to 60 uA, the cubic for G missed the simulated G by up to 6.8% at the ends, because G
+   goes from weak to moderate inversion there. No code needs less than 1.7 uA (``xgq`` at FC 0 and
+   Q setting 2), so the sweep now starts at 1 uA, and the worst misfit of G is 0.4%.
+
+Laws read at one frequency
+   Reading every admittance at 2 MHz put Q at FC 0 4.7% above the transistors (2.093 against 1.999),
+   although f_c agreed within 0.9%. The real part of the output admittance falls through zero between
+   1 and 4 MHz, so at 0.58 MHz the outputs damp more than they do at 2 MHz. Each tail current is now
+   read at the f_c that its G gives (2 MHz times G over the G of the 2 MHz code), and Q at FC 0 agrees
+   within 0.3%.
+
+V_L from the whole DC curve
+   A tanh fitted over the whole DC transfer gave HD3 of -59.8 dBc at 100 mVpp and Q setting 1,
+   against -68.6 dBc on the transistors. The fold's current sources limit the ``ota`` abruptly at
+   about 0.27 I_T, and a tanh that follows that limit has too much curvature near zero. The fit now
+   holds the curve's own slope at its zero crossing and stops at 90% of its largest current, which
+   puts V_L at the gate near 126 mV at 13 uA, against about 70 mV before, and HD3 at -68.2 dBc. Above
+   about 0.6 Vpp the model then compresses less than the transistors, because its tanh saturates at
+   G V_L, which is above the real limit.
+
+The DC sweep gives V_L and V_os at the gate, since the pseudo-resistors return each gate to its
+input's DC. In band the gate sees a = G / G_dc of the input, so the model's V_L and V_os are those at
+the gate over a. The fit reads a = 0.354 at tt at the 2 MHz code, as the coupler design intends.

@@ -162,18 +162,11 @@ def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, ga
               "| corner | f_c model (MHz) | f_c transistors (MHz) | f_c error (%) | Q model | Q transistors | Q error (%) | peak model (dB) | peak transistors (dB) | peak error (dB) | least f_c step (%) |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in agreement]
-    lines += ["", "## f_c at Q setting 2 against fc code (model, MHz)", ""]
     corners = [row[0] for row in agreement]
-    shown = (0, 8, 16, 24, 31, 32, 40, 43, 48, 56, 63)
-    lines += ["| fc code | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
-    for code in shown:
-        values = [row[2] for row in fc_rows if row[1] == code]
-        lines.append(f"| {code} | " + " | ".join(values) + " |")
-    lines += ["", "## Q at the 2 MHz code against Q code (model)", ""]
-    lines += ["| Q code | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
-    for code in range(16):
-        values = [row[3] for row in q_rows if row[1] == code]
-        lines.append(f"| {code} | " + " | ".join(values) + " |")
+    for title, column in (("f_c (MHz)", 2), ("Q", 3), ("peak gain (dB)", 4)):
+        lines += ["", f"## {title} at Q setting 2 against fc code (model)", ""] + code_table("fc code", fc_rows, column, corners)
+    for title, column in (("Q", 3), ("f_c (MHz)", 2), ("peak gain (dB)", 4)):
+        lines += ["", f"## {title} at the 2 MHz code against Q code (model)", ""] + code_table("Q code", q_rows, column, corners)
     lines += ["", "## Large signals at tt", "",
               "HD3 is taken at Q setting 1 and the gain at Q setting 2, for a 2 MHz tone at the 2 MHz code.",
               "The transistor points are of the section with the extracted OTA.", "",
@@ -188,6 +181,15 @@ def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, ga
     if missing:
         lines += ["## Not measured", ""] + [f"- {item}" for item in missing] + [""]
     return "\n".join(lines)
+
+
+def code_table(label, rows, column, corners):
+    """One figure of a code sweep, a row per code and a column per corner."""
+    values = {(row[0], row[1]): row[column] for row in rows}
+    count = max(row[1] for row in rows) + 1
+    lines = [f"| {label} | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    lines += [f"| {code} | " + " | ".join(values[(corner, code)] for corner in corners) + " |" for code in range(count)]
+    return lines
 
 
 def _text(value, digits):

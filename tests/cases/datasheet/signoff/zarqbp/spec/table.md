@@ -16,6 +16,7 @@
 | gain of a 2 MHz, 100 mVpp tone through the whole section in transient, the 2 MHz code, Q setting 2 | at least 0, at most 12 | 5.1566 | dB | fs_hot | 5.1566 | 5.9814 | met on the schematic |
 | time from the end of a 10 us supply ramp from zero until a 2 MHz, 100 mVpp tone at bp stays within 1 dB of its amplitude in a run started from the operating point, the 2 MHz code, Q setting 2 | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
 | model against transistors, centre frequency at the 2 MHz code, Q setting 2 | at most 3 |  | % |  |  |  | not measured |
+| smallest rise of the model's f_c between neighbouring fc codes, Q setting 2, a fifth of the ideal step at FC 63 | at least 0.25 | 1.099 | % | fs_hot | 1.099 | 1.23 | met on the schematic |
 | tail V_SD minus V_dsat, worst OTA, FC 63 and Q code 15 | at least 50 | 81.849 | mV | sf_cold | 81.849 | 497.72 | met on the schematic |
 | largest floating-gate DC minus its driving net, every OTA input | at most 10 | 0.12237 | mV | ff_cold | 2.5449e-05 | 0.12237 | met on the schematic |
 | high-pass corner of the input couplers at 85 C over 30 mismatch seeds | at most 20 | 7.4305 | kHz | fs_hot temp=85 sample 21 | 4.701 | 7.4305 | met on the schematic |
