@@ -31,9 +31,8 @@ def compile_model(folder):
 def fitted_model(folder, header, netlist):
     """Block runs, fit and compiled model in FOLDER, as the section that they describe."""
     folder = Path(folder)
-    _, misfits, summary, card = fit_corner(folder / "fit", header, netlist)
-    osdi = compile_model(folder)
-    return Section(header, osdi=osdi, card=card), misfits, summary
+    card = fit_corner(folder / "fit", header, netlist)[-1]
+    return Section(header, osdi=compile_model(folder), card=card)
 
 
 def main():
@@ -42,7 +41,7 @@ def main():
     constants = codes()
     point = (constants["fc_2mhz"], constants["q_setting2"])
 
-    model, _, _ = fitted_model(folder, header, netlist)
+    model = fitted_model(folder, header, netlist)
     sweep = model.responses(folder / "model", "fc_codes", [(code, point[1]) for code in FC_CODES])
     modelled = sweep[point[0]]
     transistors = Section(header, netlist=netlist).responses(folder / "transistors", "typ", [point])[0]

@@ -166,14 +166,11 @@ def fit(data, reference_current, code_constants):
     ota["v_l"] = v_l_dc * g_dc / ota["g"]
     v_os = v_os_dc * g_dc / ota["g"]
     currents = ota["i_t"]
-    for key, name in LOG_LAWS.items():
-        coefficients, misfits[name] = law(currents, ota[name], norm, True)
-        for index, value in enumerate(coefficients):
-            parameters[f"{key}_c{index}"] = value
-    for key, name in LINEAR_LAWS.items():
-        coefficients, misfits[name] = law(currents, ota[name], norm, False)
-        for index, value in enumerate(coefficients):
-            parameters[f"{key}_c{index}"] = value
+    for laws, logarithmic in ((LOG_LAWS, True), (LINEAR_LAWS, False)):
+        for key, name in laws.items():
+            coefficients, misfits[name] = law(currents, ota[name], norm, logarithmic)
+            for index, value in enumerate(coefficients):
+                parameters[f"{key}_c{index}"] = value
 
     # offsets at the 2 MHz code and Q setting 2
     damping = float(q_codes["i_tq"][q_code])

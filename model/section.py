@@ -5,17 +5,16 @@ from pathlib import Path
 import numpy as np
 
 from measure import bandpass, noise, spectrum
+from measure.post import MEASURED_CYCLES, TONE, section_response, tone_record
 from model import ModelError
 from model.fit import MODEL_NAME
 from model.spice import ROOT, plots, run, section_subcircuit
 
 SWEEP = "dec 100 100k 100meg"
 PORTS = "inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 q0 q1 q2 q3 vdd vss"
-TONE = 2e6
 # 256 points a period, 12 periods to settle and 8 to measure, as the transistor benches
 TONE_STEP = 1 / (256 * TONE)
 TONE_STOP = 20 / TONE
-MEASURED_CYCLES = 8
 
 
 def corner_parameters(header):
@@ -71,9 +70,7 @@ set num_threads=1
         run(folder, name, text)
         results = []
         for index in range(len(points)):
-            plot = plots(folder, f"{name}_{index}.raw")[-1]
-            frequency = plot["frequency"].real
-            h = plot["v(bpp)"] - plot["v(bpn)"]
+            frequency, h = section_response(Path(folder), f"{name}_{index}.raw")
             fc, q, peak = bandpass.figures(frequency, h)
             results.append({"fc_mhz": fc / 1e6, "q": q, "peak_db": peak, "frequency": frequency, "gain_db": 20 * np.log10(np.abs(h))})
         return results
@@ -90,10 +87,7 @@ set num_threads=1
         run(folder, name, self.deck(f"zarqbp {self.source} tone", parameters, "".join(steps)))
         results = []
         for index in range(len(amplitudes)):
-            plot = plots(folder, f"{name}_{index}.raw")[-1]
-            time = plot["time"].real
-            output = (plot["v(bpp)"] - plot["v(bpn)"]).real
-            source = (plot["v(inp)"] - plot["v(inn)"]).real
+            time, source, output = tone_record(Path(folder), f"{name}_{index}.raw")
             results.append({"hd3_dbc": spectrum.hd3_dbc(time, output, TONE, MEASURED_CYCLES),
                             "gain_db": spectrum.rms_gain_db(time, source, output, TONE, MEASURED_CYCLES)})
         return results

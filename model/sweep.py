@@ -4,7 +4,6 @@ import argparse
 import csv
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,23 +16,12 @@ from model.section import Section, in_band_noise_uvrms
 from model.spice import ROOT, codes, plots
 
 sys.path.insert(0, str(ROOT / "doc"))
-from runs import RunError, provenance, sim_lines, split_where  # noqa: E402
+from runs import RunError, configuration, provenance, sim_lines, split_where  # noqa: E402
 
 CONFIG = "signoff/zarqbp.toml"
 AMPLITUDES = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 RESPONSE_CODES = (0, 16, 32, 43, 63)
 NOISE_BAND = (1e3, 100e6)
-
-
-def corner_names(path=CONFIG):
-    """Corners of the configuration and of what it includes, in their order."""
-    with open(ROOT / path, "rb") as stream:
-        data = tomllib.load(stream)
-    names = []
-    includes = data.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        names += corner_names(included)
-    return names + [corner["name"] for corner in data.get("corner", [])]
 
 
 def fitted(sim, corner):
@@ -96,7 +84,7 @@ def main(arguments):
 
     # every code at each corner
     agreement, fc_rows, q_rows, models = [], [], [], {}
-    for corner in corner_names():
+    for corner in configuration(CONFIG)[0]:
         model, record = fitted(options.sim, corner)
         models[corner] = model
         over_fc = model.responses(out / corner, "fc_codes", [(code, q2) for code in range(64)])
