@@ -13,19 +13,20 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the section's benches run the extracted OTA, built here when it is missing or older than its sources
-LAYOUT_NETLIST := build/layout/ota_extracted.spice
+# the section's benches run the OTA as signoff extracts it from this GDS, built here when it is
+# missing or older than its script
+LAYOUT_GDS := build/layout/ota.gds
 
-$(LAYOUT_NETLIST): layout/ota.tcl layout/ota_wells.py ip/ota.spice
+$(LAYOUT_GDS): layout/ota.tcl
 	$(MAKE) layout
 
-typ: $(VENV)/installed $(LAYOUT_NETLIST)
+typ: $(VENV)/installed $(LAYOUT_GDS)
 	signoff sim $(CONFIG) typ --corner tt
 
 test: $(VENV)/installed
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/installed $(LAYOUT_NETLIST)
+signoff: $(VENV)/installed $(LAYOUT_GDS)
 	signoff run $(CONFIG)
 
 # every configuration in signoff/, each run whole; the worst verdict is kept and the
@@ -44,7 +45,7 @@ corners: signoff
 SIGNOFF_REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
 
 $(SIGNOFF_REPORTS) &: | $(VENV)/installed
-	$(MAKE) $(LAYOUT_NETLIST)
+	$(MAKE) $(LAYOUT_GDS)
 	status=0; for config in $(CONFIGS); do \
 		report=build/signoff/$$(basename $$config .toml)/report.json; \
 		[ -f $$report ] && continue; \
@@ -69,7 +70,7 @@ CROSSINGS := $(COLD_CROSSINGS),$(FF_HOT_CROSSINGS),$(FS_HOT_CROSSINGS)
 CROSSINGS_RUN = signoff sim crossings/zarqbp.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
 # the table is written whatever signoff sim returned, and the target keeps its status
-crossings: $(VENV)/installed $(LAYOUT_NETLIST)
+crossings: $(VENV)/installed $(LAYOUT_GDS)
 	mkdir -p build
 	started="$$(python3 doc/runs.py)"; status=0; \
 	timeout 7200 $(CROSSINGS_RUN) > build/crossings.log 2>&1 || status=$$?; \
@@ -84,7 +85,7 @@ MC_BENCHES := offset gateoffset typ
 MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
 MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot
 
-mc: $(VENV)/installed $(LAYOUT_NETLIST)
+mc: $(VENV)/installed $(LAYOUT_GDS)
 	mkdir -p build
 	started="$$(python3 doc/runs.py)"; status=0; hot=0; \
 	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
@@ -103,7 +104,7 @@ NOISE_RUN = signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/mode
 
 # signoff sim also judges the rows at each amplitude, so the status of the transistor points is
 # kept in their log, and the tables fail the target where a figure is missing
-model: $(VENV)/installed $(LAYOUT_NETLIST)
+model: $(VENV)/installed $(LAYOUT_GDS)
 	rm -rf build/model
 	mkdir -p build/model
 	started="$$(python3 doc/runs.py)"; status=0; \
@@ -122,10 +123,7 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s build/layout/ota.gds -a -s build/layout/ota_wells.txt || { tail -20 build/layout/magic.log; exit 1; }
-	timeout 120 $${PYTHON_EXE:-python3} layout/ota_wells.py build/layout/ota.gds build/layout/ota_wells.txt \
-		build/layout/ota_magic.spice build/layout/ota_extracted.spice
-	grep -v parasitic__diode_pd2nw ip/ota.spice >build/layout/ota_lvs.spice
+	test -s build/layout/ota.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 layout-png: layout
 	timeout 300 $${PYTHON_EXE:-python3} layout/ota_png.py build/layout/ota.gds doc/ota_layout.png

@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, raw
 
 SECTION = "signoff/zarqbp.toml"
-OTA_CONFIGS = ("signoff/ota.toml", "signoff/ota_lvs.toml")
+OTA_CONFIGS = ("signoff/ota.toml",)
 LIMITS = "signoff/zarqbp.limits.toml"
 FC_CODES = range(64)
 Q_CODES = range(16)
@@ -242,9 +242,9 @@ class SignoffRun:
         if row["figure"] in MODEL_ROWS:
             return "model"
         if netlists == {"schematic"}:
-            return EXTRACTED_SECTION if "extracted" in self.cells.get("ota", {}) else "schematic"
+            return EXTRACTED_SECTION if "layout" in self.cells.get("ota", {}) else "schematic"
         if netlists == {"layout"}:
-            return "extracted OTA, " + ("as make layout extracts it" if "extracted" in self.library else "as signoff extracts it")
+            return "extracted OTA"
         raise RunError(f"{self.name}: row {row['name']} has the netlist labels {sorted(netlists)}")
 
     def when(self):
@@ -487,8 +487,8 @@ def specification_text(section, ota_runs, agreement, record):
             f"Every row of the specification and of the project's own rows is given here with its source and the run "
             f"that made it, and then at each corner: {corner_text}. A row judged over mismatch seeds gives the least "
             "and greatest of its seeds at each corner, and a row held at fewer corners leaves the others empty.", "",
-            "The section's benches run the OTA as extracted from its layout in all four places, with the n-well "
-            "junctions of the drawn wells, while the bias, the two DACs, C_B and the section's wiring are schematic. "
+            "The section's benches run the OTA as signoff extracts it from its layout in all four places, while the "
+            "bias, the two DACs, C_B and the section's wiring are schematic. "
             "signoff labels the section's rows \"met on the schematic\" because the bias, the DACs and C_B are "
             "schematic, while the OTA in all four places is the extracted one.", "",
             *describe, "", *values, "", *notes, *([""] if notes else [])]

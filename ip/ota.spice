@@ -42,14 +42,10 @@ xcwn6 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xprp1 gp gp midp inp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * return device, wide and short so it adds under a tenth of the resistance
 xprp2 midp midp inp inp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* shared n-well junction as drawn, area in um2 and perim in um
-xwellp vss inp sky130_fd_pr__model__parasitic__diode_pd2nw area=36.37 perim=27.78
 * corner device, L 2.5 puts the coupler corner near 6 kHz at fs and 85 C, where lvt is fastest
 xprn1 gn gn midn inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * return device, wide and short so it adds under a tenth of the resistance
 xprn2 midn midn inn inn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* shared n-well junction as drawn, area in um2 and perim in um
-xwelln vss inn sky130_fd_pr__model__parasitic__diode_pd2nw area=36.37 perim=27.78
 
 * input pair
 * DAC reference copy, I_T
@@ -57,8 +53,6 @@ xtail cs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9
 * 25 um2 each for 3 mV gate offset sigma, gm/Id 17 at 5.5 uA
 xinp foldn gp cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xinn foldp gn cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* pair n-well junction as drawn
-xwellcs vss cs sky130_fd_pr__model__parasitic__diode_pd2nw area=188.2 perim=64.96
 
 * folded cascode
 * Sinks and cascodes share vbn as self-cascodes of the replica below, so the fold

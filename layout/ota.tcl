@@ -418,8 +418,8 @@ foreach net {inp inn outp outn vcm vbt vdd vss} {
     port make
 }
 
-# Labels, not ports, on every inner net, so that the extraction made here
-# keeps the schematic's names for probes and for the n-well junctions
+# Labels, not ports, on every inner net, so that the extraction keeps the
+# schematic's names for the benches' probes
 dict for {net at} $track_at {
     if {$net in {inp inn outp outn vcm vbt vdd vss}} continue
     lassign $at x ty
@@ -432,25 +432,7 @@ file mkdir build/layout
 cd build/layout
 save ota
 gds write ota.gds
-
-# the same extraction as signoff's, for layout/ota_wells.py
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o ota_magic.spice
 cd ../..
-
-# wells whose junction to the substrate is simulated
-set file [open build/layout/ota_wells.txt w]
-foreach w $wells {
-    if {[lindex $w 0] ne "vdd"} { puts $file $w }
-}
-close $file
 
 if {[info exists env(OTA_DRC)]} {
     drc on
