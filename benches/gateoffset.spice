@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 xbias iref vdd 0 bias
 xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
 * outputs crossed back to the inputs
-xdut outn outp outp outn vcm vbt vdd 0 ota
+xdut outn outp outn outp outn outp outp outn vcm vbt vdd 0 ota
 cloadp outp 0 2p
 cloadn outn 0 2p
 

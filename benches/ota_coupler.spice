@@ -18,15 +18,15 @@ vinn sourcen 0 dc {vcm} ac 0.5 180
 rsourcep sourcep inp 25
 rsourcen sourcen inn 25
 
-xdut inp inn outp outn vcm vbt vdd 0 ota
+xdut inp inn inp inn inp inn outp outn vcm vbt vdd 0 ota
 
 * bp load of the section
 cloadp outp 0 2p
 cloadn outn 0 2p
 * The section hangs the inputs of xg2 (on vbt) and xgq (on vbq) on bp, so two whole copies load
 * the outputs here. Their outputs are held at vcm, which sets their pairs where they sit in the section.
-xloadg2 outp outn heldp heldn vcm vbt vdd 0 ota
-xloadgq outp outn heldp heldn vcm vbq vdd 0 ota
+xloadg2 outp outn outp outn outp outn heldp heldn vcm vbt vdd 0 ota
+xloadgq outp outn 0 0 0 0 heldp heldn vcm vbq vdd 0 ota
 vheldp heldp 0 {vcm}
 vheldn heldn 0 {vcm}
 

@@ -5,9 +5,9 @@
 * ad, as, pd and ps assume 0.29 um of contacted diffusion beyond each gate
 
 * k = q_unit_width / 2.6 um, the ratio of each switched unit to one diode unit below.
-* Move k here only. k = 1.03 puts Q at Q code 3 and the 2 MHz code in the middle of its corners
-* and crossings with the extracted OTA (1.86 to 2.13), with 1.97 at typical.
-.param q_unit_width=2.68
+* Move k here only. k = 1 gives the damping tail I_T at Q code 7, where its cell runs at the
+* integrators' current density and Q is set by the coupler segments alone.
+.param q_unit_width=2.6
 
 * I_T/2 copy, four fingers of the tail diode
 * Four fingers give mid four times the gm of one, so it still settles fast at FC 0 with the larger units.

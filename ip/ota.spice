@@ -1,17 +1,18 @@
 * ota: capacitively coupled folded-cascode OTA with DDA common-mode feedback
 
-.subckt ota inp inn outp outn vcm vbt vdd vss
+.subckt ota inp inn inbp inbn incp incn outp outn vcm vbt vdd vss
 
 * input couplers
-* unit cap_mim_m3_1 4 x 4 um, C1:Cw = 7:7 gives a = 0.35 at the 2 MHz code with the pair's Cgg
-* and the drawn wiring, which adds about five units to the gate
+* unit cap_mim_m3_1 4 x 4 um, C1 of six units against eight of Cw, so a is near 0.3 with the
+* pair's Cgg and the drawn wiring. C1 is split into segments of 3, 1 and 2 units on inp, inbp
+* and incp (n side alike). The section ties each segment to the input or to vss, which sets the
+* OTA's share of a at 6, 4 or 3 sixths while C_T and the pair's current density stay the same.
 xc1p0 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1p1 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1p2 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1p3 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1p4 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1p5 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1p6 gp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1p3 gp inbp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1p4 gp incp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1p5 gp incp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp0 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp1 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp2 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -19,13 +20,13 @@ xcwp3 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp4 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp5 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwp6 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcwp7 gp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n0 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n1 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n2 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n3 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n4 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n5 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n6 gn inn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1n3 gn inbn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1n4 gn incn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc1n5 gn incn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn0 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn1 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn2 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -33,17 +34,18 @@ xcwn3 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn4 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn5 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcwn6 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcwn7 gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * pseudo-resistors
 * Both devices of a side share one n-well on the driving net. The middle node then has no
 * junction to vss, so no well leakage or gmin current flows through the return device, and
 * the gate stays on the input's DC where the lvt pMOS is slowest (sf, 0 C).
-* corner device, L 2.5 puts the coupler corner near 6 kHz at fs and 85 C, where lvt is fastest
-xprp1 gp gp midp inp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* corner device, L 5 puts the coupler corner near 3 kHz at fs and 85 C, where lvt is fastest
+xprp1 gp gp midp inp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * return device, wide and short so it adds under a tenth of the resistance
 xprp2 midp midp inp inp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* corner device, L 2.5 puts the coupler corner near 6 kHz at fs and 85 C, where lvt is fastest
-xprn1 gn gn midn inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* corner device, L 5 puts the coupler corner near 3 kHz at fs and 85 C, where lvt is fastest
+xprn1 gn gn midn inn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * return device, wide and short so it adds under a tenth of the resistance
 xprn2 midn midn inn inn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -13,13 +13,17 @@ xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd vss dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vdd vss dac_q
 
 * two-integrator loop
-xgin inp inn bpp bpn vcm vbt vdd vss ota
-xg2 bpp bpn lpp lpn vcm vbt vdd vss ota
+* The integrators take all six C1 units, the input OTA four and the damping OTA three, so
+* G_in = 2/3 G and G_q = G/2 at equal tail currents. Q and the peak gain then follow only
+* unit ratios, and the damping OTA has twice the integrators' linear range.
+xgin inp inn inp inn vss vss bpp bpn vcm vbt vdd vss ota
+xg2 bpp bpn bpp bpn bpp bpn lpp lpn vcm vbt vdd vss ota
 * feedback and damping outputs are crossed for the negative sign
-xg1 lpp lpn bpn bpp vcm vbt vdd vss ota
-xgq bpp bpn bpn bpp vcm vbq vdd vss ota
+xg1 lpp lpn lpp lpn lpp lpn bpn bpp vcm vbt vdd vss ota
+xgq bpp bpn vss vss vss vss bpn bpp vcm vbq vdd vss ota
 
-* C_B, four 0.59 pF units a side, so lp carries the same 2.6 pF as bp with its 2 pF load
+* C_B, four 0.59 pF units a side, which with the OTA ports on lp comes near C_A, the 2 pF load
+* and the OTA ports on bp
 xcbp1 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcbp2 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcbp3 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17

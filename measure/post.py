@@ -59,9 +59,9 @@ def typ(folder):
 
 
 def tune(folder):
-    low = bandpass.figures(*section_response(folder, "tune_low.raw"))[0]
-    high = bandpass.figures(*section_response(folder, "tune_high.raw"))[0]
-    return {"fc_low_mhz": low / 1e6, "fc_high_mhz": high / 1e6}
+    low, q_low = bandpass.figures(*section_response(folder, "tune_low.raw"))[:2]
+    high, q_high = bandpass.figures(*section_response(folder, "tune_high.raw"))[:2]
+    return {"fc_low_mhz": low / 1e6, "fc_high_mhz": high / 1e6, "q_low": q_low, "q_high": q_high}
 
 
 def offset(folder):
