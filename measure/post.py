@@ -86,18 +86,31 @@ def tone_record(folder, name):
     return plot["time"].real, signal(plot, "v(inp)", "v(inn)").real, signal(plot, "v(bpp)", "v(bpn)").real
 
 
-def hd3(folder):
-    time, source, output = tone_record(folder, "hd3.raw")
+def passed_hd3(time, source, output):
     # a dead section still leaks a little of the tone, whose harmonics would read as clean
     through_db = spectrum.gain_db(time, source, output, TONE, MEASURED_CYCLES)
     if through_db < LEAST_THROUGH_GAIN_DB:
         raise MeasureError(f"the tone reaches bp at {through_db:.1f} dB, so the section does not pass it")
-    return {"hd3_dbc": spectrum.hd3_dbc(time, output, TONE, MEASURED_CYCLES)}
+    return spectrum.hd3_dbc(time, output, TONE, MEASURED_CYCLES)
+
+
+def hd3(folder):
+    return {"hd3_dbc": passed_hd3(*tone_record(folder, "hd3.raw"))}
 
 
 def tone(folder):
+    """rms gain of the whole output, and the HD3 of the same record (Q setting 2).
+
+    An oscillating section has no steady tone to take harmonics of, so its HD3 is refused while
+    its gain still reads, and a fault that makes it oscillate fails the gain row and not the run.
+    """
     time, source, output = tone_record(folder, "tone.raw")
-    return {"gain_db": spectrum.rms_gain_db(time, source, output, TONE, MEASURED_CYCLES)}
+    figures = {"gain_db": spectrum.rms_gain_db(time, source, output, TONE, MEASURED_CYCLES)}
+    try:
+        figures["hd3_dbc"] = passed_hd3(time, source, output)
+    except MeasureError as error:
+        print(f"note: tone: no hd3_dbc, {error}", file=sys.stderr)
+    return figures
 
 
 def noise_figure(folder):

@@ -104,3 +104,17 @@ def test_hd3_of_a_dead_section_refused(tmp_path):
     write_tone_record(tmp_path / "hd3.raw", 1e-3)
     with pytest.raises(MeasureError, match="does not pass"):
         post.hd3(tmp_path)
+
+
+def test_tone_gives_gain_and_hd3_of_one_record(tmp_path):
+    write_tone_record(tmp_path / "tone.raw", 2.0)
+    figures = post.tone(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+def test_tone_of_a_dead_section_keeps_its_gain_and_no_hd3(tmp_path):
+    write_tone_record(tmp_path / "tone.raw", 1e-3)
+    figures = post.tone(tmp_path)
+    assert "hd3_dbc" not in figures
+    assert figures["gain_db"] == pytest.approx(-60.0, abs=0.01)
