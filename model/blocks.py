@@ -1,6 +1,7 @@
 """Block runs of the section's cells at one corner, through signoff's header and netlist."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -19,6 +20,20 @@ Q_CODES = 16
 # the diode of dac_q that sets vbq, read as the damping tail current
 DAMPING_DIODE = "@m.xdacq.xdiode.msky130_fd_pr__pfet_01v8[id]"
 DAMPING_VECTOR = f"i({DAMPING_DIODE})"
+
+OTA_PORTS = ("inp", "inn", "inbp", "inbn", "incp", "incn", "outp", "outn", "vcm", "vbt", "vdd", "vss")
+# C1 segments of the ota as port pairs, the first also the return of its pseudo-resistors
+SEGMENTS = (("inp", "inn"), ("inbp", "inbn"), ("incp", "incn"))
+# transresistance of the noiseless output sense
+SENSE_OHMS = 1e4
+
+# the section as model/zarqbp.va draws it: input pair, output pair and tail bias of each ota
+TOPOLOGY = {
+    "xgin": (("inp", "inn"), ("bpp", "bpn"), "vbt"),
+    "xg2": (("bpp", "bpn"), ("lpp", "lpn"), "vbt"),
+    "xg1": (("lpp", "lpn"), ("bpn", "bpp"), "vbt"),
+    "xgq": (("bpp", "bpn"), ("bpn", "bpp"), "vbq"),
+}
 
 
 def preamble(title, header, netlist):
@@ -97,59 +112,131 @@ write dac_q_fc.raw i(vddfc) i(vddq) {DAMPING_DIODE}
     return result
 
 
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_ports(text, name):
+    """Ports of the one .subckt NAME in TEXT."""
+    found = [line.split()[2:] for line in joined_lines(text) if line.lower().split()[:2] == [".subckt", name]]
+    if len(found) != 1:
+        raise ModelError(f"the netlist holds {len(found)} subcircuits {name}, not one")
+    return tuple(word.lower() for word in found[0] if "=" not in word)
+
+
+def ota_ports(netlist):
+    """The ota's ports in the netlist that signoff simulates, which must be those the block decks drive."""
+    ports = subcircuit_ports(Path(netlist).read_text(), "ota")
+    if ports != OTA_PORTS:
+        raise ModelError(f"the ota's ports are {' '.join(ports)}, not {' '.join(OTA_PORTS)}")
+    return ports
+
+
+def section_wiring(netlist):
+    """The C1 segments that each ota of ip/zarqbp.spice ties to its input."""
+    return wiring(section_subcircuit(), ota_ports(netlist))
+
+
+def wiring(section, ports):
+    """The segments, by their positive port, that each ota instance of SECTION ties to its input.
+
+    Every other segment must sit on vss, and each instance must have the input, output and tail
+    bias of TOPOLOGY, which is the section that model/zarqbp.va is written for.
+    """
+    found = {}
+    for line in joined_lines(section):
+        words = line.lower().split()
+        if not words or not words[0].startswith("x") or words[-1] != "ota":
+            continue
+        name, nets = words[0], words[1:-1]
+        if len(nets) != len(ports):
+            raise ModelError(f"{name} in ip/zarqbp.spice has {len(nets)} nets for the {len(ports)} ports of the ota")
+        if name in found or name not in TOPOLOGY:
+            raise ModelError(f"ip/zarqbp.spice holds ota instance {name} again or out of the model's four")
+        net = dict(zip(ports, nets))
+        source, load, bias = TOPOLOGY[name]
+        drawn = ((net["inp"], net["inn"]), (net["outp"], net["outn"]), net["vbt"])
+        if drawn != (source, load, bias) or (net["vcm"], net["vdd"], net["vss"]) != ("vcm", "vdd", "vss"):
+            raise ModelError(f"{name} in ip/zarqbp.spice is wired {drawn}, where the model has {(source, load, bias)}")
+        taken = []
+        for positive, negative in SEGMENTS:
+            pair = (net[positive], net[negative])
+            if pair == source:
+                taken.append(positive)
+            elif pair != ("vss", "vss"):
+                raise ModelError(f"{name} ties its segment {positive} to {pair}, neither its input nor vss")
+        found[name] = tuple(taken)
+    missing = set(TOPOLOGY) - set(found)
+    if missing:
+        raise ModelError(f"ip/zarqbp.spice lacks the ota instances {sorted(missing)}")
+    return found
+
+
 def ota(folder, header, netlist):
-    """One ota against its tail current: admittances over frequency, DC transfer and noise.
+    """One ota against its tail current: admittances of each C1 segment over frequency, DC transfer and noise.
 
     The tail current is set by an ideal sink on the diode of a dac_fc whose units are all off, so the
-    diode carries exactly the swept current and the ota mirrors it as it does in the section.
+    diode carries exactly the swept current and the ota mirrors it as it does in the section. Each
+    segment is driven alone with the others held at vcm, which in AC is the same ground as vss, so
+    the section's instances are sums of these runs.
     """
+    ota_ports(netlist)
+    sources, ammeters = [], []
+    for positive, negative in SEGMENTS:
+        sources.append(f"""vd{positive} d{positive} 0 dc 0 ac 0
+e{positive} {positive}d vcm d{positive} 0 0.5
+e{negative} {negative}d vcm d{positive} 0 -0.5
+vs{positive} {positive}d {positive} 0
+vs{negative} {negative}d {negative} 0""")
+        ammeters += [f"i(vs{positive})", f"i(vs{negative})"]
+    currents = " ".join(ammeters + ["i(vsoutp)", "i(vsoutn)"])
+    first = SEGMENTS[0][0]
     steps = []
     for index, current in enumerate(TAIL_CURRENTS):
-        steps.append(f"""alter itail dc = {current:.6e}
-op
-write op_{index}.raw i(vddota) v(vbt)
-alter vd ac = 1
-alter vout ac = 0
+        steps.append(f"alter itail dc = {current:.6e}\nop\nwrite op_{index}.raw i(vddota) v(vbt)\n")
+        for positive, _ in SEGMENTS:
+            steps.append(f"alter vd{positive} ac = 1\nac {AC_SWEEP}\nwrite input_{positive}_{index}.raw {currents}\nalter vd{positive} ac = 0\n")
+        steps.append(f"""alter vout ac = 1
 ac {AC_SWEEP}
-write input_{index}.raw i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
-alter vd ac = 0
-alter vout ac = 1
-ac {AC_SWEEP}
-write output_{index}.raw i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
+write output_{index}.raw i(vsoutp) i(vsoutn)
 alter vout ac = 0
 alter vcmout ac = 1
 ac lin 1 {COMMON_MODE_FREQUENCY:g} {COMMON_MODE_FREQUENCY:g}
 write common_{index}.raw i(vsoutp) i(vsoutn)
 alter vcmout ac = 0
-dc vd {DC_SWEEP[0]} {DC_SWEEP[1]} {DC_SWEEP[2]}
+dc vd{first} {DC_SWEEP[0]} {DC_SWEEP[1]} {DC_SWEEP[2]}
 write dc_{index}.raw i(vsoutp) i(vsoutn)
-alter vd ac = 1
-noise v(sensep, sensen) vd {AC_SWEEP}
+alter vd{first} ac = 1
+noise v(sensep, sensen) vd{first} {AC_SWEEP}
 setplot previous
-write noise_{index}.raw inoise_spectrum
+write noise_{index}.raw onoise_spectrum
+alter vd{first} ac = 0
 """)
+    sources = "\n".join(sources)
     deck = preamble("ota against its tail current", header, netlist) + f"""
 vddota vddota 0 {{vdd}}
 xdacfc 0 0 0 0 0 0 0 vbt vdd 0 dac_fc
 itail vbt 0 10u
 
-* differential drive of the inputs and of the outputs about vcm, each pin through an ammeter
-vd din 0 dc 0 ac 1
-einp inpd vcm din 0 0.5
-einn innd vcm din 0 -0.5
-vsinp inpd inp 0
-vsinn innd inn 0
+* differential drive of each segment and of the outputs about vcm, each pin through an ammeter
+{sources}
 vout dout 0 dc 0 ac 0
 vcmout cmout vcm dc 0 ac 0
 eoutp outpd cmout dout 0 0.5
 eoutn outnd cmout dout 0 -0.5
 vsoutp outpd outp 0
 vsoutn outnd outn 0
-xota inp inn outp outn vcm vbt vddota 0 ota
+xota {" ".join(port for pair in SEGMENTS for port in pair)} outp outn vcm vbt vddota 0 ota
 
 * noiseless sense of the output currents for .noise
-hsensep sensep 0 vsoutp 1e4
-hsensen sensen 0 vsoutn 1e4
+hsensep sensep 0 vsoutp {SENSE_OHMS:g}
+hsensen sensen 0 vsoutn {SENSE_OHMS:g}
 
 .control
 {"".join(steps)}.endc
@@ -161,11 +248,12 @@ hsensen sensen 0 vsoutn 1e4
     frequency = noise_frequency = sweep = None
     for index, current in enumerate(TAIL_CURRENTS):
         op = plots(folder, f"op_{index}.raw")[-1]
-        forward = plots(folder, f"input_{index}.raw")[-1]
+        forward = [plots(folder, f"input_{positive}_{index}.raw")[-1] for positive, _ in SEGMENTS]
         backward = plots(folder, f"output_{index}.raw")[-1]
         # currents into the pins, so the ota's own output current is their negative
-        table["y21"].append(-(forward["i(vsoutp)"] - forward["i(vsoutn)"]) / 2)
-        table["y11"].append(forward["i(vsinp)"] - forward["i(vsinn)"])
+        table["y21"].append([-(plot["i(vsoutp)"] - plot["i(vsoutn)"]) / 2 for plot in forward])
+        # row: the segment driven, column: the segment whose pins carry the current
+        table["y11"].append([[plot[f"i(vs{positive})"] - plot[f"i(vs{negative})"] for positive, negative in SEGMENTS] for plot in forward])
         table["y22"].append(backward["i(vsoutp)"] - backward["i(vsoutn)"])
         common = plots(folder, f"common_{index}.raw")[-1]
         table["g_cm"].append(((common["i(vsoutp)"][0] + common["i(vsoutn)"][0]) / 2).real)
@@ -173,17 +261,23 @@ hsensen sensen 0 vsoutn 1e4
         dc = plots(folder, f"dc_{index}.raw")[-1]
         table["dc_output"].append(-(dc["i(vsoutp)"].real - dc["i(vsoutn)"].real) / 2)
         spectrum = plots(folder, f"noise_{index}.raw")[-1]
-        table["noise"].append(np.abs(spectrum["inoise_spectrum"]) ** 2)
+        # density of the differential output current i(outp) - i(outn), in A^2/Hz
+        table["noise"].append((np.abs(spectrum["onoise_spectrum"]) / SENSE_OHMS) ** 2)
         if frequency is None:
-            frequency, noise_frequency, sweep = forward["frequency"].real, spectrum["frequency"].real, dc[dc.scale].real
+            frequency, noise_frequency, sweep = backward["frequency"].real, spectrum["frequency"].real, dc[dc.scale].real
         # .ac and .noise step a decade slightly differently, so each keeps its own scale
-        if not (np.allclose(frequency, forward["frequency"].real, rtol=1e-9) and np.allclose(frequency, backward["frequency"].real, rtol=1e-9)
+        scales = [plot["frequency"].real for plot in forward + [backward]]
+        if not (all(scale.shape == frequency.shape and np.allclose(frequency, scale, rtol=1e-9) for scale in scales)
+                and spectrum["frequency"].shape == noise_frequency.shape
                 and np.allclose(noise_frequency, spectrum["frequency"].real, rtol=1e-9)):
             raise ModelError(f"the sweeps of tail current {current:.3g} A have other frequencies")
     result = {key: np.array(values) for key, values in table.items()}
-    if np.any(result["y21"].real <= 0):
-        raise ModelError("the ota's transconductance is not positive at every tail current")
-    result.update(i_t=TAIL_CURRENTS.copy(), frequency=frequency, noise_frequency=noise_frequency, dc_input=sweep)
+    if np.any(result["y21"].sum(axis=1).real <= 0) or np.any(result["y21"][:, :, 0].real <= 0):
+        raise ModelError("the ota's transconductance is not positive at every tail current and segment")
+    if not all(np.all(np.isfinite(values)) for values in result.values()):
+        raise ModelError("the ota's block runs hold a value that is not finite")
+    result.update(i_t=TAIL_CURRENTS.copy(), frequency=frequency, noise_frequency=noise_frequency, dc_input=sweep,
+                  segments=tuple(positive for positive, _ in SEGMENTS))
     return result
 
 

@@ -14,9 +14,13 @@ from model.spice import codes, environment
 ORDER = 3
 MODEL_NAME = "zarqbp_fit"
 
-# laws of one ota against its tail current, fitted on ln I; the first set on ln of the value
-LOG_LAWS = {"g": "g", "vl": "v_l", "tau": "tau", "gcm": "g_cm", "sv": "noise", "supply": "supply"}
-LINEAR_LAWS = {"go": "g_o", "cin": "c_in", "cout": "c_out"}
+# laws against the tail current, fitted on ln I, and on ln of the value where logarithmic
+# those of each instance follow the C1 segments that it ties to its input
+INSTANCE_LAWS = {"g": ("g", True), "vl": ("v_l", True), "tau": ("tau", True), "sv": ("noise", True), "cin": ("c_in", False)}
+# those of the cell follow its current alone
+CELL_LAWS = {"gcm": ("g_cm", True), "supply": ("supply", True), "go": ("g_o", False), "cout": ("c_out", False)}
+# the suffix of each ota instance's parameters in model/zarqbp.va
+INSTANCES = {"xgin": "in", "xg2": "2", "xg1": "1", "xgq": "q"}
 
 
 def bits(code, count):
@@ -71,15 +75,24 @@ def tanh_curve(x, y):
     return slope, float(v_l), float(v_os)
 
 
-def in_band(ota, norm):
+def combined(ota, taken):
+    """Forward and input admittance of an ota whose segments TAKEN share its input, the rest on AC ground."""
+    mask = np.array([segment in taken for segment in ota["segments"]])
+    if not mask.any() or len(taken) != np.count_nonzero(mask):
+        raise ModelError(f"segments {taken} are not all among the ota's {ota['segments']}")
+    return ota["y21"][:, mask].sum(axis=1), ota["y11"][:, mask][:, :, mask].sum(axis=(1, 2))
+
+
+def in_band(ota, norm, wiring):
     """The ota's admittances and noise at each tail current, read at the f_c that its G gives.
 
     f_c follows G, so a tail current whose low-frequency G is x times that of the 2 MHz code
     is read at x times 2 MHz. The output conductance changes sign within the band, so a
-    single frequency would misplace Q at the ends of the code range.
+    single frequency would misplace Q at the ends of the code range. The cell's own laws come
+    first, then for each instance of WIRING the laws of the segments that it takes.
     """
     currents, frequency = ota["i_t"], ota["frequency"]
-    low = ota["y21"][:, 0].real
+    low = ota["y21"].sum(axis=1)[:, 0].real
     reference = np.exp(np.interp(np.log(norm), np.log(currents), np.log(low)))
     where = blocks.FIT_FREQUENCY * low / reference
     if np.any(where < frequency[0]) or np.any(where > frequency[-1]):
@@ -89,19 +102,20 @@ def in_band(ota, norm):
         x = np.log(where[index])
         return np.interp(x, np.log(scale), values.real) + 1j * np.interp(x, np.log(scale), values.imag)
 
-    table = {"i_t": currents, "frequency": where, "g_cm": ota["g_cm"], "supply": ota["supply"]}
-    rows = {key: [] for key in ("g", "tau", "g_o", "c_out", "c_in", "noise")}
-    for index in range(currents.size):
-        omega = 2 * np.pi * where[index]
-        y21, y11, y22 = (at(ota[name][index], index) for name in ("y21", "y11", "y22"))
-        rows["g"].append(y21.real)
-        rows["tau"].append(-np.angle(y21) / omega)
-        rows["g_o"].append(y22.real)
-        rows["c_out"].append(y22.imag / omega)
-        rows["c_in"].append(y11.imag / omega)
-        rows["noise"].append(at(ota["noise"][index], index, ota["noise_frequency"]).real)
-    table.update({key: np.array(values) for key, values in rows.items()})
-    return table
+    omega = 2 * np.pi * where
+    y22 = np.array([at(ota["y22"][index], index) for index in range(currents.size)])
+    cell = {"i_t": currents, "frequency": where, "g_cm": ota["g_cm"], "supply": ota["supply"],
+            "g_o": y22.real, "c_out": y22.imag / omega}
+    instances = {}
+    for name, taken in wiring.items():
+        forward, inward = combined(ota, taken)
+        y21 = np.array([at(forward[index], index) for index in range(currents.size)])
+        y11 = np.array([at(inward[index], index) for index in range(currents.size)])
+        # output noise of i(outp) - i(outn) over the squared gain of that difference, 2 y21
+        output = np.array([at(ota["noise"][index], index, ota["noise_frequency"]).real for index in range(currents.size)])
+        instances[name] = {"g": y21.real, "tau": -np.angle(y21) / omega, "c_in": y11.imag / omega,
+                           "noise": output / np.abs(2 * y21) ** 2}
+    return cell, instances
 
 
 def law(currents, values, norm, logarithmic):
@@ -158,26 +172,36 @@ def fit(data, reference_current, code_constants):
     parameters["r_copy"] = float(np.mean(copy))
 
     # one ota against its tail current, each law read where the section uses it
-    ota = in_band(data["ota"], norm)
-    curves = np.array([tanh_curve(data["ota"]["dc_input"], output) for output in data["ota"]["dc_output"]])
-    g_dc, v_l_dc, v_os_dc = curves.T
-    # at DC the gate follows the input, and in band it sees a = G / G_dc of it,
-    # so the linear range and the offset at the input are those at the gate over a
-    ota["v_l"] = v_l_dc * g_dc / ota["g"]
-    v_os = v_os_dc * g_dc / ota["g"]
-    currents = ota["i_t"]
-    for laws, logarithmic in ((LOG_LAWS, True), (LINEAR_LAWS, False)):
-        for key, name in laws.items():
-            coefficients, misfits[name] = law(currents, ota[name], norm, logarithmic)
-            for index, value in enumerate(coefficients):
-                parameters[f"{key}_c{index}"] = value
+    cell, instances = in_band(data["ota"], norm, data["wiring"])
+    currents = cell["i_t"]
+    for key, (name, logarithmic) in CELL_LAWS.items():
+        coefficients, misfits[name] = law(currents, cell[name], norm, logarithmic)
+        for index, value in enumerate(coefficients):
+            parameters[f"{key}_c{index}"] = value
 
-    # offsets at the 2 MHz code and Q setting 2
+    # the DC sweep drives the gate through its pseudo-resistors, so it gives V_L and V_os at the gate
+    curves = np.array([tanh_curve(data["ota"]["dc_input"], output) for output in data["ota"]["dc_output"]])
+    g_dc, v_l_gate, v_os_gate = curves.T
+
+    # In band the gate sees a = G / G_dc of an instance's input, where G follows its own segments,
+    # so its linear range and offset at the input are those at the gate over a.
     damping = float(q_codes["i_tq"][q_code])
-    offset_law, _ = law(currents, v_os, norm, False)
-    for name in ("vos_in", "vos_2", "vos_1"):
-        parameters[name] = evaluate(offset_law, norm, norm, False)
-    parameters["vos_q"] = evaluate(offset_law, damping, norm, False)
+    if set(instances) != set(INSTANCES):
+        raise ModelError(f"the section's ota instances {sorted(instances)} are not the model's {sorted(INSTANCES)}")
+    shares = {}
+    for instance, suffix in INSTANCES.items():
+        table = instances[instance]
+        a = table["g"] / g_dc
+        table["v_l"] = v_l_gate / a
+        for key, (name, logarithmic) in INSTANCE_LAWS.items():
+            coefficients, misfits[f"{name}_{suffix}"] = law(currents, table[name], norm, logarithmic)
+            for index, value in enumerate(coefficients):
+                parameters[f"{key}_{suffix}_c{index}"] = value
+        # offsets at the 2 MHz code and Q setting 2
+        current = damping if instance == "xgq" else norm
+        offset_law, _ = law(currents, v_os_gate / a, norm, False)
+        parameters[f"vos_{suffix}"] = evaluate(offset_law, current, norm, False)
+        shares[instance] = float(np.interp(np.log(current), np.log(currents), a))
 
     # section capacitors a side
     capacitors = data["capacitors"]
@@ -190,9 +214,10 @@ def fit(data, reference_current, code_constants):
     summary = {
         "i_t_2mhz_code": norm,
         "i_tq_setting2": damping,
-        "g_2mhz_code": evaluate([parameters[f"g_c{i}"] for i in range(ORDER + 1)], norm, norm, True),
-        "a_coupling": float(np.interp(np.log(norm), np.log(currents), ota["g"] / g_dc)),
+        "g_xg2_2mhz_code": evaluate([parameters[f"g_2_c{i}"] for i in range(ORDER + 1)], norm, norm, True),
     }
+    # each instance's a at the current it runs at, the 2 MHz code and Q setting 2
+    summary.update({f"a_{instance}": share for instance, share in shares.items()})
     return parameters, misfits, summary
 
 
@@ -215,6 +240,7 @@ def run_blocks(folder, header, netlist):
     code_constants = codes()
     folder = Path(folder)
     data = {
+        "wiring": blocks.section_wiring(netlist),
         "capacitors": blocks.section_capacitors(folder / "capacitors", header),
         "dac_fc": blocks.dac_fc(folder / "dac_fc", header, netlist),
         "dac_q": blocks.dac_q(folder / "dac_q", header, netlist, code_constants["fc_2mhz"], code_constants["q_setting2"]),

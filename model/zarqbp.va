@@ -37,21 +37,42 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
 
     // laws of one ota against its tail current I, in L = ln(I / i_norm)
     parameter real i_norm = 10e-6 from (0:inf);
+
+    // Laws of each instance, with the suffix in, 2, 1 or q, follow the C1 segments that it ties
+    // to its input, so that its G, linear range, lag, input capacitance and noise are its own.
     // G = exp(poly)
-    parameter real g_c0 = -11.2, g_c1 = 0.8, g_c2 = 0, g_c3 = 0;
-    // V_L = exp(poly)
-    parameter real vl_c0 = -1.6, vl_c1 = 0.1, vl_c2 = 0, vl_c3 = 0;
+    parameter real g_in_c0 = -11.6, g_in_c1 = 0.8, g_in_c2 = 0, g_in_c3 = 0;
+    parameter real g_2_c0 = -11.2, g_2_c1 = 0.8, g_2_c2 = 0, g_2_c3 = 0;
+    parameter real g_1_c0 = -11.2, g_1_c1 = 0.8, g_1_c2 = 0, g_1_c3 = 0;
+    parameter real g_q_c0 = -11.9, g_q_c1 = 0.8, g_q_c2 = 0, g_q_c3 = 0;
+    // V_L at the input = exp(poly)
+    parameter real vl_in_c0 = -1.2, vl_in_c1 = 0.1, vl_in_c2 = 0, vl_in_c3 = 0;
+    parameter real vl_2_c0 = -1.6, vl_2_c1 = 0.1, vl_2_c2 = 0, vl_2_c3 = 0;
+    parameter real vl_1_c0 = -1.6, vl_1_c1 = 0.1, vl_1_c2 = 0, vl_1_c3 = 0;
+    parameter real vl_q_c0 = -0.9, vl_q_c1 = 0.1, vl_q_c2 = 0, vl_q_c3 = 0;
     // lag of the transconductance, tau = exp(poly)
-    parameter real tau_c0 = -19.5, tau_c1 = -0.8, tau_c2 = 0, tau_c3 = 0;
+    parameter real tau_in_c0 = -19.5, tau_in_c1 = -0.8, tau_in_c2 = 0, tau_in_c3 = 0;
+    parameter real tau_2_c0 = -19.5, tau_2_c1 = -0.8, tau_2_c2 = 0, tau_2_c3 = 0;
+    parameter real tau_1_c0 = -19.5, tau_1_c1 = -0.8, tau_1_c2 = 0, tau_1_c3 = 0;
+    parameter real tau_q_c0 = -19.5, tau_q_c1 = -0.8, tau_q_c2 = 0, tau_q_c3 = 0;
+    // input capacitance to vss a side, poly
+    parameter real cin_in_c0 = 0.2e-12, cin_in_c1 = 0, cin_in_c2 = 0, cin_in_c3 = 0;
+    parameter real cin_2_c0 = 0.3e-12, cin_2_c1 = 0, cin_2_c2 = 0, cin_2_c3 = 0;
+    parameter real cin_1_c0 = 0.3e-12, cin_1_c1 = 0, cin_1_c2 = 0, cin_1_c3 = 0;
+    parameter real cin_q_c0 = 0.15e-12, cin_q_c1 = 0, cin_q_c2 = 0, cin_q_c3 = 0;
+    // input-referred white noise in V^2/Hz, exp(poly)
+    parameter real sv_in_c0 = -31.2, sv_in_c1 = -0.8, sv_in_c2 = 0, sv_in_c3 = 0;
+    parameter real sv_2_c0 = -32, sv_2_c1 = -0.8, sv_2_c2 = 0, sv_2_c3 = 0;
+    parameter real sv_1_c0 = -32, sv_1_c1 = -0.8, sv_1_c2 = 0, sv_1_c3 = 0;
+    parameter real sv_q_c0 = -30.6, sv_q_c1 = -0.8, sv_q_c2 = 0, sv_q_c3 = 0;
+
+    // laws of the cell, the same in every instance at the same tail current
     // output conductance, poly
     parameter real go_c0 = 0, go_c1 = 0, go_c2 = 0, go_c3 = 0;
     // common-mode output conductance of the CMFB, exp(poly)
     parameter real gcm_c0 = -11, gcm_c1 = 1, gcm_c2 = 0, gcm_c3 = 0;
-    // port capacitances to vss, poly
-    parameter real cin_c0 = 0.3e-12, cin_c1 = 0, cin_c2 = 0, cin_c3 = 0;
+    // output capacitance to vss a side, poly
     parameter real cout_c0 = 0.15e-12, cout_c1 = 0, cout_c2 = 0, cout_c3 = 0;
-    // input-referred white noise in V^2/Hz, exp(poly)
-    parameter real sv_c0 = -32, sv_c1 = -0.8, sv_c2 = 0, sv_c3 = 0;
     // supply current of one ota, exp(poly)
     parameter real supply_c0 = -10.7, supply_c1 = 1, supply_c2 = 0, supply_c3 = 0;
 
@@ -67,8 +88,9 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
 
     real scale, b0, b1, b2, b3, b4, b5, c0, c1, c2, c3, half;
     real i_t, i_tq, l_t, l_q;
-    real g, vl, tau, go, gcm, cin, cout, sv, supply;
-    real g_q, vl_q, tau_q, go_q, gcm_q, cin_q, cout_q, sv_q, supply_q;
+    real g_in, g_2, g_1, g_q, vl_in, vl_2, vl_1, vl_q, tau_in, tau_2, tau_1, tau_q;
+    real cin_in, cin_2, cin_1, cin_q, sv_in, sv_2, sv_1, sv_q;
+    real go, gcm, cout, supply, go_q, gcm_q, cout_q, supply_q;
     real i_in, i_2, i_1, i_q, v_cm_bp, v_cm_lp;
 
     analog function real poly;
@@ -104,48 +126,58 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         l_t = ln(i_t / i_norm);
         l_q = ln(i_tq / i_norm);
 
-        // xgin, xg2 and xg1 at I_T
-        g = exp(poly(g_c0, g_c1, g_c2, g_c3, l_t));
-        vl = exp(poly(vl_c0, vl_c1, vl_c2, vl_c3, l_t));
-        tau = exp(poly(tau_c0, tau_c1, tau_c2, tau_c3, l_t));
+        // xgin, xg2 and xg1 at I_T, xgq at I_Tq
+        g_in = exp(poly(g_in_c0, g_in_c1, g_in_c2, g_in_c3, l_t));
+        g_2 = exp(poly(g_2_c0, g_2_c1, g_2_c2, g_2_c3, l_t));
+        g_1 = exp(poly(g_1_c0, g_1_c1, g_1_c2, g_1_c3, l_t));
+        g_q = exp(poly(g_q_c0, g_q_c1, g_q_c2, g_q_c3, l_q));
+        vl_in = exp(poly(vl_in_c0, vl_in_c1, vl_in_c2, vl_in_c3, l_t));
+        vl_2 = exp(poly(vl_2_c0, vl_2_c1, vl_2_c2, vl_2_c3, l_t));
+        vl_1 = exp(poly(vl_1_c0, vl_1_c1, vl_1_c2, vl_1_c3, l_t));
+        vl_q = exp(poly(vl_q_c0, vl_q_c1, vl_q_c2, vl_q_c3, l_q));
+        tau_in = exp(poly(tau_in_c0, tau_in_c1, tau_in_c2, tau_in_c3, l_t));
+        tau_2 = exp(poly(tau_2_c0, tau_2_c1, tau_2_c2, tau_2_c3, l_t));
+        tau_1 = exp(poly(tau_1_c0, tau_1_c1, tau_1_c2, tau_1_c3, l_t));
+        tau_q = exp(poly(tau_q_c0, tau_q_c1, tau_q_c2, tau_q_c3, l_q));
+        cin_in = poly(cin_in_c0, cin_in_c1, cin_in_c2, cin_in_c3, l_t);
+        cin_2 = poly(cin_2_c0, cin_2_c1, cin_2_c2, cin_2_c3, l_t);
+        cin_1 = poly(cin_1_c0, cin_1_c1, cin_1_c2, cin_1_c3, l_t);
+        cin_q = poly(cin_q_c0, cin_q_c1, cin_q_c2, cin_q_c3, l_q);
+        sv_in = exp(poly(sv_in_c0, sv_in_c1, sv_in_c2, sv_in_c3, l_t));
+        sv_2 = exp(poly(sv_2_c0, sv_2_c1, sv_2_c2, sv_2_c3, l_t));
+        sv_1 = exp(poly(sv_1_c0, sv_1_c1, sv_1_c2, sv_1_c3, l_t));
+        sv_q = exp(poly(sv_q_c0, sv_q_c1, sv_q_c2, sv_q_c3, l_q));
+
+        // cell laws at each tail current
         go = poly(go_c0, go_c1, go_c2, go_c3, l_t);
         gcm = exp(poly(gcm_c0, gcm_c1, gcm_c2, gcm_c3, l_t));
-        cin = poly(cin_c0, cin_c1, cin_c2, cin_c3, l_t);
         cout = poly(cout_c0, cout_c1, cout_c2, cout_c3, l_t);
-        sv = exp(poly(sv_c0, sv_c1, sv_c2, sv_c3, l_t));
         supply = exp(poly(supply_c0, supply_c1, supply_c2, supply_c3, l_t));
-
-        // xgq at I_Tq
-        g_q = exp(poly(g_c0, g_c1, g_c2, g_c3, l_q));
-        vl_q = exp(poly(vl_c0, vl_c1, vl_c2, vl_c3, l_q));
-        tau_q = exp(poly(tau_c0, tau_c1, tau_c2, tau_c3, l_q));
         go_q = poly(go_c0, go_c1, go_c2, go_c3, l_q);
         gcm_q = exp(poly(gcm_c0, gcm_c1, gcm_c2, gcm_c3, l_q));
-        cin_q = poly(cin_c0, cin_c1, cin_c2, cin_c3, l_q);
         cout_q = poly(cout_c0, cout_c1, cout_c2, cout_c3, l_q);
-        sv_q = exp(poly(sv_c0, sv_c1, sv_c2, sv_c3, l_q));
         supply_q = exp(poly(supply_c0, supply_c1, supply_c2, supply_c3, l_q));
 
         // input noise sources
         I(noise_in) <+ V(noise_in);
-        I(noise_in) <+ white_noise(sv, "xgin");
+        I(noise_in) <+ white_noise(sv_in, "xgin");
         I(noise_2) <+ V(noise_2);
-        I(noise_2) <+ white_noise(sv, "xg2");
+        I(noise_2) <+ white_noise(sv_2, "xg2");
         I(noise_1) <+ V(noise_1);
-        I(noise_1) <+ white_noise(sv, "xg1");
+        I(noise_1) <+ white_noise(sv_1, "xg1");
         I(noise_q) <+ V(noise_q);
         I(noise_q) <+ white_noise(sv_q, "xgq");
 
         // lagged inputs, v_lag (1 + s tau) = v_in + v_noise - V_os
-        I(lag_in) <+ V(lag_in) - (V(inp, inn) + V(noise_in) - vos_in) + ddt(tau * V(lag_in));
-        I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(noise_2) - vos_2) + ddt(tau * V(lag_2));
-        I(lag_1) <+ V(lag_1) - (V(lpp, lpn) + V(noise_1) - vos_1) + ddt(tau * V(lag_1));
+        I(lag_in) <+ V(lag_in) - (V(inp, inn) + V(noise_in) - vos_in) + ddt(tau_in * V(lag_in));
+        I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(noise_2) - vos_2) + ddt(tau_2 * V(lag_2));
+        I(lag_1) <+ V(lag_1) - (V(lpp, lpn) + V(noise_1) - vos_1) + ddt(tau_1 * V(lag_1));
         I(lag_q) <+ V(lag_q) - (V(bpp, bpn) + V(noise_q) - vos_q) + ddt(tau_q * V(lag_q));
 
         // transconductors, G V_L tanh(v / V_L) into each output a side
-        i_in = g * vl * tanh(V(lag_in) / vl);
-        i_2 = g * vl * tanh(V(lag_2) / vl);
-        i_1 = g * vl * tanh(V(lag_1) / vl);
+        i_in = g_in * vl_in * tanh(V(lag_in) / vl_in);
+        i_2 = g_2 * vl_2 * tanh(V(lag_2) / vl_2);
+        i_1 = g_1 * vl_1 * tanh(V(lag_1) / vl_1);
         i_q = g_q * vl_q * tanh(V(lag_q) / vl_q);
 
         // bp: xgin drives it, xg1 and xgq feed back with their outputs crossed
@@ -168,12 +200,12 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         I(lpn, vss) <+ gcm * v_cm_lp;
 
         // capacitance a side: the section's own, the ota outputs and the ota inputs on each net
-        I(inp, vss) <+ ddt(cin * V(inp, vss));
-        I(inn, vss) <+ ddt(cin * V(inn, vss));
-        I(bpp, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin + cin_q) * V(bpp, vss));
-        I(bpn, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin + cin_q) * V(bpn, vss));
-        I(lpp, vss) <+ ddt((c_lp + cout + cin) * V(lpp, vss));
-        I(lpn, vss) <+ ddt((c_lp + cout + cin) * V(lpn, vss));
+        I(inp, vss) <+ ddt(cin_in * V(inp, vss));
+        I(inn, vss) <+ ddt(cin_in * V(inn, vss));
+        I(bpp, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin_2 + cin_q) * V(bpp, vss));
+        I(bpn, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin_2 + cin_q) * V(bpn, vss));
+        I(lpp, vss) <+ ddt((c_lp + cout + cin_1) * V(lpp, vss));
+        I(lpn, vss) <+ ddt((c_lp + cout + cin_1) * V(lpn, vss));
 
         // supply: dac_fc diode, dac_q copy and diode, four otas
         I(vdd, vss) <+ i_t + r_copy * i_t + i_tq + 3 * supply + supply_q;

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import ModelError
-from model.fit import binary_weights, in_band, law, tanh_curve
+from model.fit import binary_weights, combined, in_band, law, tanh_curve
 
 
 def dac(base, unit, bits, missing_in=None):
@@ -60,21 +60,58 @@ def test_log_law_refuses_a_value_below_zero():
         law(np.array([1e-6, 2e-6, 4e-6, 8e-6, 16e-6]), np.array([1.0, 2.0, -1.0, 4.0, 5.0]), 4e-6, True)
 
 
+def segmented_ota(currents, frequency, units=(3, 1, 2), lag=0.0):
+    """An ota whose segments pass G and C in proportion to their units, with a noise density of its output."""
+    share = np.array(units) / sum(units)
+    g = 1.5e-6 * currents / 1e-6
+    omega = 2 * np.pi * frequency
+    forward = np.exp(-1j * omega * lag)
+    # the gate's 0.5 pF to vss and 0.3 pF of C1, split as the units
+    coupling = 0.3e-12 * share
+    y11 = np.array([[1j * omega * ((coupling[i] if i == j else 0) - coupling[i] * coupling[j] / 0.8e-12)
+                     for j in range(len(units))] for i in range(len(units))])
+    return {
+        "i_t": currents, "frequency": frequency, "noise_frequency": frequency, "segments": ("inp", "inbp", "incp"),
+        "y21": np.array([[value * s * forward for s in share] for value in g]),
+        "y11": np.array([y11 for _ in g]),
+        "y22": np.array([1e-7 * (1 - frequency / 2e6) + 2j * np.pi * frequency * 0.15e-12 for _ in g]),
+        "noise": np.array([np.full(frequency.size, 4e-14 * value ** 2) for value in g]),
+        "g_cm": g, "supply": 2 * currents,
+    }
+
+
 def test_in_band_reads_each_current_at_the_f_c_of_its_g():
     # G proportional to I, and an output conductance that falls through zero with frequency
     currents = np.array([5e-6, 10e-6, 20e-6])
     frequency = np.geomspace(1e5, 2e7, 24)
+    cell, instances = in_band(segmented_ota(currents, frequency), 10e-6, {"xg2": ("inp", "inbp", "incp")})
+    assert cell["frequency"] == pytest.approx([1e6, 2e6, 4e6])
+    assert cell["g_o"] == pytest.approx([0.5e-7, 0.0, -1e-7], abs=2e-9)
+    assert cell["c_out"] == pytest.approx([0.15e-12] * 3, rel=1e-6)
+    assert instances["xg2"]["g"] == pytest.approx(1.5e-6 * currents / 1e-6, rel=1e-6)
+
+
+def test_in_band_sums_the_segments_of_each_instance():
+    currents = np.array([5e-6, 10e-6, 20e-6])
+    frequency = np.geomspace(1e5, 2e7, 24)
+    wiring = {"xgin": ("inp", "inbp"), "xg2": ("inp", "inbp", "incp"), "xgq": ("inp",)}
+    _, instances = in_band(segmented_ota(currents, frequency, lag=5e-9), 10e-6, wiring)
     g = 1.5e-6 * currents / 1e-6
-    ota = {
-        "i_t": currents, "frequency": frequency, "noise_frequency": frequency,
-        "y21": np.array([np.full(frequency.size, value, dtype=complex) for value in g]),
-        "y11": np.array([2j * np.pi * frequency * 0.3e-12 for _ in g]),
-        "y22": np.array([1e-7 * (1 - frequency / 2e6) + 2j * np.pi * frequency * 0.15e-12 for _ in g]),
-        "noise": np.array([np.full(frequency.size, 1e-14) for _ in g]),
-        "g_cm": g, "supply": 2 * currents,
-    }
-    table = in_band(ota, 10e-6)
-    assert table["frequency"] == pytest.approx([1e6, 2e6, 4e6])
-    assert table["g_o"] == pytest.approx([0.5e-7, 0.0, -1e-7], abs=2e-9)
-    assert table["c_in"] == pytest.approx([0.3e-12] * 3, rel=1e-6)
-    assert table["c_out"] == pytest.approx([0.15e-12] * 3, rel=1e-6)
+    # read at 1, 2 and 4 MHz, where the lag takes cos(omega tau) off the real part
+    g = g * np.cos(2 * np.pi * np.array([1e6, 2e6, 4e6]) * 5e-9)
+    for name, share in (("xgin", 4 / 6), ("xg2", 1.0), ("xgq", 3 / 6)):
+        table = instances[name]
+        assert table["g"] == pytest.approx(share * g, rel=1e-4)
+        assert table["tau"] == pytest.approx([5e-9] * 3, rel=1e-3)
+        # C1 taken less what the gate passes back: C_S (1 - C_S / C_T)
+        c_s = 0.3e-12 * share
+        assert table["c_in"] == pytest.approx([c_s * (1 - c_s / 0.8e-12)] * 3, rel=1e-4)
+        # the same output noise, referred to an input of smaller G
+        assert table["noise"] == pytest.approx(4e-14 / (4 * share ** 2), rel=1e-6)
+
+
+def test_combined_refuses_an_unknown_segment():
+    currents = np.array([5e-6, 10e-6])
+    frequency = np.geomspace(1e5, 2e7, 24)
+    with pytest.raises(ModelError):
+        combined(segmented_ota(currents, frequency), ("inp", "indp"))
