@@ -116,6 +116,32 @@ model: $(VENV)/installed $(LAYOUT_GDS)
 	python3 -m model.sweep --started "$$started" --command "$(MODEL_RUN)" --command "$(POINTS_RUN)" --command "$(NOISE_RUN)" \
 		|| status=1; exit $$status
 
+# linear range and noise at both Q settings at tt, outside CI
+# SIM_FLAGS=--schematic simulates the OTA from its schematic, with no layout needed
+.PHONY: range
+SIM_FLAGS :=
+RANGE_AMPLITUDES := 0.01,0.02,0.05,0.1,0.15,0.2,0.25,0.3,0.35,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.4,1.6
+RANGE_Q_SETTING1 = $(shell sed -n 's/^\.param.* q_setting1=\([0-9][0-9]*\).*/\1/p' benches/codes.spice)
+RANGE_RUN = signoff sim $(CONFIG) tone hd3 --corner tt --samples 0 --at amplitude=$(RANGE_AMPLITUDES) -j 3 --out build/range/amplitude $(SIM_FLAGS)
+RANGE_NOISE_RUN = signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/range/noise_q2 $(SIM_FLAGS)
+RANGE_NOISE_Q1_RUN = signoff sim $(CONFIG) noise --corner tt --samples 0 --at q_code=$(RANGE_Q_SETTING1) --out build/range/noise_q1 $(SIM_FLAGS)
+
+# signoff sim judges the rows at every amplitude and exits non-zero where one misses, so its
+# status goes into the table, and doc/range.py fails the target where a figure is missing
+range: $(VENV)/installed $(if $(findstring --schematic,$(SIM_FLAGS)),,$(LAYOUT_GDS))
+	test -n "$(RANGE_Q_SETTING1)" || { echo "make range: benches/codes.spice gives no q_setting1"; exit 1; }
+	rm -rf build/range
+	mkdir -p build/range
+	started="$$(python3 doc/runs.py)"; amplitude=0; noise_q2=0; noise_q1=0; \
+	timeout 3600 $(RANGE_RUN) > build/range/amplitude.log 2>&1 || amplitude=$$?; \
+	timeout 600 $(RANGE_NOISE_RUN) > build/range/noise_q2.log 2>&1 || noise_q2=$$?; \
+	timeout 600 $(RANGE_NOISE_Q1_RUN) > build/range/noise_q1.log 2>&1 || noise_q1=$$?; \
+	python3 doc/range.py --started "$$started" --amplitudes $(RANGE_AMPLITUDES) \
+		--run amplitude "$(RANGE_RUN)" build/range/amplitude.log $$amplitude \
+		--run noise_q2 "$(RANGE_NOISE_RUN)" build/range/noise_q2.log $$noise_q2 \
+		--run noise_q1 "$(RANGE_NOISE_Q1_RUN)" build/range/noise_q1.log $$noise_q1 \
+		--output doc/range.md --table doc/range.csv
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic returns 0 after a script error, so the GDS is removed first and must come back
