@@ -23,7 +23,7 @@ from matplotlib import ticker
 from runs import ROOT, RunError, configuration, limit_text, provenance
 
 sys.path.insert(0, str(ROOT))
-from measure import MeasureError, raw
+from measure import MeasureError, linearity, raw
 
 SECTION = "signoff/zarqbp.toml"
 OTA_CONFIGS = ("signoff/ota.toml",)
@@ -44,11 +44,27 @@ MODEL_FILES = {
     "amplitude.csv": ("source", "amplitude_vpp", "hd3_dbc", "gain_db"),
     "noise.csv": ("source", "freq_hz", "density_nv_rthz"),
 }
-TEXT_COLUMNS = {"corner", "source", "row", "where", "unit", "netlist"}
+TEXT_COLUMNS = {"corner", "source", "row", "where", "unit", "netlist", "quantity", "run"}
 EMPTY_ALLOWED = {"amplitude.csv": ("hd3_dbc", "gain_db")}
 MODEL_ROWS = {"model.fc_error_pct": "fc_error_pct", "model.fc_step_min_pct": "fc_step_min_pct"}
 SEED_COLUMNS = ("seed", "q", "diff_dc_mv", "bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
 EXTRACTED_SECTION = "section with the extracted OTA"
+
+RANGE_COLUMNS = ("quantity", "q_setting", "amplitude_vpp", "value", "unit", "run")
+RANGE_RUNS = ("amplitude", "noise_q2", "noise_q1")
+RANGE_POINTS = {("gain", 2): "dB", ("hd3", 2): "dBc", ("hd3", 1): "dBc"}
+RANGE_FIGURES = {
+    ("small_signal_gain", 2): ("dB", "amplitude", "small-signal gain, at the smallest amplitude"),
+    ("compression_1db", 2): ("Vpp", "amplitude", "input of 1 dB compression against the small-signal gain"),
+    ("hd3_minus_40dbc", 2): ("Vpp", "amplitude", "input where HD3 reaches -40 dBc"),
+    ("hd3_minus_40dbc", 1): ("Vpp", "amplitude", "input where HD3 reaches -40 dBc"),
+    ("noise", 2): ("uVrms", "noise_q2", "input-referred noise, 1 to 4 MHz"),
+    ("noise", 1): ("uVrms", "noise_q1", "input-referred noise, 1 to 4 MHz"),
+    ("dynamic_range_compression_1db", 2): ("dB", "amplitude noise_q2", "dynamic range, 1 dB compression over the noise"),
+    ("dynamic_range_hd3_minus_40dbc", 2): ("dB", "amplitude noise_q2", "dynamic range, HD3 of -40 dBc over the noise"),
+    ("dynamic_range_hd3_minus_40dbc", 1): ("dB", "amplitude noise_q1", "dynamic range, HD3 of -40 dBc over the noise"),
+}
+RANGE_RUN_LINE = re.compile(r"^run (\w+), exit status (\d+): (.+)$")
 
 PINS = [
     (["inp", "inn"], "input", "differential input, biased at the common mode by the source"),
@@ -67,8 +83,10 @@ wearable ultrasound patch. A 6-bit code tunes its centre frequency f_c over 1 to
 Four identical OTAs form a two-integrator loop. `xgin` drives the bandpass node `bp`, `xg2` integrates it onto `lp`,
 `xg1` feeds `lp` back crossed, and `xgq` damps `bp`. The three loop OTAs share the tail current of `dac_fc`, which
 sets f_c, and `dac_q` scales the damping OTA's tail from it, so Q stays put when the fc code moves. Each OTA input is
-a `pfet_01v8_lvt` pair whose gates sit on a MIM divider, so the pair sees about a third of the input swing, and a
-pair of diode-connected pseudo-resistors returns each gate to the DC of its driving net.
+a `pfet_01v8_lvt` pair whose gates sit on a MIM divider of six coupling units against eight to `vss`, and a pair of
+diode-connected pseudo-resistors returns each gate to the DC of its driving net. The integrators drive all six units,
+so their pairs see about 0.3 of the input swing. `xgin` drives four units and `xgq` three, with the others on `vss`,
+so G_in = 2/3 G and G_q = G/2 follow unit ratios at equal current densities.
 
 With C_A on `bp` and C_B on `lp`, f_c = sqrt(G_1 G_2 / (C_A C_B)) / 2 pi and Q = (G / G_q) sqrt(C_A / C_B)."""
 
@@ -107,11 +125,17 @@ def read_csv(path, columns, empty=(), comment=False):
         if not lines or not lines[0].startswith("# "):
             raise RunError(f"{shown(path)}: the first line must be a comment naming its generator")
         first, lines = lines[0][2:], lines[1:]
+    rows = csv_rows(path, lines, columns, empty, 1 + comment)
+    return (first, rows) if comment else rows
+
+
+def csv_rows(path, lines, columns, empty, header_line):
+    """The rows below the header of lines, a CSV whose header is line header_line of path."""
     table = list(csv.reader(lines))
     if not table or tuple(table[0]) != tuple(columns):
         raise RunError(f"{shown(path)}: the header must be {','.join(columns)}")
     rows = []
-    for index, cells in enumerate(table[1:], start=2 + comment):
+    for index, cells in enumerate(table[1:], start=header_line + 1):
         where = f"{shown(path)} line {index}"
         if len(cells) != len(columns):
             raise RunError(f"{where}: {len(cells)} cells, not {len(columns)}")
@@ -126,7 +150,7 @@ def read_csv(path, columns, empty=(), comment=False):
         rows.append(row)
     if not rows:
         raise RunError(f"{shown(path)} holds no rows")
-    return (first, rows) if comment else rows
+    return rows
 
 
 def read_json(path):
@@ -362,6 +386,72 @@ def model(folder, corners):
     return record, tables
 
 
+def linear_range(path):
+    """The points and figures of make range, with its runs, each figure checked against the points."""
+    lines = need_file(path).read_text().splitlines()
+    comments = [line[2:] for line in lines[:next((index for index, line in enumerate(lines) if not line.startswith("# ")), len(lines))]]
+    match = PROVENANCE.match(comments[0]) if comments else None
+    if not match or match.group(1) != "doc/range.py":
+        raise RunError(f"{shown(path)}: the first line does not name doc/range.py and its run")
+    if len(comments) != 2 + len(RANGE_RUNS) or not comments[1].startswith("ota: ") \
+            or comments[1].removeprefix("ota: ") not in ("schematic", "extracted"):
+        raise RunError(f"{shown(path)}: the comment lines must give the OTA's netlist and then the runs {', '.join(RANGE_RUNS)}")
+    runs = {}
+    for line in comments[2:]:
+        run = RANGE_RUN_LINE.match(line)
+        if not run or run.group(1) not in RANGE_RUNS or run.group(1) in runs:
+            raise RunError(f"{shown(path)}: unread run line {line!r}")
+        runs[run.group(1)] = {"status": int(run.group(2)), "command": run.group(3)}
+    commands = re.findall(r"`([^`]+)`", match.group(2))
+    if commands != [runs[name]["command"] for name in RANGE_RUNS if name in runs]:
+        raise RunError(f"{shown(path)}: the runs do not match the commands of its first line")
+    rows = csv_rows(path, lines[len(comments):], RANGE_COLUMNS, ("amplitude_vpp",), len(comments) + 1)
+
+    points, figures = {key: [] for key in RANGE_POINTS}, {}
+    for row in rows:
+        key = (row["quantity"], row["q_setting"])
+        if key in RANGE_POINTS:
+            if row["unit"] != RANGE_POINTS[key] or row["run"] != "amplitude" or row["amplitude_vpp"] is None:
+                raise RunError(f"{shown(path)}: the point {row} must be in {RANGE_POINTS[key]} at an amplitude of run amplitude")
+            points[key].append((row["amplitude_vpp"], row["value"]))
+        elif key in RANGE_FIGURES:
+            unit, run, _ = RANGE_FIGURES[key]
+            if key in figures or row["unit"] != unit or row["run"] != run:
+                raise RunError(f"{shown(path)}: {key[0]} at Q setting {key[1]:g} must be given once, in {unit}, from {run}")
+            figures[key] = row
+        else:
+            raise RunError(f"{shown(path)}: unknown quantity {row['quantity']} at Q setting {row['q_setting']:g}")
+    missing = [f"{quantity} at Q setting {setting}" for quantity, setting in [*RANGE_POINTS, *RANGE_FIGURES]
+               if (quantity, setting) not in figures and not points.get((quantity, setting))]
+    if missing:
+        raise RunError(f"{shown(path)} gives no {', '.join(missing)}")
+    grids = {tuple(sorted(amplitude for amplitude, _ in curve)) for curve in points.values()}
+    if len(grids) != 1:
+        raise RunError(f"{shown(path)}: the three curves are not at the same amplitudes")
+
+    # every figure must follow from the points and the noise, to the digits written
+    try:
+        noise = {setting: figures[("noise", setting)]["value"] * 1e-6 for setting in (1, 2)}
+        compression = linearity.compression_point(points[("gain", 2)])
+        levels = {setting: linearity.level_point(points[("hd3", setting)], -40) for setting in (1, 2)}
+        expected = {("small_signal_gain", 2): (min(grids.pop()), linearity.small_signal(points[("gain", 2)])),
+                    ("compression_1db", 2): (None, compression),
+                    ("hd3_minus_40dbc", 2): (None, levels[2]), ("hd3_minus_40dbc", 1): (None, levels[1]),
+                    ("dynamic_range_compression_1db", 2): (compression, linearity.dynamic_range_db(compression, noise[2])),
+                    **{("dynamic_range_hd3_minus_40dbc", setting): (levels[setting], linearity.dynamic_range_db(levels[setting], noise[setting]))
+                       for setting in (1, 2)}}
+    except MeasureError as error:
+        raise RunError(f"{shown(path)}: {error}") from None
+    for key, (amplitude, value) in expected.items():
+        row = figures[key]
+        close = math.isclose(row["value"], value, rel_tol=1e-4, abs_tol=1e-5)
+        if not close or (amplitude is None) != (row["amplitude_vpp"] is None) \
+                or (amplitude is not None and not math.isclose(row["amplitude_vpp"], amplitude, rel_tol=1e-4)):
+            raise RunError(f"{shown(path)}: {key[0]} at Q setting {key[1]} does not follow from the points")
+    return {"commands": commands, "started": match.group(3), "ota": comments[1].removeprefix("ota: "), "runs": runs,
+            "points": points, "figures": figures}
+
+
 def noise_density(section):
     path = need_file(section.folder / "spec" / "noise" / "tt" / "noise.raw")
     try:
@@ -487,14 +577,13 @@ def specification_text(section, ota_runs, agreement, record):
             f"Every row of the specification and of the project's own rows is given here with its source and the run "
             f"that made it, and then at each corner: {corner_text}. A row judged over mismatch seeds gives the least "
             "and greatest of its seeds at each corner, and a row held at fewer corners leaves the others empty.", "",
-            "The section's benches run the OTA as signoff extracts it from its layout in all four places, while the "
-            "bias, the two DACs, C_B and the section's wiring are schematic. "
-            "signoff labels the section's rows \"met on the schematic\" because the bias, the DACs and C_B are "
-            "schematic, while the OTA in all four places is the extracted one.", "",
+            "The section's benches run the OTA as signoff extracts it from build/layout/ota.gds in all four places. "
+            "The bias, the two DACs, C_B and the section's wiring are not drawn and stay schematic, so signoff labels "
+            "the section's rows \"met on the schematic\".", "",
             *describe, "", *values, "", *notes, *([""] if notes else [])]
 
 
-def runs_text(section, ota_runs, record, crossing, seeds, layout_commit):
+def runs_text(section, ota_runs, record, crossing, seeds, linear, layout_commit):
     lines = ["## Runs", "",
              "Every table and plot below names one of these runs. signoff's reports record no date or commit, so a "
              "sign-off run is named by the oldest commit, back from HEAD, whose files match the hashes of the inputs "
@@ -505,14 +594,18 @@ def runs_text(section, ota_runs, record, crossing, seeds, layout_commit):
               f"| crossings | `make crossings`, which runs {commands_text(crossing['commands'])} | {crossing['started']} "
               f"| signoff sim exited with status {crossing['status']} |",
               f"| mc | `make mc`, which runs {commands_text(seeds['commands'])} | {seeds['started']} | as tabulated in Mismatch |",
+              *[f"| range_{name} | `make range`, which runs `{run['command']}` | {linear['started']} "
+                f"| signoff sim exited with status {run['status']} |" for name, run in linear["runs"].items()],
               f"| layout | `make layout-png` | picture committed at {layout_commit} | |", ""]
     return lines
 
 
 def drawn_ota_text(ota_runs):
     lines = ["## Drawn OTA", "",
-             "The drawn OTA is checked alone by its two configurations. The second matches every drawn device against "
-             "the schematic less the n-well junctions, which Magic does not extract.", "",
+             "The drawn OTA is checked alone by signoff/ota.toml: DRC in KLayout and Magic, LVS of signoff's own "
+             "extraction against ip/ota.spice, and the capacitance extraction that every section bench simulates. "
+             "Its rows, the coupler corner and the side mismatch of the coupler divider, are in the specification "
+             "tables above.", "",
              "| run | check | status | result |", "|---|---|---|---|"]
     for run in ota_runs:
         for name in ("drc", "lvs", "pex"):
@@ -548,6 +641,33 @@ def mismatch_text(seeds, names):
             "| figure | mean | sigma | span | row | limit | verdict |", "|---|---|---|---|---|---|---|",
             *[f"| {' | '.join(cells)} |" for cells in seeds["spans"]], "",
             f"![Q over the seeds]({names['hist_q']})", "", f"![Differential DC over the seeds]({names['hist_dc']})", ""]
+
+
+def range_ota_text(linear):
+    if linear["ota"] == "schematic":
+        return "These runs simulated the OTA from its schematic (`--schematic`), not as extracted from its layout."
+    return "These runs simulated the OTA as signoff extracts it from its layout, as the sign-off runs do."
+
+
+def range_text(linear, codes, names):
+    figures = linear["figures"]
+    small = figures[("small_signal_gain", 2)]
+    lines = ["## Linear and dynamic range", "",
+             "A 2 MHz tone at the 2 MHz code "
+             f"(FC {codes['fc_2mhz']}) was swept in differential amplitude at tt in make range, through the `tone` bench "
+             f"at Q setting 2 (Q code {codes['q_setting2']}) and the `hd3` bench at Q setting 1 (Q code "
+             f"{codes['q_setting1']}). The 1 dB compression is held against the gain at the smallest amplitude, "
+             f"{value_text(small['value'])} dB at {small['amplitude_vpp']:g} Vpp, and each input amplitude is the first "
+             "crossing of its level up the sweep. The noise is the `noise` bench's input-referred noise from 1 to "
+             "4 MHz at each Q setting, and each dynamic range is the rms of a sine of that amplitude, A / (2 sqrt 2), "
+             f"over the rms noise. {range_ota_text(linear)} Every point is in Linear range.", "",
+             "| figure | Q setting | value | unit | run |", "|---|---|---|---|---|"]
+    for key, (unit, runs, label) in RANGE_FIGURES.items():
+        if key[0] == "small_signal_gain":
+            continue
+        lines.append(f"| {label} | {key[1]} | {value_text(figures[key]['value'])} | {unit} "
+                     f"| {', '.join(f'range_{name}' for name in runs.split())} |")
+    return lines + ["", f"![Gain and HD3 against amplitude]({names['range']})", ""]
 
 
 def model_text(tables, corners, codes, names):
@@ -754,6 +874,32 @@ def draw_plots(plots, section, record, tables, seeds, codes, noise, corners):
     return names
 
 
+def range_plot(plots, linear):
+    """Gain at Q setting 2 and HD3 at both Q settings against amplitude, with the crossings marked."""
+    figures, points = linear["figures"], linear["points"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    gain = sorted(points[("gain", 2)])
+    top.semilogx([a for a, _ in gain], [value for _, value in gain], "o-", markersize=4, label="Q setting 2")
+    reference = figures[("small_signal_gain", 2)]["value"] - 1
+    top.axhline(reference, color="grey", linestyle="--", linewidth=1, label="1 dB under the small-signal gain")
+    top.plot([figures[("compression_1db", 2)]["value"]], [reference], "kx", markersize=8, label="1 dB compression")
+    top.set_ylabel("gain (dB)")
+    for setting, colour in ((2, "C0"), (1, "C1")):
+        curve = sorted(points[("hd3", setting)])
+        bottom.semilogx([a for a, _ in curve], [value for _, value in curve], "o-", color=colour, markersize=4,
+                        label=f"Q setting {setting}")
+        bottom.plot([figures[("hd3_minus_40dbc", setting)]["value"]], [-40], "x", color=colour, markersize=8)
+    bottom.axhline(-40, color="grey", linestyle="--", linewidth=1, label="-40 dBc")
+    bottom.set(xlabel="differential input amplitude (Vpp)", ylabel="HD3 (dBc)")
+    for axes in (top, bottom):
+        plain_log(axes.xaxis)
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=7)
+    netlist = "schematic OTA" if linear["ota"] == "schematic" else "extracted OTA"
+    top.set_title(f"Gain and HD3 of a 2 MHz tone at tt, {netlist}")
+    return plots.save(figure, "range", caption("make range", linear["commands"], linear["started"]))
+
+
 # the whole
 
 def build(arguments):
@@ -765,6 +911,7 @@ def build(arguments):
     record, tables = model(build_folder / "model", corners)
     crossing = crossings(ROOT / arguments.crossings, section.rows)
     seeds = mismatch(ROOT / arguments.mismatch, ROOT / arguments.seeds)
+    linear = linear_range(ROOT / arguments.range)
     codes = code_constants()
     layout_picture = need_file(ROOT / "doc" / "ota_layout.png")
     layout_commit = git("log", "-1", "--format=%h on %ad", "--date=format:%Y-%m-%d", "--", "doc/ota_layout.png").decode().strip()
@@ -773,16 +920,18 @@ def build(arguments):
 
     plots = Plots(output.parent)
     names = draw_plots(plots, section, record, tables, seeds, codes, noise_density(section), corners)
-    commands = [section.command, *[run.command for run in ota_runs], record.command, "make crossings", "make mc"]
+    names["range"] = range_plot(plots, linear)
+    commands = [section.command, *[run.command for run in ota_runs], record.command, "make crossings", "make mc", "make range"]
     text = [provenance("doc/datasheet.py", commands, "the inputs and dates given in its Runs table"), "",
             "# zarqbp", "", DESCRIPTION, "", *block_diagram(readme), "",
             "## Pins", "", "| pin | direction | description |", "|---|---|---|",
             *[f"| {', '.join(f'`{pin}`' for pin in group)} | {direction} | {description} |" for group, direction, description in PINS],
             "", f"The subcircuit's port order is `{' '.join(section_pins())}`.", "",
             *conditions_table(*source_and_load()),
-            *runs_text(section, ota_runs, record, crossing, seeds, layout_commit),
+            *runs_text(section, ota_runs, record, crossing, seeds, linear, layout_commit),
             *specification_text(section, ota_runs, tables["agreement.csv"], record),
             *drawn_ota_text(ota_runs),
+            *range_text(linear, codes, names),
             *crossings_text(crossing, section.rows),
             *mismatch_text(seeds, names),
             *model_text(tables, corners, codes, names),
@@ -800,6 +949,7 @@ def main(argv=None):
     parser.add_argument("--crossings", default="doc/crossings.md")
     parser.add_argument("--mismatch", default="doc/mismatch.md")
     parser.add_argument("--seeds", default="doc/mismatch_seeds.csv")
+    parser.add_argument("--range", default="doc/range.csv")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--output", default="doc/datasheet.md")

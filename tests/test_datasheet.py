@@ -20,6 +20,7 @@ def case(tmp_path):
 def generate(folder):
     return datasheet.main(["--build", str(folder), "--crossings", str(folder / "crossings.md"),
                            "--mismatch", str(folder / "mismatch.md"), "--seeds", str(folder / "mismatch_seeds.csv"),
+                           "--range", str(folder / "range.csv"),
                            "--pending", str(folder / "pending"), "--readme", str(folder / "README.md"),
                            "--output", str(folder / "out" / "datasheet.md")])
 
@@ -38,7 +39,29 @@ def test_values_land_in_the_tables(case):
     assert "| `differential_dc` (zarqbp) | mV | 1.237 to 3.02 (2 seeds) |" in text
     assert table_line(text, "| `model_agreement` (model) |").split(" | ")[2] == "0.99"
     assert "| `ota_coupler_corner` | `ota_coupler.hp_khz` | at most 20 kHz |" in text
-    assert len(list((case / "out").glob("datasheet_*.png"))) == 7
+    assert len(list((case / "out").glob("datasheet_*.png"))) == 8
+
+    # the project's new rows, q_mismatch at both of its corners, and the drawn OTA's divider row
+    assert table_line(text, "| `q_lowest_code` (zarqbp) |").split(" | ")[2] == "1.9"
+    assert table_line(text, "| `q_highest_code` (zarqbp) |").split(" | ")[2] == "2.05"
+    assert table_line(text, "| `hd3_q_setting_2` (zarqbp) |").split(" | ")[1:3] == ["dBc", "-60.5"]
+    q_mismatch = table_line(text, "| `q_mismatch` (zarqbp) |").split(" | ")
+    assert q_mismatch[2] == "1.977 to 1.993 (2 seeds)" and q_mismatch[-2] == "2.01 to 2.04 (2 seeds)"
+    assert table_line(text, "| `divider_side_mismatch` (ota) |").split(" | ")[1:3] == ["%", "0.1"]
+    assert "| `divider_side_mismatch` | `ota_divider.side_mismatch_pct` | at most 0.5 % |" in text
+    assert "n-well" not in text and "ota_lvs" not in text
+
+    # the range figures, each with the run that made it
+    assert "| input of 1 dB compression against the small-signal gain | 2 | 0.5657 | Vpp | range_amplitude |" in text
+    assert "| input where HD3 reaches -40 dBc | 2 | 0.3175 | Vpp | range_amplitude |" in text
+    assert "| input where HD3 reaches -40 dBc | 1 | 0.5657 | Vpp | range_amplitude |" in text
+    assert "| input-referred noise, 1 to 4 MHz | 1 | 500 | uVrms | range_noise_q1 |" in text
+    assert "| dynamic range, 1 dB compression over the noise | 2 | 53.98 | dB | range_amplitude, range_noise_q2 |" in text
+    assert "| dynamic range, HD3 of -40 dBc over the noise | 1 | 52.04 | dB | range_amplitude, range_noise_q1 |" in text
+    assert "| range_noise_q1 | `make range`, which runs `signoff sim signoff/zarqbp.toml noise --corner tt --samples 0 " \
+           "--at q_code=15 --out build/range/noise_q1` | Wed Dec 23 09:00:00 UTC 2026 at commit 000000000000 " \
+           "| signoff sim exited with status 0 |" in text
+    assert (case / "out" / "datasheet_range.png").stat().st_size > 0
 
     readme = (case / "README.md").read_text()
     assert "| `power` | zarqbp | at most 0.7 mW | 0.5751 | 0.5751 | tt | met on the schematic |" in readme
@@ -61,6 +84,16 @@ def test_same_inputs_give_the_same_bytes(case):
     ("signoff/ota/spec/table.md", "| met |", "| met |  |", "has 9 cells"),
     ("mismatch_seeds.csv", "\n3,", "\n4,", "without a gap"),
     ("crossings.md", "No figure missed its row.", "", "says neither"),
+    ("range.csv", None, None, "range.csv is missing"),
+    ("range.csv", "hd3,1,0.4,-46,", "hd3,1,0.4,-4 6,", "is not a number"),
+    ("range.csv", "hd3,2,0.8,-30,dBc,amplitude\n", "", "not at the same amplitudes"),
+    ("range.csv", "compression_1db,2,,0.565685,", "compression_1db,2,,1.13137,", "does not follow from the points"),
+    ("range.csv", "hd3_minus_40dbc,1,,0.565685,", "hd3_minus_40dbc,2,,0.565685,", "must be given once"),
+    ("range.csv", "noise,1,,500,uVrms,noise_q1\n", "", "gives no noise at Q setting 1"),
+    ("range.csv", "# ota: extracted", "# ota: drawn", "the comment lines must give"),
+    ("range.csv", "# run noise_q1, exit status 0:", "# run noise_q1, exit status none:", "unread run line"),
+    ("range.csv", "gain,2,0.8,4.6,", "gain,2,0.8,5.5,", "does not follow from the points"),
+    ("range.csv", "hd3,1,0.01,-110,", "hd3,1,0.01,-30,", "already at -40"),
 ])
 def test_a_missing_or_garbled_input_fails(case, capsys, path, old, new, message):
     target = case / path

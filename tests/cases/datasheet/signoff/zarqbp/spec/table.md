@@ -20,4 +20,7 @@
 | tail V_SD minus V_dsat, worst OTA, FC 63 and Q code 15 | at least 50 | 81.849 | mV | sf_cold | 81.849 | 497.72 | met on the schematic |
 | largest floating-gate DC minus its driving net, every OTA input | at most 10 | 0.12237 | mV | ff_cold | 2.5449e-05 | 0.12237 | met on the schematic |
 | high-pass corner of the input couplers at 85 C over 30 mismatch seeds | at most 20 | 7.4305 | kHz | fs_hot temp=85 sample 21 | 4.701 | 7.4305 | met on the schematic |
-| Q at Q setting 2 and the 2 MHz code over 30 mismatch seeds | at least 1.7, at most 2.3 | 1.905 |  | tt sample 28 | 1.905 | 2.0759 | met on the schematic |
+| Q at Q setting 2 and the 2 MHz code over 30 mismatch seeds | at least 1.7, at most 2.3 | 2.04 |  | fs_hot sample 2 | 1.97667 | 2.04 | met on the schematic |
+| Q at Q setting 2 and FC 0, where the coupler's lag is largest against f_c | at least 1.7, at most 2.3 | 1.9 |  | tt | 1.9 | 1.9 | met on the schematic |
+| Q at Q setting 2 and FC 63, where the pairs are furthest into moderate inversion | at least 1.7, at most 2.3 | 2.05 |  | tt | 2.05 | 2.05 | met on the schematic |
+| 100 mVpp differential at 2 MHz, the 2 MHz code, Q setting 2, from the record of the tone bench | at most -55 | -60.5 | dBc | tt | -60.5 | -60.5 | met on the schematic |
