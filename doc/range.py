@@ -182,8 +182,8 @@ def page(first_line, netlist, statement, runs, codes, points, figures):
             *[f"| {run.name} | `{run.command}` | {run.status} |" for run in runs], ""]
     complaints = [f"- {run.name}: {line}" for run in runs for line in run.complaints]
     if complaints:
-        text += ["signoff sim judges every row of a bench at every point of its sweep, so the rows written for "
-                 "100 mVpp are held at every amplitude too. These are the rows that it did not find met.", "",
+        text += ["signoff sim holds every row of a bench at every point of its sweep, at amplitudes and Q codes that "
+                 "the row was not written for too. These are the rows that it did not find met.", "",
                  *complaints, ""]
 
     text += ["## Points", "",
