@@ -32,7 +32,7 @@ One wide device is not sixteen units
 ``dac_q`` ratio spread of 3.8%
    With the diode and the units near 5 um2 each, I_Tq over I_T had a sigma of 3.8% over 30 seeds
    at tt (a scratch deck reading the tails of ``xg1``, ``xg2`` and ``xgq``), and Q at setting 2
-   spanned 1.876 to 2.141. The diode is now four units of 2.6/8 and each switched unit is 2.5/8,
+   spanned 1.876 to 2.141. The diode is now four units of 2.6/8 and each switched unit is 2.68/8,
    which gives 2.0%. Most of what is left comes from the 96/1 tails inside the OTA cells.
 
 Q off centre over the corners

@@ -131,4 +131,5 @@ crossings of the specification's ranges and over 30 seeds, which gave the cases 
        datasheet.
      - note
      - None in the circuit. The curve is a record too long for CI, so it is taken from the model.
-     - not built yet: the model and the datasheet, listed in ``signoff/pending``
+     - ``make model`` runs the model and the transistors from 100 mVpp to 1.2 Vpp at tt, and the
+       datasheet plots both

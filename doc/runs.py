@@ -84,7 +84,8 @@ def bench_names(path):
         return [bench["name"] for bench in tomllib.load(stream).get("bench", [])]
 
 
-GENERATED = {"doc/crossings.md", "doc/mismatch.md", "doc/mismatch_seeds.csv", "doc/model.md", "doc/datasheet.md"}
+GENERATED = {"doc/crossings.md", "doc/mismatch.md", "doc/mismatch_seeds.csv", "doc/model.md", "doc/datasheet.md",
+             "doc/range.md", "doc/range.csv"}
 
 
 def source_state():
