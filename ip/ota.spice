@@ -55,6 +55,11 @@ xtail cs vbt vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9
 * 25 um2 each for 3 mV gate offset sigma, gm/Id 17 at 5.5 uA
 xinp foldn gp cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xinn foldp gn cs cs sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* dummies, two end fingers a side of the pair's diffusion, on foldn with their gates on cs (off)
+xpairdummy0 foldn cs foldn cs sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xpairdummy1 foldn cs foldn cs sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xpairdummy2 foldn cs foldn cs sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xpairdummy3 foldn cs foldn cs sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 * folded cascode
 * Sinks and cascodes share vbn as self-cascodes of the replica below, so the fold
