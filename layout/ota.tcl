@@ -1,26 +1,51 @@
 # ota: hand-placed layout of ip/ota.spice, written to build/layout/ota.gds
 
-# pseudo-resistors: xpr1 is the corner device at minimum width, xpr2 the
-# return device at five times its width; count is the devices in series
-set pr1 {w 0.42 l 2.5 count 1}
-set pr2 {w 2 l 0.35 count 1}
+# pseudo-resistors: pr1 is the corner device at minimum width, pr2 the
+# return device at five times its width
+set pr1 {w 0.42 l 5}
+set pr2 {w 2 l 0.35}
 
-# coupler array, top row first: A = C1p, a = C1n, W = Cwp, w = Cwn, D = dummy
-# Seven units of each kind, mirrored about the centre column, with each kind's
-# rows chosen so that its centroid sits within a fourteenth of a row of the centre
+# Coupler array, top row first. p side: A = C1 on inp, B = C1 on inbp, C = C1 on
+# incp, W = Cw; n side in lower case; D = dummy. The p side holds the left half
+# and the n side is its mirror image, so each gate lane runs over its own units.
+# The centre column holds B and one A above a and b, so the array is also
+# point-symmetric. The 3-unit segment then sits 2/3 of a pitch left of the
+# centre and 1/6 above it, and 1/6 of a pitch from the centroid of all six C1
+# units.
 set mim_map {
     DDDDDDDDD
-    DawWAWwaD
-    DAWawaWAD
-    DwAAWAAwD
-    DWawawaWD
+    DWWCBcwwD
+    DWWAAawwD
+    DWWAaawwD
+    DWWCbcwwD
     DDDDDDDDD
 }
 
-# m3 trunks, left to right, for the ports and every net that joins rows
-set trunk_order {vss vdd inp inn gp gn outp outn vcm vbt cs foldp foldn vbn bmid vcmfb tailp tailn vbtail dummy topp topn loadmid dummymid}
+# Input pair fingers on one diffusion: A = xinp, B = xinn, D = dummy on cs.
+# The pattern read backwards with A and B exchanged is itself, so both sides
+# see the same distances to the diffusion's ends, and both centroids sit at its
+# centre. The two inner dummies are what lets both hold with paired drains.
+set pair_fingers DDAADBBBBAABBAABBAAAADBBDD
+
+# m3 trunks, left to right, for the ports and every net that joins rows. The
+# n-side inputs and gate have trunks of their own right of the array, at the
+# mirror image of their p-side trunks.
+set trunk_order {vdd outp outn vcm vbt cs foldp foldn vbn bmid vcmfb tailp tailn vbtail dummy topp topn loadmid dummymid incp inbp inp gp vss}
+set trunk_mirror {vss vss_right gp gn inp inn inbp inbn incp incn}
 set trunk_pitch 0.8
 set x_devices [expr {[llength $trunk_order] * $trunk_pitch + 1.0}]
+set mim_x [expr {$x_devices + 1.0}]
+set centre [expr {$mim_x + 26.0}]
+
+set trunk_x [dict create]
+set k 0
+foreach net $trunk_order {
+    dict set trunk_x $net [expr {0.5 + $k * $trunk_pitch}]
+    incr k
+}
+foreach {left right} $trunk_mirror {
+    dict set trunk_x $right [expr {2.0 * $centre - [dict get $trunk_x $left]}]
+}
 
 proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
@@ -43,11 +68,22 @@ proc stub {net x y} {
     lappend stubs [list $net $x $y]
 }
 
+# source and drain column with its contacts
+proc column {kind net cx y wf} {
+    rect [expr {[string match p* $kind] ? "pdc" : "ndc"}] [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
+    rect li [expr {$cx - 0.085}] [expr {$y - 0.02}] [expr {$cx + 0.085}] [expr {$y + $wf + 0.02}]
+    rect mcon [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
+    rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] [expr {$y + $wf}]
+    stub $net $cx $y
+}
+
 # MOS island: diffusion along x, nf poly fingers along y.
 # cols holds the nf+1 diffusion nets, gates the nf gate nets. Fingers on the
-# first gate net are strapped above the island, the others below.
-proc mos {kind x y wf l cols gates} {
-    if {[string match p* $kind]} { set diff pdiff; set cont pdc } else { set diff ndiff; set cont ndc }
+# first gate net are strapped above the island, the others below. The top
+# strap is contacted right of the island and the bottom one left of it, or
+# the other way round when flip is set.
+proc mos {kind x y wf l cols gates {flip 0}} {
+    set diff [expr {[string match p* $kind] ? "pdiff" : "ndiff"}]
     set nf [llength $gates]
     set pitch [expr {$l + 0.28}]
     set cx0 [expr {$x + 0.145}]
@@ -71,22 +107,31 @@ proc mos {kind x y wf l cols gates} {
     }
 
     for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$cx0 + $k * $pitch}]
-        rect $cont [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
-        rect li [expr {$cx - 0.085}] [expr {$y - 0.02}] [expr {$cx + 0.085}] [expr {$y + $wf + 0.02}]
-        rect mcon [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
-        rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] [expr {$y + $wf}]
-        stub [lindex $cols $k] $cx $y
+        column $kind [lindex $cols $k] [expr {$cx0 + $k * $pitch}] $y $wf
     }
 
     # gate straps, contacted beyond the island's ends
-    rect poly [expr {$cx0 + 0.14}] $ytop [expr {$xr + 0.6}] [expr {$ytop + 0.35}]
-    gate_contact [expr {$xr + 0.385}] [expr {$ytop + 0.175}]
-    stub $top [expr {$xr + 0.385}] [expr {$ytop + 0.175}]
+    set first [expr {$cx0 + 0.14}]
+    set last [expr {$cx0 + ($nf - 1) * $pitch + 0.14 + $l}]
+    if {$flip} {
+        rect poly [expr {$x - 0.6}] $ytop $last [expr {$ytop + 0.35}]
+        set top_x [expr {$x - 0.385}]
+        set bottom_x [expr {$xr + 0.385}]
+    } else {
+        rect poly $first $ytop [expr {$xr + 0.6}] [expr {$ytop + 0.35}]
+        set top_x [expr {$xr + 0.385}]
+        set bottom_x [expr {$x - 0.385}]
+    }
+    gate_contact $top_x [expr {$ytop + 0.175}]
+    stub $top $top_x [expr {$ytop + 0.175}]
     if {[info exists bottom]} {
-        rect poly [expr {$x - 0.6}] [expr {$ybot - 0.35}] [expr {$cx0 + ($nf - 1) * $pitch + 0.14 + $l}] $ybot
-        gate_contact [expr {$x - 0.385}] [expr {$ybot - 0.175}]
-        stub $bottom [expr {$x - 0.385}] [expr {$ybot - 0.175}]
+        if {$flip} {
+            rect poly $first [expr {$ybot - 0.35}] [expr {$xr + 0.6}] $ybot
+        } else {
+            rect poly [expr {$x - 0.6}] [expr {$ybot - 0.35}] $last $ybot
+        }
+        gate_contact $bottom_x [expr {$ybot - 0.175}]
+        stub $bottom $bottom_x [expr {$ybot - 0.175}]
     }
     return $xr
 }
@@ -110,56 +155,108 @@ proc tap {kind x y net} {
 }
 
 # one schematic instance as its own island: columns alternate source and drain
-proc unit {kind x y wf l nf d g s} {
+proc unit {kind x y wf l nf d g s {flip 0}} {
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$k % 2 ? $d : $s}] }
-    return [mos $kind $x $y $wf $l $cols [lrepeat $nf $g]]
+    if {$flip} { set cols [lreverse $cols] }
+    return [mos $kind $x $y $wf $l $cols [lrepeat $nf $g] $flip]
 }
 
-# Input pair, A = xinp, B = xinn, fingers A BB AA BB AA BB AA BB AA BB A about
-# the centre. Each drain column is shared by two fingers of one side, so the
-# single A fingers at the ends are what makes the pattern common-centroid.
-# The dummies are islands of their own tied to cs, so neither fold node
-# carries their gate.
-proc pair {x y} {
+# A unit with its body tap on the left, returning the island's right edge.
+# Flipped, it is drawn as its own mirror image in the same span, tap on the
+# right, and returns where the unflipped island would end.
+proc placed {kind x y wf l nf d g s body {flip 0}} {
+    set tap_kind [expr {[string match p* $kind] ? "n" : "p"}]
+    if {!$flip} {
+        tap $tap_kind [expr {$x + 0.25}] [expr {$y + 0.25}] $body
+        return [unit $kind [expr {$x + 0.9}] $y $wf $l $nf $d $g $s]
+    }
+    set xr [unit $kind [expr {$x + 0.6}] $y $wf $l $nf $d $g $s 1]
+    tap $tap_kind [expr {$xr + 0.65}] [expr {$y + 0.25}] $body
+    return [expr {$xr + 0.3}]
+}
+
+# Input pair on one diffusion, centred on centre. Drains sit between the two
+# fingers of a pair, cs everywhere else, so every dummy has all four
+# terminals on cs. Dummies left of the first B finger are strapped below
+# and those right of the last A finger above, which leaves the gp strap
+# contacted at the left end and the gn strap at the right end, each on the
+# side of its own trunk.
+proc pair {centre y} {
+    global pair_fingers wells
+    set kind pfetlvt
     set wf 5
     set l 0.5
-    set xr [mos pfetlvt $x $y $wf $l {cs cs} {cs}]
-    set x [expr {$xr + 1.5}]
-    set cols {}
-    for {set k 0} {$k <= 20} {incr k} {
-        if {$k % 2} { lappend cols cs } elseif {($k / 2) % 2} { lappend cols foldp } else { lappend cols foldn }
+    set pitch [expr {$l + 0.28}]
+    set fingers [split $pair_fingers ""]
+    set nf [llength $fingers]
+    set x [expr {$centre - (0.29 + $nf * $pitch) / 2}]
+    set cx0 [expr {$x + 0.145}]
+    set xr [expr {$cx0 + $nf * $pitch + 0.145}]
+    set ytop [expr {$y + $wf + 0.34}]
+    set ybot [expr {$y - 0.34}]
+    set first_b [lsearch $fingers B]
+    set last_a [lindex [lsearch -all $fingers A] end]
+    rect pdiff $x $y $xr [expr {$y + $wf}]
+
+    set cols {cs}
+    for {set k 0} {$k < $nf} {} {
+        set side [lindex $fingers $k]
+        if {$side eq "D"} {
+            lappend cols cs
+            incr k
+            continue
+        }
+        if {[lindex $fingers [expr {$k + 1}]] ne $side} { error "finger $k of the pair has no partner" }
+        lappend cols [expr {$side eq "A" ? "foldn" : "foldp"}] cs
+        incr k 2
     }
-    set gates {}
-    foreach side [split "ABBAABBAABBAABBAABBA" ""] { lappend gates [expr {$side eq "A" ? "gp" : "gn"}] }
-    set xr [mos pfetlvt $x $y $wf $l $cols $gates]
-    set xr [mos pfetlvt [expr {$xr + 1.2}] $y $wf $l {cs cs} {cs}]
-    tap n [expr {$xr + 1.05}] [expr {$y - 0.75}] cs
-    return [expr {$xr + 1.3}]
-}
 
-# pseudo-resistor chain from top to bottom, bodies on the well net of the side
-proc chain {x y spec top bottom name body} {
-    global chain_nets
-    set n [dict get $spec count]
-    for {set k 1} {$k <= $n} {incr k} {
-        set source [expr {$k == $n ? $bottom : "${name}_$k"}]
-        if {$k < $n} { lappend chain_nets $source }
-        set xr [placed pfetlvt $x $y [dict get $spec w] [dict get $spec l] 1 $top $top $source $body]
-        set x [expr {$xr + 3.0}]
-        set top $source
+    set edges {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set side [lindex $fingers $k]
+        set gx [expr {$cx0 + $k * $pitch + 0.14}]
+        rect $kind $gx $y [expr {$gx + $l}] [expr {$y + $wf}]
+        if {$side eq "A" || ($side eq "D" && $k > $last_a)} {
+            set up 1
+        } elseif {$side eq "B" || ($side eq "D" && $k < $first_b)} {
+            set up 0
+        } else {
+            error "dummy finger $k of the pair lies inside both gate straps"
+        }
+        if {$up} {
+            rect poly $gx [expr {$y + $wf}] [expr {$gx + $l}] [expr {$ytop + 0.35}]
+            rect poly $gx [expr {$y - 0.13}] [expr {$gx + $l}] $y
+        } else {
+            rect poly $gx [expr {$y + $wf}] [expr {$gx + $l}] [expr {$y + $wf + 0.13}]
+            rect poly $gx [expr {$ybot - 0.35}] [expr {$gx + $l}] $y
+        }
+        dict lappend edges $side [list $gx [expr {$gx + $l}]]
     }
-    return $x
-}
 
-proc chain_width {spec} {
-    expr {[dict get $spec count] * (4.47 + [dict get $spec l])}
-}
+    for {set k 0} {$k <= $nf} {incr k} {
+        column $kind [lindex $cols $k] [expr {$cx0 + $k * $pitch}] $y $wf
+    }
 
-# a unit with its body tap on the left
-proc placed {kind x y wf l nf d g s body} {
-    tap [expr {[string match p* $kind] ? "n" : "p"}] [expr {$x + 0.25}] [expr {$y + 0.25}] $body
-    return [unit $kind [expr {$x + 0.9}] $y $wf $l $nf $d $g $s]
+    # straps: gp top left, cs top right, cs bottom left, gn bottom right
+    set a_right [lindex [lindex [dict get $edges A] end] 1]
+    set b_left [lindex [lindex [dict get $edges B] 0] 0]
+    rect poly [expr {$x - 1.115}] $ytop $a_right [expr {$ytop + 0.35}]
+    rect poly [expr {$a_right + 0.28}] $ytop [expr {$xr + 0.6}] [expr {$ytop + 0.35}]
+    rect poly [expr {$x - 0.6}] [expr {$ybot - 0.35}] [expr {$b_left - 0.28}] $ybot
+    rect poly $b_left [expr {$ybot - 0.35}] [expr {$xr + 1.115}] $ybot
+    foreach {net cx cy} [list gp [expr {$x - 0.9}] [expr {$ytop + 0.175}] \
+                             cs [expr {$xr + 0.385}] [expr {$ytop + 0.175}] \
+                             cs [expr {$x - 0.385}] [expr {$ybot - 0.175}] \
+                             gn [expr {$xr + 0.9}] [expr {$ybot - 0.175}]] {
+        gate_contact $cx $cy
+        stub $net $cx $cy
+    }
+
+    # a cs tap at each end keeps every part of the well within reach (LU.3)
+    tap n [expr {$x - 1.7}] [expr {$y - 0.75}] cs
+    tap n [expr {$xr + 1.7}] [expr {$y - 0.75}] cs
+    lappend wells [list cs [expr {$x - 2.4}] [expr {$y - 1.45}] [expr {$xr + 2.4}] [expr {$y + $wf + 1.1}]]
 }
 
 # Device row, centred under the coupler array where it fits. Returns the y
@@ -187,12 +284,14 @@ proc row {y devices tracks {well ""}} {
     return [tracks [expr {$y + $height + 1.2}] $tracks]
 }
 
-proc tracks {y0 names} {
+# Tracks from y0 up, 0.5 um apart. An entry may list several nets that share
+# one track height, each on its own stretch of it.
+proc tracks {y0 levels} {
     global stubs rows
     set track [dict create]
     set k 0
-    foreach net $names {
-        dict set track $net [expr {$y0 + 0.5 * $k}]
+    foreach level $levels {
+        foreach net $level { dict set track $net [expr {$y0 + 0.5 * $k}] }
         incr k
     }
     lappend rows [list $track $stubs]
@@ -200,13 +299,13 @@ proc tracks {y0 names} {
     return [expr {$y0 + 0.5 * ($k - 1)}]
 }
 
-# Stubs, tracks, trunks and their vias, once every row is placed.
+# Stubs and tracks of every row, with their vias to the trunks.
 proc wire {} {
-    global rows trunk_order trunk_pitch trunk_span track_at
+    global rows trunk_x trunk_span track_at
     set seen {}
     foreach entry $rows {
         foreach net [dict keys [lindex $entry 0]] {
-            if {$net in $seen && $net ni $trunk_order} { error "net $net spans rows but has no trunk" }
+            if {$net in $seen && ![dict exists $trunk_x $net]} { error "net $net spans rows but has no trunk" }
             lappend seen $net
         }
     }
@@ -220,65 +319,106 @@ proc wire {} {
             via1 $x $ty
             dict lappend span $net $x
         }
+        set taken [dict create]
         dict for {net xs} $span {
             set ty [dict get $track $net]
-            set k [lsearch $trunk_order $net]
-            if {$k >= 0} {
-                set tx [expr {0.5 + $k * $trunk_pitch}]
+            if {[dict exists $trunk_x $net]} {
+                set tx [dict get $trunk_x $net]
                 lappend xs $tx
                 via2 $tx $ty
                 dict lappend trunk_span $net $ty
             }
             set x1 [tcl::mathfunc::min {*}$xs]
-            rect m2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$ty + 0.15}]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {[dict exists $taken $ty]} {
+                foreach other [dict get $taken $ty] {
+                    lassign $other o1 o2
+                    if {$x1 < $o2 + 0.7 && $o1 < $x2 + 0.7} { error "track of $net overlaps another at y $ty" }
+                }
+            }
+            dict lappend taken $ty [list $x1 $x2]
+            rect m2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
             dict set track_at $net [list $x1 $ty]
         }
-    }
-    dict for {net ys} $trunk_span {
-        set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
-        rect m3 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {$tx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
     }
 }
 
 # Coupler array. A capm must keep 1.34 um from any m3 but its own plate,
-# which with the via2 tab on the right of each plate sets the 6 um pitch.
-# The tab takes the bottom plate down to its net's m2 lane, and each top
-# plate contact sits under its net's m4 lane. Lanes run to the trunks.
+# which with the via2 tab beside each plate sets the 6 um pitch. p-side units
+# have the tab on the right and n-side units on the left, so the halves are
+# mirror images. The tab takes the bottom plate down to its net's m2 lane,
+# and each top plate contact sits under its net's m4 lane. A lane runs from
+# its own side's trunk to the last unit that needs it and no further, so
+# neither gate lane crosses a unit of the other side.
 proc mim_array {x0 y0} {
-    global mim_map trunk_order trunk_pitch trunk_span
-    set bottom {A inp a inn W vss w vss D vss}
-    set top {A gp W gp a gn w gn D vss}
-    set lane_m2 {inp 0.6 vss 2.0 inn 3.4}
-    set lane_m4 {gp 0.9 vss 2.0 gn 3.1}
+    global mim_map trunk_x trunk_span
+    set bottom {A inp B inbp C incp W vss a inn b inbn c incn w vss D vss}
+    set top {A gp B gp C gp W gp a gn b gn c gn w gn D vss}
+    set lane_m2 {inp 0.5 inn 0.5 inbp 1.5 inbn 1.5 incp 2.5 incn 2.5 vss 3.5}
+    set lane_m4 {gp 2.0 gn 2.0 vss 0.9}
     set rows [lmap line $mim_map { string trim $line }]
     set n [llength $rows]
+    set middle [expr {([string length [lindex $rows 0]] - 1) / 2}]
     for {set j 0} {$j < $n} {incr j} {
         set y [expr {$y0 + ($n - 1 - $j) * 6.0}]
         set cells [split [lindex $rows $j] ""]
-        set xend [expr {$x0 + [llength $cells] * 6.0}]
+        set lanes [dict create]
         set k 0
         foreach c $cells {
             set x [expr {$x0 + $k * 6.0}]
-            set yb [expr {$y + [dict get $lane_m2 [dict get $bottom $c]]}]
-            set yt [expr {$y + [dict get $lane_m4 [dict get $top $c]]}]
+            if {$c eq "D"} {
+                set side [expr {$k <= $middle ? "left" : "right"}]
+            } else {
+                set side [expr {[string is upper $c] ? "left" : "right"}]
+            }
+            set bottom_net [dict get $bottom $c]
+            set top_net [dict get $top $c]
+            set yb [expr {$y + [dict get $lane_m2 $bottom_net]}]
+            set yt [expr {$y + [dict get $lane_m4 $top_net]}]
             rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 4.14}] [expr {$y + 4.14}]
-            rect m3 [expr {$x + 4.0}] [expr {$yb - 0.2}] [expr {$x + 4.54}] [expr {$yb + 0.2}]
-            via2 [expr {$x + 4.3}] $yb
+            if {$side eq "left"} {
+                rect m3 [expr {$x + 4.0}] [expr {$yb - 0.2}] [expr {$x + 4.54}] [expr {$yb + 0.2}]
+                set tab [expr {$x + 4.3}]
+            } else {
+                rect m3 [expr {$x - 0.54}] [expr {$yb - 0.2}] $x [expr {$yb + 0.2}]
+                set tab [expr {$x - 0.3}]
+            }
+            via2 $tab $yb
             rect mimcap $x $y [expr {$x + 4.0}] [expr {$y + 4.0}]
             rect mimcc [expr {$x + 0.5}] [expr {$yt - 0.25}] [expr {$x + 3.5}] [expr {$yt + 0.25}]
+            dict lappend lanes [list m2 $side $bottom_net] $tab
+            dict lappend lanes [list m4 $side $top_net] [expr {$x + 0.3}] [expr {$x + 3.7}]
             incr k
         }
-        dict for {net dy} $lane_m2 {
-            set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
-            rect m2 [expr {$tx - 0.185}] [expr {$y + $dy - 0.15}] [expr {$xend - 1.3}] [expr {$y + $dy + 0.15}]
-            via2 $tx [expr {$y + $dy}]
-            dict lappend trunk_span $net [expr {$y + $dy}]
-        }
-        dict for {net dy} $lane_m4 {
-            set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
-            rect m4 [expr {$tx - 0.2}] [expr {$y + $dy - 0.3}] [expr {$xend - 2.0}] [expr {$y + $dy + 0.3}]
-            via3 $tx [expr {$y + $dy}]
-            dict lappend trunk_span $net [expr {$y + $dy}]
+
+        # A row of dummies joins the left vss trunk to the right one.
+        set joined [expr {[string map {D ""} [lindex $rows $j]] eq ""}]
+        dict for {key xs} $lanes {
+            lassign $key layer side net
+            set trunk [expr {$net eq "vss" && $side eq "right" ? "vss_right" : $net}]
+            set tx [dict get $trunk_x $trunk]
+            if {$joined} {
+                if {$side eq "right"} continue
+                set xs [list [dict get $trunk_x vss] [dict get $trunk_x vss_right]]
+            } else {
+                lappend xs $tx
+            }
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {$layer eq "m2"} {
+                set ly [expr {$y + [dict get $lane_m2 $net]}]
+                rect m2 [expr {$x1 - 0.185}] [expr {$ly - 0.15}] [expr {$x2 + 0.185}] [expr {$ly + 0.15}]
+                via2 $tx $ly
+            } else {
+                set ly [expr {$y + [dict get $lane_m4 $net]}]
+                rect m4 [expr {$x1 - 0.2}] [expr {$ly - 0.3}] [expr {$x2 + 0.2}] [expr {$ly + 0.3}]
+                via3 $tx $ly
+            }
+            dict lappend trunk_span $trunk $ly
+            if {$joined} {
+                via[expr {$layer eq "m2" ? 2 : 3}] [dict get $trunk_x vss_right] $ly
+                dict lappend trunk_span vss_right $ly
+            }
         }
     }
 }
@@ -293,7 +433,6 @@ set wells {}
 set trunk_span [dict create]
 
 # DDA tails and tail reference
-set centre [expr {$x_devices + 24.0}]
 set y 1.0
 set y [row $y {
     {nfet 8 4 4 tailp vbtail vss}
@@ -367,32 +506,29 @@ set y [row [expr {$y + 0.5}] {
     {pfetlvt 8 0.35 2 outp vcmfb topp}
 } {vdd outp outn vcmfb dummy topp topn loadmid dummymid} vdd]
 
-# pseudo-resistors, gate ends nearest the centre line
+# Pseudo-resistors, gate ends nearest the centre line and the n side the
+# mirror image of the p side. Both devices of a side sit in one n-well on the
+# driving net, so the middle node has no junction to vss.
 set y [expr {$y + 2.5}]
-set chain_nets {}
-set x [expr {$centre + 1.3 - [chain_width $pr1] - [chain_width $pr2]}]
-if {$x < $x_devices} { error "the pseudo-resistors do not fit left of the centre line" }
 set height [expr {max([dict get $pr1 w], [dict get $pr2 w])}]
+set span [expr {[dict get $pr2 l] + [dict get $pr1 l] + 6.54}]
+set left [expr {$centre - 1.3 - $span}]
+set xr [placed pfetlvt $left $y [dict get $pr2 w] [dict get $pr2 l] 1 midp midp inp inp]
+set xr [placed pfetlvt [expr {$xr + 3.0}] $y [dict get $pr1 w] [dict get $pr1 l] 1 gp gp midp inp]
+set xr [placed pfetlvt [expr {$centre + 1.3}] $y [dict get $pr1 w] [dict get $pr1 l] 1 gn gn midn inn 1]
+set xr [placed pfetlvt [expr {$xr + 3.0}] $y [dict get $pr2 w] [dict get $pr2 l] 1 midn midn inn inn 1]
+set well_left [expr {$left - 0.6}]
+set well_right [expr {$centre - 0.9}]
+lappend wells [list inp $well_left [expr {$y - 0.45}] $well_right [expr {$y + $height + 1.05}]]
+lappend wells [list inn [expr {2.0 * $centre - $well_right}] [expr {$y - 0.45}] [expr {2.0 * $centre - $well_left}] [expr {$y + $height + 1.05}]]
+set y [tracks [expr {$y + $height + 1.2}] {{gp gn} {midp midn} {inp inn}}]
 
-# Both devices of a side sit in one n-well on the driving net, so the middle
-# node has no junction to vss
-set left $x
-set x [chain $x $y $pr2 midp inp prp2 inp]
-set x [chain $x $y $pr1 gp midp prp1 inp]
-lappend wells [list inp [expr {$left - 0.6}] [expr {$y - 0.45}] [expr {$x - 2.0}] [expr {$y + $height + 1.05}]]
-set right [expr {$centre + 1.3}]
-set x [chain $right $y $pr1 gn midn prn1 inn]
-set x [chain $x $y $pr2 midn inn prn2 inn]
-lappend wells [list inn [expr {$right - 0.6}] [expr {$y - 0.45}] [expr {$x - 2.0}] [expr {$y + $height + 1.05}]]
-set y [tracks [expr {$y + $height + 1.2}] [list gp gn midp midn inp inn {*}$chain_nets]]
-
-# input pair, centred under the coupler array
+# Input pair, centred under the coupler array. The cs and fold tracks come in
+# from the left trunks alongside gp's track and have no match beside gn's, so
+# two empty track heights keep them off gp (a 1 fF difference at 0.2 um).
 set y [expr {$y + 2.5}]
-set pair_x [expr {$centre - 1.07 - 1.5 - (0.29 + 20 * 0.78) / 2}]
-tap n [expr {$pair_x - 1.05}] [expr {$y + 0.25}] cs
-set xr [pair $pair_x [expr {$y + 1.0}]]
-lappend wells [list cs [expr {$pair_x - 1.9}] [expr {$y - 0.45}] [expr {$xr + 1.0}] [expr {$y + 7.1}]]
-set y [tracks [expr {$y + 7.6}] {gp gn cs foldp foldn}]
+pair $centre [expr {$y + 1.0}]
+set y [tracks [expr {$y + 7.6}] {{gp gn} {} {} cs foldp foldn}]
 
 # n-wells
 foreach w $wells {
@@ -401,17 +537,20 @@ foreach w $wells {
 }
 
 wire
-
-set mim_x [expr {$x_devices + 1.0}]
 mim_array $mim_x [expr {$y + 3.0}]
-dict for {net ys} $trunk_span {
-    set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+
+# The right vss trunk runs down as far as the gn trunk, so that each gate
+# trunk has vss beside it over the same length.
+dict lappend trunk_span vss_right [tcl::mathfunc::min {*}[dict get $trunk_span gn]]
+dict for {trunk ys} $trunk_span {
+    set tx [dict get $trunk_x $trunk]
     rect m3 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {$tx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
 }
 
-# ports on the trunks
-foreach net {inp inn outp outn vcm vbt vdd vss} {
-    set tx [expr {0.5 + [lsearch $trunk_order $net] * $trunk_pitch}]
+# ports on the trunks, in the schematic's order
+set ports {inp inn inbp inbn incp incn outp outn vcm vbt vdd vss}
+foreach net $ports {
+    set tx [dict get $trunk_x $net]
     set ty [tcl::mathfunc::min {*}[dict get $trunk_span $net]]
     box [grid $tx]um [grid [expr {$ty - 0.3}]]um [grid $tx]um [grid [expr {$ty - 0.3}]]um
     label $net c metal3
@@ -421,7 +560,7 @@ foreach net {inp inn outp outn vcm vbt vdd vss} {
 # Labels, not ports, on every inner net, so that the extraction keeps the
 # schematic's names for the benches' probes
 dict for {net at} $track_at {
-    if {$net in {inp inn outp outn vcm vbt vdd vss}} continue
+    if {$net in $ports} continue
     lassign $at x ty
     box [grid [expr {$x + 0.4}]]um [grid $ty]um [grid [expr {$x + 0.4}]]um [grid $ty]um
     label $net c metal2
