@@ -3,7 +3,7 @@
 .subckt ota inp inn inbp inbn incp incn outp outn vcm vbt vdd vss
 
 * input couplers
-* unit cap_mim_m3_1 4 x 4 um, C1 of six units against eight of Cw, so a is near 0.3 with the
+* unit cap_mim_m3_1 4 x 4 um, C1 of six units against eight of Cw, so a is near 0.37 with the
 * pair's Cgg and the drawn wiring. C1 is split into segments of 3, 1 and 2 units on inp, inbp
 * and incp (n side alike). The section ties each segment to the input or to vss, which sets the
 * OTA's share of a at 6, 4 or 3 sixths while C_T and the pair's current density stay the same.

@@ -22,16 +22,16 @@ xg2 bpp bpn bpp bpn bpp bpn lpp lpn vcm vbt vdd vss ota
 xg1 lpp lpn lpp lpn lpp lpn bpn bpp vcm vbt vdd vss ota
 xgq bpp bpn vss vss vss vss bpn bpp vcm vbq vdd vss ota
 
-* C_B, four 0.59 pF units a side, which with the OTA ports on lp comes near C_A, the 2 pF load
+* C_B, four 18 x 18 um units a side, which with the OTA ports on lp comes near C_A, the 2 pF load
 * and the OTA ports on bp
-xcbp1 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbp2 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbp3 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbp4 lpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbn1 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbn2 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbn3 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcbn4 lpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcbp1 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbp2 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbp3 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbp4 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbn1 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbn2 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbn3 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcbn4 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * wire estimates, until the section is drawn
 cwire_bpp bpp vss 30f
