@@ -122,6 +122,53 @@ CMFB margin of 59 degrees
    the top source was in triode. A 1:1 mirror, a top source of 8/1 and a wide short top cascode
    (16/0.35) give 74 degrees or more and a gain near 240.
 
+Q and linear range at Q setting 2
+--------------------------------
+
+These notes come from scratch copies of the section with the schematic OTA and 100 fF from each gate
+to ``vss`` in place of the drawn wiring, at tt unless they say otherwise, and then from the extracted
+OTA.
+
+Damping OTA at half the integrators' density
+   ``xgq`` ran at I_T/2 through a pair as wide as the integrators', so its G over I followed the
+   inversion level, and Q at setting 2 moved with the fc code and the process (2.35 at FC 0 at
+   fs_hot). It was also the first OTA to compress, so the gain at Q setting 2 rose with amplitude. The
+   C1 of every OTA is now split into segments of 3, 1 and 2 units, which the section ties to the
+   input or to ``vss``. The damping OTA takes three of six units at I_T (Q code 7), so G_q = G/2 at
+   the integrators' current density and with the same C_T, and its linear range at its input is
+   twice theirs. Q at setting 2 then read 1.994, 2.009 and 2.001 at FC 0, 15 and 63.
+
+Integrators set the HD3 at Q setting 2
+   A first split of 8 C1 to 6 Cw units (a near 0.40) gave HD3 at Q setting 2 of -55.7 dBc at tt and
+   -51.5 dBc at sf_cold, against the project's -55 dBc. Each OTA was made more linear in turn: the
+   damping OTA at a quarter of the share and twice the current gave -54.3 dBc, twice the fold
+   current in every cell -56.8 dBc, the input OTA at half its share and twice its current -57.3 dBc,
+   and the integrators at half their share and twice their current -80.6 dBc. The integrators'
+   linear range sets it, so the split is now 6 to 8 (a near 0.37 on the drawn cell), which costs
+   current at a given f_c. On the extracted OTA, HD3 at Q setting 2 is -62.6 dBc at tt and -57.0 dBc
+   at ff_cold, and the power at the 4 MHz code is 0.609 mW.
+
+Peak gain
+   With the input OTA on all six units the peak gain at Q setting 2 is 2, and ``bp`` carries twice
+   the input. Three units (G_in = G_q) give 0 dB at the peak, which the ``function`` row (at least
+   0 dB at every corner) cannot hold, since the tone gain falls up to 1.1 dB away from tt. Four
+   units give a peak gain of 3.2 dB at tt and a worst tone gain of 2.05 dB at ss_hot. The
+   input-referred noise rose with the lower gain and the lower a, from 275 to 411 uVrms at tt and
+   to 494 uVrms at fs_hot.
+
+Q at FC 0 raised by the coupler
+   With the damping density matched, Q at setting 2 still reached 2.34 at FC 0 at fs_hot. Above its
+   corner the coupler lags by about (1 - a) f_HP / (a f), which at 0.55 MHz and f_HP near 7 kHz
+   raises Q by about 10%. The corner device is now 0.42/5 in place of 0.42/2.5, which puts the
+   coupler corner at fs_hot and 85 C at 3.5 kHz, and Q at FC 0 there at 2.17 (2.19 on the drawn
+   cell). The gate DC error stays under 0.41 mV.
+
+C_B against the drawn ports
+   On the extracted cell, with C_B of four 17 x 17 um units a side, Q at setting 2 was 2.20 at tt,
+   because the inputs and outputs of three OTAs hang on ``bp`` against two on ``lp``, so C_A had
+   grown against C_B. C_B is now four 18 x 18 um units a side, which gives Q 2.009 at tt, and the fc
+   codes nearest 2 MHz and 4 MHz are 14 and 39.
+
 Measurement
 -----------
 
@@ -152,6 +199,17 @@ Coupler corner refused at 0 C
    the phase of h minus its plateau falls through -45 degrees, which is exact for a first-order
    shelf and needs no flat low end.
 
+Gain that rose with amplitude on the bare schematic
+   With no gate wiring, f_c at the 2 MHz code sat at 2.40 MHz, so the tone gain at 2 MHz rose from
+   0.94 dB at 10 mVpp to 3.04 dB at 0.35 Vpp while the integrators compressed and f_c fell toward the
+   tone. The range figures only mean something at the code chosen for the netlist that is run, so
+   ``make range`` runs on the extracted OTA, and ``doc/range.md`` names the netlist.
+
+HD3 that fell back below -40 dBc
+   On the bare schematic HD3 at Q setting 2 crossed -40 dBc at 0.249 Vpp, fell back under it at 0.7
+   to 0.9 Vpp and rose again. ``measure/linearity.py`` takes the first crossing going up, and the
+   generated page lists the points that fall back.
+
 Layout
 ------
 
@@ -164,7 +222,7 @@ Divider ratio lost to wiring
    the drop comes from the extra capacitance on ``bp`` and ``lp`` and was taken up by the fc codes
    (16 and 43 in place of 14 and 37) and by k in ``dac_q``.
 
-n-well junctions at LVS
+n-well junctions at LVS (since removed)
    Magic extracts each n-well's capacitance to the substrate but draws no junction device, so the
    ``diode_pd2nw`` lines of the schematic fail LVS. A netlist of the project's own that adds them
    is refused too, because only resistors and capacitors may be added to an extraction. The
@@ -175,7 +233,61 @@ n-well junctions at LVS
    less the junction lines. The capacitance of each well is then counted twice, once by Magic and
    once in the junction model, which is a few femtofarads on nets that are driven. Since the pseudo-resistor
    devices moved into the driving net's well, no junction sits on a floating node, and the gate
-   DC error no longer depends on them.
+   DC error no longer depends on them. The fault was in the schematic, not in the tool: a well
+   junction is a parasitic of the drawing, and Magic already extracts the well's capacitance. The
+   junctions are now out of ``ip/ota.spice``, and every bench simulates signoff's own extraction,
+   which passes LVS. The ``coupler`` bench gave the same figures with and without them (6.3592 and
+   6.3593 kHz at fs_hot and 85 C, a gate DC error of 0.0020 and 0.0021 mV at sf_cold).
+
+Gate lanes over the other side's units
+   Each row of the coupler array carried an m4 lane for ``gp`` and one for ``gn`` over every unit,
+   so each gate lane crossed the other side's top plates and inputs. The extraction gave 21.96 fF
+   from ``gp`` to ``gn``, 8.94 fF from ``gp`` to ``inn`` against 5.80 fF from ``gn`` to ``inp``, and
+   the two sides' shares of a differential input differed by 1.96% at tt and 2.29% at fs_hot
+   (``ota_divider``). The p side now fills the left half of the array and the n side is its mirror
+   image, with the n side's inputs and gate on trunks right of the array. Each lane runs from its own
+   trunk over its own units only. The gate-to-gate capacitance fell to 0.94 fF, each gate sees
+   0.03 fF of the other input, and the side mismatch is below 0.008% at every corner.
+
+Pair fingers on a diffusion edge
+   The pair's dummies were separate islands, and ``xinp`` held the finger at each end of the pair's
+   diffusion. With each finger's sa and sb in a scratch deck, the kit's stress model gives ``xinp``
+   more current than ``xinn`` at the same V_SG, 3.1 to 3.5 mV at the gate at tt (about 9 mV at the
+   input), and the extraction passes no sa or sb, so no bench saw it. The dummies are now fingers of
+   the same diffusion, two at each end, and the pattern read backwards with A and B exchanged is
+   itself, so both sides see the same distances to the diffusion's edges. The same deck gives no
+   offset at tt. It was not run at other corners.
+
+Common centroid with paired drains
+   With the dummies tied to ``cs``, every drain is shared by two fingers of one side, so the twenty
+   active fingers form ten pairs, and no order of five pairs a side puts both centroids at the
+   centre. Two dummy fingers inside the diffusion, each between ``cs`` columns, make a pattern that
+   is common-centroid and mirror-matched at once (DDAADBBBBAABBAABBAAAADBBDD, D on ``cs`` on every
+   terminal, so LVS drops them). The left dummies are strapped below and the right ones above, which
+   leaves the ``gp`` strap contacted at the left end and the ``gn`` strap at the right end, each on
+   its own trunk's side. Each active finger's distance from its gate to the diffusion's left and
+   right edges, in um:
+
+   ====== ==== ====== ====== ====== ==== ====== ======
+   finger side left   right  finger side left   right
+   ====== ==== ====== ====== ====== ==== ====== ======
+   2      A    1.845  18.225 13     A    10.425 9.645
+   3      A    2.625  17.445 14     A    11.205 8.865
+   5      B    4.185  15.885 15     B    11.985 8.085
+   6      B    4.965  15.105 16     B    12.765 7.305
+   7      B    5.745  14.325 17     A    13.545 6.525
+   8      B    6.525  13.545 18     A    14.325 5.745
+   9      A    7.305  12.765 19     A    15.105 4.965
+   10     A    8.085  11.985 20     A    15.885 4.185
+   11     B    8.865  11.205 22     B    17.445 2.625
+   12     B    9.645  10.425 23     B    18.225 1.845
+   ====== ==== ====== ====== ====== ==== ====== ======
+
+cs track beside gp
+   The ``cs`` and fold tracks of the pair row come in from the left trunks, so the first cut had
+   ``cs`` 0.2 um from the track of ``gp`` over 18 um and nothing beside that of ``gn``. ``gp`` carried
+   1.0 fF more wiring than ``gn``, and the side mismatch was 0.24% at ff_cold. Two empty track heights
+   between the gate tracks and ``cs`` brought the difference to 0.03 fF and the mismatch to 0.008%.
 
 Cell name taken from the path
    Magic's ``save build/layout/ota`` named the cell after the path, so the GDS held no cell
@@ -213,8 +325,12 @@ density and the supply current) is a cubic in ln(I / I_norm), with I_norm the ta
 that signoff hands the model bench. These are the currents of ``dac_fc`` at all 64 codes and of
 ``dac_q`` at all 16 Q codes and all fc codes, and one extracted ``ota`` at 17 tail currents from
 1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode. At each current we run AC from 100 kHz to
-20 MHz with the inputs or the outputs driven differentially, AC at 1 kHz with the outputs driven in
-common mode, a DC sweep of the differential input and ``.noise``. The model bench then runs the
+20 MHz with each of the three C1 segments (``inp``, ``inbp`` and ``incp``, with their n sides) driven
+differentially alone, and with the outputs driven. We also run AC at 1 kHz with the outputs driven in
+common mode, a DC sweep of ``inp`` and ``.noise`` of the output current. AC runs superpose, so each
+instance's forward transconductance and input admittance are the sums over the segments that it ties
+to its input, and its noise is the output noise over its own gain. ``model/blocks.py`` reads these
+segments from ``ip/zarqbp.spice`` and stops on any other wiring. The model bench then runs the
 compiled model and the transistor section at the 2 MHz code and Q setting 2, and sweeps every fc code
 with the model.
 
@@ -241,6 +357,17 @@ V_L from the whole DC curve
    about 0.6 Vpp the model then compresses less than the transistors, because its tanh saturates at
    G V_L, which is above the real limit.
 
-The DC sweep gives V_L and V_os at the gate, since the pseudo-resistors return each gate to its
-input's DC. In band the gate sees a = G / G_dc of the input, so the model's V_L and V_os are those at
-the gate over a. The fit reads a = 0.354 at tt at the 2 MHz code, as the coupler design intends.
+The DC sweep gives V_L and V_os at the gate, since the pseudo-resistors return each gate to the DC of
+``inp``. In band the gate sees a = G / G_dc of an instance's input, so each instance's V_L and V_os are
+those at the gate over its own a. At tt and the 2 MHz code on the schematic OTA, a is 0.386 for ``xg2``
+and ``xg1``, 0.260 for ``xgin`` and 0.197 for ``xgq``, which is 0.674 and 0.511 of the integrators'
+against unit ratios of 2/3 and 1/2. The ``inp`` segment carries the pseudo-resistors and passes about
+4% more per unit than the others.
+
+OTA block refused after the coupler split
+   After the coupler was split into segments, the ``ota`` block deck still instantiated the cell with
+   eight ports, so ngspice stopped with "incomplete or empty netlist" and the model bench gave no
+   figure. The block deck now drives each C1 segment alone with the others at vcm, which in AC is the
+   same ground as ``vss``, and the fit sums the segments that each instance of ``ip/zarqbp.spice``
+   ties to its input. The bench stops when the netlist's ``ota`` has other ports, or when a segment
+   sits on anything but its instance's input or ``vss``.

@@ -5,7 +5,9 @@ The plan of the section was reviewed before any design work, by reading and hand
 SKY130 model cards, and one device check confirmed the first finding. Each finding below was fixed in
 the plan or is covered by a run. A second reading of the plan added the case C1, which concerns the
 fourth-order cascade that is not built yet. The first cut was then read as netlists and run at the
-crossings of the specification's ranges and over 30 seeds, which gave the cases V1 to V5.
+crossings of the specification's ranges and over 30 seeds, which gave the cases V1 to V5. The drawn OTA,
+the model and the datasheet were read and run in turn, at eleven further conditions of the ranges and
+at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,94 @@ crossings of the specification's ranges and over 30 seeds, which gave the cases 
      - None in the circuit. The curve is a record too long for CI, so it is taken from the model.
      - ``make model`` runs the model and the transistors from 100 mVpp to 1.2 Vpp at tt, and the
        datasheet plots both
+
+The figures in the fix column of the second table come from ``signoff run signoff/zarqbp.toml`` and
+``signoff run signoff/ota.toml`` at commit b06d1de, on the OTA as signoff extracts it, unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - W1
+     - The OTA's LVS stood open under a ``tool:`` row, but the cause was the schematic: it held three
+       ``diode_pd2nw`` junctions, which no layout draws as a device. Magic already extracts the
+       n-well capacitance to ``vss``, so the wells were counted twice, and the junction leakage
+       (about 1.5 pA on ``cs`` at 85 C) flowed into nets driven with microamps.
+     - serious
+     - The junctions are out of ``ip/ota.spice``. Every bench simulates signoff's own extraction, and
+       the project's extraction step and its stand-in configuration are gone. The coupler bench at
+       sf_cold and fs_hot gave the same figures before and after (6.3592 and 6.3593 kHz at fs_hot
+       and 85 C, gate DC error 0.0020 and 0.0021 mV at sf_cold).
+     - ``signoff run signoff/ota.toml``: LVS match and the layout fault caught
+   * - W2
+     - The pair's dummies were separate islands, so the end fingers, both of ``xinp``, sat on a
+       diffusion edge. The kit's stress model gives them about half as much current again, worth
+       about 3.4 mV at the gate, and the extraction passes no sa or sb, so no bench saw it.
+     - moderate
+     - The pair is one diffusion of 26 fingers with dummies on ``cs`` at both ends and two inside,
+       in a pattern that reads the same backwards with the sides exchanged, so both sides see the
+       same set of edge distances (listed in the design notes). A scratch deck with each finger's sa
+       and sb gives no systematic offset at tt, against 3.1 to 3.5 mV for the old pattern.
+     - the finger table in the design notes; ``gate_offset_sigma`` 3.14 mV over 30 seeds
+   * - W3
+     - Q at setting 2 was 2.35 at FC 0 at fs_hot on the transistors, and 4.5 sigma of 300 seeds
+       took fs_hot and cold ff past both ends. The damping OTA ran at half the integrators' current
+       density, so its G over I moved with the inversion level, and the coupler's lag, largest
+       against a low f_c, raised Q at FC 0.
+     - serious
+     - The coupler is split into segments of 3, 1 and 2 units. The damping OTA takes three of the
+       six C1 units and runs at I_T at Q code 7, so G_q = G/2 at the same current density at every
+       fc code and corner. The corner device is 0.42/5, which halves the coupler corner at fs_hot.
+       Q at setting 2 spans 1.917 to 2.139 at FC 14, 1.909 to 2.193 at FC 0 and 1.883 to 2.091 at
+       FC 63 over the six corners, and 1.934 to 2.215 over 30 seeds at tt and fs_hot.
+     - project rows ``q_lowest_code``, ``q_highest_code`` and ``q_mismatch`` at tt and fs_hot;
+       ``make mc``
+   * - W4
+     - At Q setting 2 the gain expanded from 5.73 dB at 10 mVpp to 6.28 dB at 200 mVpp and HD3 at
+       ``bp`` was -53.8 dBc at 100 mVpp, because the damping OTA at half current compressed first and
+       ``bp`` carried twice the input.
+     - serious
+     - The damping OTA sees half the integrators' share of the input at their current density, so its
+       linear range is twice theirs, and the input OTA takes four of six units, which sets the peak
+       gain near 1.33 (3.2 dB at tt, 2.05 dB worst tone gain at ss_hot against the 0 dB limit of
+       ``function``). HD3 at Q setting 2 is -62.6 dBc at tt and -57.0 dBc at ff_cold. Noise rose with
+       the lower gain to 411 uVrms at tt and 494 uVrms at fs_hot.
+     - project row ``hd3_q_setting_2`` (at most -55 dBc); ``make range``
+   * - W5
+     - The model applies the in-band G at DC, so its DC offset at ``bp`` and ``lp`` is about 2.8 times
+       the transistors'.
+     - moderate
+     - In the cascade's issue, with the cascade's model.
+     - none yet
+   * - W6
+     - The m4 lanes of ``gp`` and ``gn`` crossed every unit of the coupler array: 21.96 fF from gate to
+       gate, 8.94 fF from ``gp`` to ``inn`` against 5.80 fF from ``gn`` to ``inp``, and a side
+       mismatch of a of 1.96% at tt and 2.29% at fs_hot.
+     - moderate
+     - Each side's units fill their own half of the array, mirrored, with each gate lane over its own
+       units and the n side's trunks right of the array. The extraction gives 0.94 fF from gate to
+       gate and 0.02 and 0.03 fF to the other input, and the side mismatch is at most 0.008%.
+     - project row ``divider_side_mismatch`` (at most 0.5%) in ``signoff/ota.toml``
+   * - W7
+     - The model was judged at the 2 MHz code only, and its Q was 2.8% low at FC 0 at fs_hot.
+     - moderate
+     - In the cascade's issue, with the cascade's model.
+     - none yet
+   * - W8
+     - Stale text: the C_B comment, the ``dac_q`` unit width in the design notes, and the row V5,
+       which said its miss was in ``signoff/pending``.
+     - minor
+     - Corrected.
+     - none needed
+   * - W9
+     - The gate DC error at tt and 0 C was 0.764 mV, a common-mode shift six times the worst at the
+       project's corners and far under its 10 mV row.
+     - note
+     - None needed, since tt at 0 C is not among the project's corners.
+     - none
