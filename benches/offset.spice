@@ -16,7 +16,7 @@ save v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 op
 write op_high.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 
-* tail headroom with the damping tail at its largest, 2 I_T
+* tail headroom with the damping tail at its largest, 17/8 I_T
 * Each tail's V_dsat is read on its reference diode in the DAC, the same device at the same
 * V_SG, because the drawn cell's devices lose their names in extraction.
 alterparam q_code=15

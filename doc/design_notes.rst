@@ -134,7 +134,7 @@ Damping OTA at half the integrators' density
    inversion level, and Q at setting 2 moved with the fc code and the process (2.35 at FC 0 at
    fs_hot). It was also the first OTA to compress, so the gain at Q setting 2 rose with amplitude. The
    C1 of every OTA is now split into segments of 3, 1 and 2 units, which the section ties to the
-   input or to ``vss``. The damping OTA takes three of six units at I_T (Q code 7), so G_q = G/2 at
+   input or to ``vss``. The damping OTA takes three of six units at I_T (Q code 6), so G_q = G/2 at
    the integrators' current density and with the same C_T, and its linear range at its input is
    twice theirs. Q at setting 2 then read 1.994, 2.009 and 2.001 at FC 0, 15 and 63.
 
@@ -162,6 +162,15 @@ Q at FC 0 raised by the coupler
    raises Q by about 10%. The corner device is now 0.42/5 in place of 0.42/2.5, which puts the
    coupler corner at fs_hot and 85 C at 3.5 kHz, and Q at FC 0 there at 2.17 (2.19 on the drawn
    cell). The gate DC error stays under 0.41 mV.
+
+Q code 0 unstable at fs_hot
+   With one base unit in ``dac_q``, the damping tail was I_T (1 + Q code) / 8, so Q setting 2 fell on
+   Q code 7 and Q code 0 asked for Q 16. The model's sweep of every Q code at fs_hot found the poles
+   of Q code 0 in the right half-plane (a 40 dB peak and a phase step of 190 degrees at 1.86 MHz),
+   because the integrators' excess phase takes more damping away than G/16 gives. ``dac_q`` now has
+   two base units, so the tail is I_T (2 + Q code) / 8 and Q setting 2 is Q code 6 at I_T. At the
+   2 MHz code the Q codes now reach from 9.4 (code 0) to 1.00 (code 15, Q setting 1) at tt, and
+   Q code 0 gives 11.1 at fs_hot with stable poles.
 
 C_B against the drawn ports
    On the extracted cell, with C_B of four 17 x 17 um units a side, Q at setting 2 was 2.20 at tt,

@@ -177,7 +177,7 @@ names another run.
        against a low f_c, raised Q at FC 0.
      - serious
      - The coupler is split into segments of 3, 1 and 2 units. The damping OTA takes three of the
-       six C1 units and runs at I_T at Q code 7, so G_q = G/2 at the same current density at every
+       six C1 units and runs at I_T at Q code 6, so G_q = G/2 at the same current density at every
        fc code and corner. The corner device is 0.42/5, which halves the coupler corner at fs_hot.
        Q at setting 2 spans 1.917 to 2.139 at FC 14, 1.909 to 2.193 at FC 0 and 1.883 to 2.091 at
        FC 63 over the six corners, and 1.934 to 2.215 over 30 seeds at tt and fs_hot.

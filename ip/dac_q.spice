@@ -5,7 +5,7 @@
 * ad, as, pd and ps assume 0.29 um of contacted diffusion beyond each gate
 
 * k = q_unit_width / 2.6 um, the ratio of each switched unit to one diode unit below.
-* Move k here only. k = 1 gives the damping tail I_T at Q code 7, where its cell runs at the
+* Move k here only. k = 1 gives the damping tail I_T at Q code 6, where its cell runs at the
 * integrators' current density and Q is set by the coupler segments alone.
 .param q_unit_width=2.6
 
@@ -28,8 +28,11 @@ xmid3 mid mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=8 ad=0.754 as=0.754 pd=5.7
 * Same device as the OTA tail that takes vbq.
 xdiode vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
-* base, 1 unit, L 8 like the diode units
-xbase base mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}
+* base, 2 units, L 8 like the diode units
+* Two base units give I_T (2 + Q code) / 8, so Q code 0 is Q 8 and not 16, which the integrators'
+* excess phase would leave with too little damping at fs and 85 C.
+xbase0 base mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}
+xbase1 base mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}
 * always-on switch
 xswitch_base vbq vdd base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -23,11 +23,12 @@ integrator (all six units), input OTA (four) and damping OTA (three) with the sa
 
 H(s) = s G_in C_B / (s^2 C_A C_B + s G_q C_B + G_1 G_2), with f_c = sqrt(G_1 G_2 / (C_A C_B)) / 2 pi and
 Q = (G / G_q) sqrt(C_A / C_B) and peak gain G_in / G_q. `xgin`, `xg1` and `xg2` share the tail current
-I_T = I_u (5 + FC) from `dac_fc`, and `xgq` takes I_T (1 + Q code) / 8 from `dac_q`. At Q setting 2 (Q
-code 7) the damping OTA runs at I_T, the integrators' current density, and sees half their share of its
+I_T = I_u (5 + FC) from `dac_fc`, and `xgq` takes I_T (2 + Q code) / 8 from `dac_q`. At Q setting 2 (Q
+code 6) the damping OTA runs at I_T, the integrators' current density, and sees half their share of its
 input, so G_q = G/2 at every fc code and corner, and its linear range is twice theirs. The input OTA
 takes two thirds of the integrators' share, which sets the peak gain near 1.33 (about 3 dB), so `bp`
-swings little more than the input. Q setting 1 is Q code 15.
+swings little more than the input. Q setting 1 is Q code 15, and the Q codes reach from 9.4 (code 0)
+to 1.0 (code 15) at the 2 MHz code at tt.
 
 ## Results
 
