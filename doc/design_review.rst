@@ -137,7 +137,7 @@ at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the seco
        datasheet plots both
 
 The figures in the fix column of the second table come from ``signoff run signoff/zarqbp.toml`` and
-``signoff run signoff/ota.toml`` at commit b06d1de, on the OTA as signoff extracts it, unless the row
+``signoff run signoff/ota.toml`` at commit 999767b, on the OTA as signoff extracts it, unless the row
 names another run.
 
 .. list-table::
@@ -179,8 +179,8 @@ names another run.
      - The coupler is split into segments of 3, 1 and 2 units. The damping OTA takes three of the
        six C1 units and runs at I_T at Q code 6, so G_q = G/2 at the same current density at every
        fc code and corner. The corner device is 0.42/5, which halves the coupler corner at fs_hot.
-       Q at setting 2 spans 1.917 to 2.139 at FC 14, 1.909 to 2.193 at FC 0 and 1.883 to 2.091 at
-       FC 63 over the six corners, and 1.934 to 2.215 over 30 seeds at tt and fs_hot.
+       Q at setting 2 spans 1.917 to 2.139 at FC 14, 1.909 to 2.193 at FC 0 and 1.884 to 2.092 at
+       FC 63 over the six corners, and 1.969 to 2.212 over 30 seeds at tt and fs_hot.
      - project rows ``q_lowest_code``, ``q_highest_code`` and ``q_mismatch`` at tt and fs_hot;
        ``make mc``
    * - W4
