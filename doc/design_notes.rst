@@ -256,7 +256,8 @@ Gate lanes over the other side's units
    (``ota_divider``). The p side now fills the left half of the array and the n side is its mirror
    image, with the n side's inputs and gate on trunks right of the array. Each lane runs from its own
    trunk over its own units only. The gate-to-gate capacitance fell to 0.94 fF, each gate sees
-   0.03 fF of the other input, and the side mismatch is below 0.008% at every corner.
+   0.03 fF of the other input, and the side mismatch is below 0.008% at every corner (a_p 0.37555
+   and a_n 0.37558 at tt, against 0.35068 and 0.35762 before).
 
 Pair fingers on a diffusion edge
    The pair's dummies were separate islands, and ``xinp`` held the finger at each end of the pair's
