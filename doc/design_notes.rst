@@ -172,6 +172,18 @@ Q code 0 unstable at fs_hot
    2 MHz code the Q codes now reach from 9.4 (code 0) to 1.00 (code 15, Q setting 1) at tt, and
    Q code 0 gives 11.1 at fs_hot with stable poles.
 
+Q spread at 4.5 sigma
+   ``make mc`` gives Q at setting 2 a sigma of 0.042 over 300 seeds at tt, no less than before the
+   damping OTA was matched, because it comes from the current ratio of the damping tail to the
+   integrators' tails and not from the pairs. At fs_hot, where MIM low makes C_B smallest against the
+   fixed 2 pF load, Q is 2.139, so 4.5 sigma reaches about 2.33 against 2.3, while 30 seeds there
+   span 2.103 to 2.212. Two attempts in scratch copies, 100 seeds of ``typ`` at tt each, against
+   0.0399 for the design: twice the ``dac_q`` nMOS units at the same currents gave 0.0387, and a copy
+   of eight tail fingers into eight diode units gave 0.0336 at half an I_T more supply current. Neither
+   brings the 4.5-sigma figure inside, so neither is taken. What is left is the 96/1 tail mirrors of
+   the four cells and ``dac_q``'s output diode, and the MIM corner of C_B. The estimate stands in
+   ``signoff/pending``.
+
 C_B against the drawn ports
    On the extracted cell, with C_B of four 17 x 17 um units a side, Q at setting 2 was 2.20 at tt,
    because the inputs and outputs of three OTAs hang on ``bp`` against two on ``lp``, so C_A had

@@ -180,7 +180,9 @@ names another run.
        six C1 units and runs at I_T at Q code 6, so G_q = G/2 at the same current density at every
        fc code and corner. The corner device is 0.42/5, which halves the coupler corner at fs_hot.
        Q at setting 2 spans 1.917 to 2.139 at FC 14, 1.909 to 2.193 at FC 0 and 1.884 to 2.092 at
-       FC 63 over the six corners, and 1.969 to 2.212 over 30 seeds at tt and fs_hot.
+       FC 63 over the six corners, and 1.969 to 2.212 over 30 seeds at tt and fs_hot. Not mended: at
+       4.5 sigma of the 300-seed sigma at tt (0.042) Q at fs_hot reaches about 2.33, which stands
+       in ``signoff/pending``.
      - project rows ``q_lowest_code``, ``q_highest_code`` and ``q_mismatch`` at tt and fs_hot;
        ``make mc``
    * - W4
