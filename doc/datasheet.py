@@ -660,7 +660,7 @@ def range_text(linear, codes, names):
              f"{value_text(small['value'])} dB at {small['amplitude_vpp']:g} Vpp, and each input amplitude is the first "
              "crossing of its level up the sweep. The noise is the `noise` bench's input-referred noise from 1 to "
              "4 MHz at each Q setting, and each dynamic range is the rms of a sine of that amplitude, A / (2 sqrt 2), "
-             f"over the rms noise. {range_ota_text(linear)} Every point is in Linear range.", "",
+             f"over the rms noise. {range_ota_text(linear)} Every point is listed in `doc/range.md`.", "",
              "| figure | Q setting | value | unit | run |", "|---|---|---|---|---|"]
     for key, (unit, runs, label) in RANGE_FIGURES.items():
         if key[0] == "small_signal_gain":
