@@ -5,7 +5,7 @@ zarqbp gate-referred offset of one OTA as a unity-gain follower
 vsupply vdd 0 {vdd}
 
 xbias iref vdd 0 bias
-xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vdd 0 dac_fc
 * outputs crossed back to the inputs
 xdut outn outp outn outp outn outp outp outn vcm vbt vdd 0 ota
 cloadp outp 0 2p

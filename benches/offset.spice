@@ -10,16 +10,16 @@ save v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 op
 write op_low.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 
-alterparam fc_code=63
+alterparam fc_code={fc_top}
 reset
 save v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 op
 write op_high.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 
-* tail headroom with the damping tail at its largest, 17/8 I_T
+* tail headroom at the top codes, with the damping tail at its largest
 * Each tail's V_dsat is read on its reference diode in the DAC, the same device at the same
 * V_SG, because the drawn cell's devices lose their names in extraction.
-alterparam q_code=15
+alterparam q_code={q_top}
 reset
 save v(vdd) v(xdut.xgin.cs) v(xdut.xg2.cs) v(xdut.xg1.cs) v(xdut.xgq.cs) v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 save @m.xdut.xdacfc.xdiode.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xdacq.xdiode.msky130_fd_pr__pfet_01v8[vdsat]

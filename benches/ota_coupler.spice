@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 
 * bias as in the section at the 2 MHz code
 xbias iref vdd 0 bias
-xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vdd 0 dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vdd 0 dac_q
 
 * 50 ohm differential source at vcm

@@ -8,7 +8,7 @@ zarqbp coupler divider of each side of one OTA, from each input driven alone at 
 vsupply vdd 0 {vdd}
 
 xbias iref vdd 0 bias
-xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd 0 dac_fc
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vdd 0 dac_fc
 
 * every segment on its input, as in the integrators
 vinp inp 0 dc {vcm} ac {drive_p}

@@ -7,6 +7,9 @@
 * k = q_unit_width / 2.6 um, the ratio of each switched unit to one diode unit below.
 * Move k here only. k = 1 gives the damping tail I_T at Q code 6, where its cell runs at the
 * integrators' current density and Q is set by the coupler segments alone.
+* The code stops at 17/8 I_T. A top code near 2.8 I_T left the damping tail 32 mV above V_dsat at
+* sf_cold and FC 127, so the low Q codes come from damping_select, which doubles G_q at the same
+* current.
 .param q_unit_width=2.6
 
 * I_T/2 copy, four fingers of the tail diode
@@ -33,8 +36,8 @@ xdiode vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd
 * excess phase would leave with too little damping at fs and 85 C.
 xbase0 base mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}
 xbase1 base mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}
-* always-on switch
-xswitch_base vbq vdd base vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* always-on switch, as wide as bit 1's for the same two units
+xswitch_base vbq vdd base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0, 1 unit
 xunit0_0 bit0 mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}

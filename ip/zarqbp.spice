@@ -4,12 +4,13 @@
 .include bias.spice
 .include dac_fc.spice
 .include dac_q.spice
+.include damping_select.spice
 
-.subckt zarqbp inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 q0 q1 q2 q3 vdd vss
+.subckt zarqbp inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 q0 q1 q2 q3 q4 vdd vss
 
 * bias and tuning
 xbias iref vdd vss bias
-xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vdd vss dac_fc
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vdd vss dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vdd vss dac_q
 
 * two-integrator loop
@@ -20,7 +21,11 @@ xgin inp inn inp inn vss vss bpp bpn vcm vbt vdd vss ota
 xg2 bpp bpn bpp bpn bpp bpn lpp lpn vcm vbt vdd vss ota
 * feedback and damping outputs are crossed for the negative sign
 xg1 lpp lpn lpp lpn lpp lpn bpn bpp vcm vbt vdd vss ota
-xgq bpp bpn vss vss vss vss bpn bpp vcm vbq vdd vss ota
+* q4 puts the damping OTA's other three units on bp as well, so Q setting 1 is all six at I_T
+* (Q code 22). Q then follows unit ratios at both settings, and the damping tail stays at 17/8 I_T
+* at most, where it keeps its headroom at sf_cold.
+xgq bpp bpn qsegp qsegn qsegp qsegn bpn bpp vcm vbq vdd vss ota
+xdampsel bpp bpn vcm q4 qsegp qsegn vdd vss damping_select
 
 * C_B, four 18 x 18 um units a side, which with the OTA ports on lp comes near C_A, the 2 pF load
 * and the OTA ports on bp

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure import bandpass, coupler, loop, noise, raw, settle, spectrum, worst
+from measure import bandpass, codes, coupler, loop, noise, raw, settle, spectrum, worst
 
 COMMON_MODE_WINDOW = 0.1
 TONE = 2e6
@@ -61,7 +61,12 @@ def typ(folder):
 def tune(folder):
     low, q_low = bandpass.figures(*section_response(folder, "tune_low.raw"))[:2]
     high, q_high = bandpass.figures(*section_response(folder, "tune_high.raw"))[:2]
-    return {"fc_low_mhz": low / 1e6, "fc_high_mhz": high / 1e6, "q_low": q_low, "q_high": q_high}
+    figures = {"fc_low_mhz": low / 1e6, "fc_high_mhz": high / 1e6, "q_low": q_low, "q_high": q_high}
+    for code in ("low", "mid", "high"):
+        figures[f"q_top_{code}"] = bandpass.figures(*section_response(folder, f"tune_top_{code}.raw"))[1]
+    figures["q_top_max"] = worst.largest([figures[f"q_top_{code}"] for code in ("low", "mid", "high")])
+    figures["q_setting1"] = bandpass.figures(*section_response(folder, "tune_setting1.raw"))[1]
+    return figures
 
 
 def offset(folder):
@@ -186,9 +191,24 @@ def startup(folder):
     return {"settle_us": seconds * 1e6}
 
 
+def dac_fc(folder):
+    """Tail current of dac_fc at every fc code, from the supply of its own diode."""
+    plot = one_plot(folder, "dac_fc.raw")
+    sweep = plot[plot.scale].real
+    if sweep.size != codes.FC_CODES or not np.allclose(sweep, np.arange(codes.FC_CODES) + 0.5):
+        raise MeasureError(f"dac_fc.raw holds {sweep.size} codes, not the sweep of all {codes.FC_CODES}")
+    current = -plot["i(vdac)"].real
+    if np.any(current <= 0):
+        raise MeasureError("dac_fc gives a tail current that is not positive")
+    return {"rise_min_na": 1e9 * codes.smallest_rise(current), "i_t_low_ua": 1e6 * current[0],
+            "i_t_high_ua": 1e6 * current[-1]}
+
+
 BENCHES = {"typ": typ, "tune": tune, "offset": offset, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
            "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup,
-           "ota_coupler": ota_coupler}
+           "ota_coupler": ota_coupler, "dac_fc": dac_fc}
+# benches of a block with no output pair to hold at vcm
+NO_OUTPUT_PAIR = {"dac_fc"}
 
 
 def main(arguments):
@@ -200,9 +220,10 @@ def main(arguments):
     try:
         if not given or not folder.is_dir():
             raise MeasureError("no run folder: give one or set SIGNOFF_DIR")
-        if "SIGNOFF_VCM" not in os.environ:
-            raise MeasureError("SIGNOFF_VCM is not set, so the common mode cannot be checked")
-        check_operating_points(folder, float(os.environ["SIGNOFF_VCM"]))
+        if arguments[0] not in NO_OUTPUT_PAIR:
+            if "SIGNOFF_VCM" not in os.environ:
+                raise MeasureError("SIGNOFF_VCM is not set, so the common mode cannot be checked")
+            check_operating_points(folder, float(os.environ["SIGNOFF_VCM"]))
         figures = BENCHES[arguments[0]](folder)
     except MeasureError as error:
         print(f"error: {arguments[0]}: {error}", file=sys.stderr)

@@ -20,3 +20,7 @@ def largest_magnitude(values):
 
 def smallest(values):
     return float(np.min(_values(values)))
+
+
+def largest(values):
+    return float(np.max(_values(values)))

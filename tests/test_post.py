@@ -118,3 +118,48 @@ def test_tone_of_a_dead_section_keeps_its_gain_and_no_hd3(tmp_path):
     figures = post.tone(tmp_path)
     assert "hd3_dbc" not in figures
     assert figures["gain_db"] == pytest.approx(-60.0, abs=0.01)
+
+
+def write_sweep(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: dc sweep written by the test", "Date: Wed Dec 23 00:00:00  2026",
+             "Plotname: DC transfer characteristic", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+def dac_sweep(folder, current, codes=128):
+    # the supply's current is negative while it feeds the DAC
+    write_sweep(folder / "dac_fc.raw", {"v(v-sweep)": np.arange(codes) + 0.5, "i(vdac)": -np.asarray(current)})
+
+
+def test_dac_rise_is_the_smallest_step(folder):
+    current = 1e-6 * np.concatenate([(20 + np.arange(64)) / 2 * 0.4167, (43 + np.arange(64)) * 0.4167])
+    current[40] += 0.1e-6
+    dac_sweep(folder, current)
+    figures = post.dac_fc(folder)
+    assert figures["rise_min_na"] == pytest.approx(0.4167e3 / 2 - 100, rel=1e-6)
+    assert figures["i_t_low_ua"] == pytest.approx(20 / 2 * 0.4167)
+    assert figures["i_t_high_ua"] == pytest.approx(106 * 0.4167)
+
+
+def test_dac_code_standing_still_reads_zero(folder):
+    current = 1e-6 * (5 + np.arange(128.0))
+    current[96] = current[95]
+    dac_sweep(folder, current)
+    assert post.dac_fc(folder)["rise_min_na"] == pytest.approx(0, abs=1e-6)
+
+
+def test_dac_short_sweep_or_dead_dac_refused(folder):
+    dac_sweep(folder, 1e-6 * (5 + np.arange(64.0)), codes=64)
+    with pytest.raises(MeasureError, match="codes"):
+        post.dac_fc(folder)
+    dac_sweep(folder, np.zeros(128))
+    with pytest.raises(MeasureError, match="not positive"):
+        post.dac_fc(folder)
