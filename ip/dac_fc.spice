@@ -45,12 +45,12 @@ xbase17 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_un
 xbase18 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xbase19 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 * always-on switch, so the base drains sit where the switched units do
-* Switches are scaled with the units they carry, near 0.094 um a unit, for under 40 mV of drop.
+* Switches are scaled with the units they carry, near 0.094 um a unit, for under 30 mV of drop.
 xswitch_base vbt vdd base vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * coarse base, 23 units on in the coarse range
-* 43 units put the coarse range's first code 3.6 % above the fine range's last, so the step
-* stays positive over mismatch and under 4 % in f_c.
+* 43 units put the coarse range's first code 3.3 % above the fine range's last (2.7 % in f_c at
+* tt), so the step stays positive over mismatch and under 4 % in f_c.
 xcoarse0 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xcoarse1 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xcoarse2 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
@@ -158,7 +158,7 @@ xunit5_31 bit5 vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_
 xswitch5 vbt fc5 bit5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * fine reference, 24 diode units on vbn in the fine range
-* The switch passes 5 uA at under 10 mV, so these units see the reference's own drain voltage.
+* The switch passes 5 uA at under 10 mV, so these units see nearly the reference's own drain voltage.
 xfine0 fine vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xfine1 fine vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xfine2 fine vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
