@@ -62,7 +62,7 @@ datasheet: $(VENV)/installed $(SIGNOFF_REPORTS) $(MODEL_AGREEMENT)
 	python3 doc/datasheet.py
 
 # crossings of the specification's ranges, one sample each, outside CI
-BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup
+BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup dac_fc
 COLD_CROSSINGS := ss_cold,ss_cold_mim_low,sf_cold_mim_low,sf_cold_mim_high,ff_cold_mim_high
 FF_HOT_CROSSINGS := ff_hot_1v7_mim_low,ff_hot_1v7_mim_high,ff_hot_1v9_mim_low,ff_hot_1v9_mim_high
 FS_HOT_CROSSINGS := fs_hot,fs_hot_1v7_mim_high,fs_hot_1v9_mim_low,fs_hot_1v9_mim_high
@@ -81,7 +81,7 @@ crossings: $(VENV)/installed $(LAYOUT_GDS)
 
 # mismatch seeds at typical, the coupler at 85 C, outside CI
 SAMPLES := 300
-MC_BENCHES := offset gateoffset typ
+MC_BENCHES := offset gateoffset typ dac_fc
 MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
 MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot
 
