@@ -1,14 +1,15 @@
 # zarqbp
 
 zarqbp is a programmable, fully differential Gm-C bandpass biquad on SKY130 (sky130A) for the receive
-channel of a wearable ultrasound patch. A 6-bit code tunes its centre frequency from 1 to 4 MHz and a
-4-bit code sets its Q, on less than 0.7 mW from 1.8 V. Its four OTAs widen their linear range with
+channel of a wearable ultrasound patch. A 7-bit code tunes its centre frequency from 1 to 4 MHz in
+steps of at most 4% and a 5-bit code sets its Q, on less than 0.7 mW from 1.8 V. Its four OTAs widen their linear range with
 capacitively coupled, pseudo-floating-gate `pfet_01v8_lvt` input pairs: each gate sits on a
 `cap_mim_m3_1` divider, so the pair sees only a = C1/C_T (about 0.37) of the input, and a pair of
 diode-connected lvt pseudo-resistors returns each gate to the DC of the net that drives it. The C1 of
 each side is split into segments of 3, 1 and 2 units on `inp`, `inbp` and `incp` (`inn`, `inbn`,
-`incn`), and the section ties each segment to its input or to `vss`, so one drawn OTA serves as
-integrator (all six units), input OTA (four) and damping OTA (three) with the same C_T.
+`incn`), and the section ties each segment to its input, to `vss` or, for the damping OTA, to a
+switch, so one drawn OTA serves as integrator (all six units), input OTA (four) and damping OTA (three,
+or six at the low Q codes) with the same C_T.
 
 ```
                        +---------------------- xg1 (crossed) <--------------+
@@ -17,18 +18,31 @@ integrator (all six units), input OTA (four) and damping OTA (three) with the sa
                        ^          |
                        +-- xgq <--+   (damping, crossed)
 
-  iref --> bias --> dac_fc (fc0..fc5) --> vbt --> tails of xgin, xg2, xg1
+  iref --> bias --> dac_fc (fc0..fc6) --> vbt --> tails of xgin, xg2, xg1
                                         +--> dac_q (q0..q3) --> vbq --> tail of xgq
+  q4 --> damping_select --> xgq's other three C1 units on bp (q4 = 1) or on vcm (q4 = 0)
 ```
 
 H(s) = s G_in C_B / (s^2 C_A C_B + s G_q C_B + G_1 G_2), with f_c = sqrt(G_1 G_2 / (C_A C_B)) / 2 pi and
 Q = (G / G_q) sqrt(C_A / C_B) and peak gain G_in / G_q. `xgin`, `xg1` and `xg2` share the tail current
-I_T = I_u (5 + FC) from `dac_fc`, and `xgq` takes I_T (2 + Q code) / 8 from `dac_q`. At Q setting 2 (Q
-code 6) the damping OTA runs at I_T, the integrators' current density, and sees half their share of its
-input, so G_q = G/2 at every fc code and corner, and its linear range is twice theirs. The input OTA
-takes two thirds of the integrators' share, which sets the peak gain near 1.33 (about 3 dB), so `bp`
-swings little more than the input. Q setting 1 is Q code 15, and the Q codes reach from 9.4 (code 0)
-to 1.0 (code 15) at the 2 MHz code at tt.
+I_T from `dac_fc`, and `xgq` takes I_T (2 + q) / 8 from `dac_q`, with q the value of `q0` to `q3`.
+At Q setting 2 (Q code 6) the damping OTA runs at I_T, the integrators' current density, and sees half
+their share of its input, so G_q = G/2 at every fc code and corner, and its linear range is twice
+theirs. The input OTA takes two thirds of the integrators' share, which sets the peak gain near 1.33
+(about 3 dB), so `bp` swings little more than the input.
+
+The fc code has two ranges of 64 codes, with `fc6` as the range bit, so the 7-bit code raises f_c at
+every step. With c the value of `fc0` to `fc5` and I_c about 0.417 uA (the 10 uA reference over 24
+units), I_T is I_c (20 + c) / 2 in the fine range (`fc6` low) and I_c (43 + c) in the coarse range. The
+fine range doubles the reference, so every DAC unit keeps its device in both ranges, and its steps
+stay under 4% from 1 MHz up at every corner.
+
+`q4` puts the damping OTA's other three C1 units on `bp` too, which doubles G_q at the same current.
+Q setting 1 is Q code 22, all six units at I_T, so Q follows unit ratios at both settings. The Q codes
+run from about 9.4 (code 0) to 1.0 (code 15) with `q4` low and from 4.7 (code 16) to 0.5 (code 31)
+with it high, at the 2 MHz code at tt. The damping tail stays at 17/8 I_T or less, because a damping
+DAC that reached Q 1 at every corner by current alone would take its tail out of saturation at
+sf_cold.
 
 ## Results
 
@@ -39,7 +53,7 @@ corner with the crossings, the 300 seeds and the model. The section runs at the 
 tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, MIM high), ss_cold (1.7 V, 0 C, MIM high) and ff_cold (1.9 V, 0 C,
 MIM low), and at two corners of the project's own, fs_hot (fs, 1.7 V, 85 C, MIM low) and sf_cold (sf, 1.7 V,
 0 C). Every section bench runs the OTA in all four places as signoff extracts it from its layout.
-The bias, the two DACs, C_B and the section's wiring are not drawn and stay
+The bias, the two DACs, `damping_select`, C_B and the section's wiring are not drawn and stay
 schematic, with estimated wire loads on `bp` and `lp`, so signoff labels these rows "met on the schematic".
 A row judged over 30 seeds gives the least and greatest of the seeds at tt. The two model rows come from the
 `model` bench, which fits the behavioural model at each corner and holds it against the transistor section
@@ -190,8 +204,8 @@ project has no logic bench, no Verilog and no digital flow, and signoff has no l
 | `bpp`, `bpn` | output | bandpass output |
 | `vcm` | input | 0.8 V CMFB reference |
 | `iref` | input | 10 uA reference current into the IP |
-| `fc0` to `fc5` | digital input | centre frequency code, 0 or `vdd` |
-| `q0` to `q3` | digital input | Q code, 0 or `vdd` |
+| `fc0` to `fc6` | digital input | centre frequency code, 0 or `vdd`; `fc6` selects the coarse range |
+| `q0` to `q4` | digital input | Q code, 0 or `vdd`; `q4` puts six C1 units on the damping OTA's input |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V |
 
 The 2 pF to `vss` on each of `bpp` and `bpn` is part of the filter. It is most of the `bp`
@@ -204,7 +218,7 @@ section's couplers) must get the missing capacitance beside it or its f_c, Q and
 
 | folder | contents |
 |---|---|
-| `ip/` | one subcircuit a file: `ota`, `bias`, `dac_fc`, `dac_q`, and the section `zarqbp` |
+| `ip/` | one subcircuit a file: `ota`, `bias`, `dac_fc`, `dac_q`, `damping_select`, and the section `zarqbp` |
 | `layout/` | the Magic Tcl that draws the OTA and the script that draws its picture |
 | `benches/` | ngspice decks, their shared source and pins (`section.spice`, `pins.spice`) and the code constants (`codes.spice`) |
 | `measure/` | Python measurement code that reads the raw files (`post.py` turns each bench's files into figures) |
