@@ -337,31 +337,38 @@ Behavioural model
 G V_L tanh((v_in - V_os) / V_L) into its output pair, through a lag of time constant tau, with an
 output conductance g_o a side, the input capacitance and output capacitance of one ``ota`` on its
 nets, a common-mode conductance for its CMFB and a white input-referred noise. ``xgin``, ``xg2`` and
-``xg1`` take I_T = I_base + sum of the ``dac_fc`` bit currents, and ``xgq`` takes I_T times the
-``dac_q`` share of its code. Each law of one ``ota`` (G, V_L, tau, g_o, g_cm, C_in, C_out, the noise
+``xg1`` take the ``dac_fc`` current I_T of the range that ``fc6`` selects, each range with its own base
+and bit currents, and ``xgq`` takes I_T times the ``dac_q`` share of its code. ``xgq`` has two sets of
+laws, one for its three units on ``bp`` (``q4`` low) and one for all six (``q4`` high), and the code
+pin picks between them. Each law of one ``ota`` (G, V_L, tau, g_o, g_cm, C_in, C_out, the noise
 density and the supply current) is a cubic in ln(I / I_norm), with I_norm the tail current of the
 2 MHz code. C_B and the wiring on ``bp`` and ``lp`` are the section's own capacitors, read from
 ``ip/zarqbp.spice`` and simulated with the corner's MIM model.
 
 ``model/fit.py`` takes every parameter from block runs at the corner, through the header and netlist
-that signoff hands the model bench. These are the currents of ``dac_fc`` at all 64 codes and of
-``dac_q`` at all 16 Q codes and all fc codes, and one extracted ``ota`` at 17 tail currents from
-1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode. At each current we run AC from 100 kHz to
-20 MHz with each of the three C1 segments (``inp``, ``inbp`` and ``incp``, with their n sides) driven
-differentially alone, and with the outputs driven. We also run AC at 1 kHz with the outputs driven in
-common mode, a DC sweep of ``inp`` and ``.noise`` of the output current. AC runs superpose, so each
-instance's forward transconductance and input admittance are the sums over the segments that it ties
-to its input, and its noise is the output noise over its own gain. ``model/blocks.py`` reads these
-segments from ``ip/zarqbp.spice`` and stops on any other wiring. The model bench then runs the
-compiled model and the transistor section at the 2 MHz code and Q setting 2, and sweeps every fc code
-with the model.
+that signoff hands the model bench. These are the currents of ``dac_fc`` at all 128 codes, of
+``dac_q`` at its 16 codes and all fc codes and at its least (FC 0 and Q code 0), and one extracted
+``ota`` at 17 tail currents from 1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode. The fit
+stops when the least damping tail or the largest tail of the model's code sweeps falls outside that
+sweep. The damping tail reaches 17/8 of the top main tail (about 94 uA at tt) only at high fc codes
+and the top Q codes, where the laws of ``xgq`` are extrapolated. At each current we run AC from 100
+kHz to 20 MHz with each of the three C1 segments (``inp``, ``inbp`` and ``incp``, with their n sides)
+driven differentially alone, and with the outputs driven. We also run AC at 1 kHz with the outputs
+driven in common mode, a DC sweep of ``inp`` and ``.noise`` of the output current. AC runs superpose,
+so each instance's forward transconductance and input admittance are the sums over the segments that
+it ties to its input, and its noise is the output noise over its own gain. ``model/blocks.py`` reads
+these segments from ``ip/zarqbp.spice``, with the segments of ``xgq`` on the outputs of
+``damping_select`` counted in its laws for ``q4`` high, and stops on any other wiring. The model bench
+then runs the compiled model and the transistor section at the 2 MHz code and Q setting 2, and sweeps
+every fc code with the model.
 
 The fit met three failures on the way, each at tt in scratch runs of the bench.
 
 Laws over too wide a range
    Over 0.3 to 60 uA, the cubic for G missed the simulated G by up to 6.8% at the ends, because G
-   goes from weak to moderate inversion there. No code needs less than 1.7 uA (``xgq`` at FC 0 and
-   Q setting 2), so the sweep now starts at 1 uA, and the worst misfit of G is 0.4%.
+   goes from weak to moderate inversion there. The sweep now starts at 1 uA, and the worst misfit of G
+   is 0.4%. The least tail of any code is that of ``xgq`` at FC 0 and Q code 0, 2/8 of 4.2 uA, which
+   is 1.07 uA at tt and 1.08 uA at fs_hot.
 
 Laws read at one frequency
    Reading every admittance at 2 MHz put Q at FC 0 4.7% above the transistors (2.093 against 1.999),

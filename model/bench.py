@@ -6,13 +6,11 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.codes import error_pct, smallest_step_pct
+from measure.codes import FC_BAND_HZ, FC_CODES, error_pct, largest_step_in_band_pct, smallest_step_pct
 from model import ModelError
 from model.fit import fit_corner
 from model.section import Section
 from model.spice import ROOT, codes, environment
-
-FC_CODES = range(64)
 
 
 def compile_model(folder):
@@ -42,7 +40,7 @@ def main():
     point = (constants["fc_2mhz"], constants["q_setting2"])
 
     model = fitted_model(folder, header, netlist)
-    sweep = model.responses(folder / "model", "fc_codes", [(code, point[1]) for code in FC_CODES])
+    sweep = model.responses(folder / "model", "fc_codes", [(code, point[1]) for code in range(FC_CODES)])
     modelled = sweep[point[0]]
     transistors = Section(header, netlist=netlist).responses(folder / "transistors", "typ", [point])[0]
 
@@ -53,6 +51,7 @@ def main():
         "fc_model_mhz": modelled["fc_mhz"],
         "fc_transistor_mhz": transistors["fc_mhz"],
         "fc_step_min_pct": smallest_step_pct([result["fc_mhz"] for result in sweep]),
+        "fc_step_max_pct": largest_step_in_band_pct([1e6 * result["fc_mhz"] for result in sweep], *FC_BAND_HZ),
     }
     keep = ("fc_mhz", "q", "peak_db")
     record = {"model": {key: modelled[key] for key in keep}, "transistors": {key: transistors[key] for key in keep}, "figures": figures}

@@ -2,20 +2,26 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
+from measure.codes import FC_CODES, Q_CODES
 from model import ModelError
 from model.spice import plots, run, section_subcircuit
 
 FIT_FREQUENCY = 2e6
 AC_SWEEP = "dec 10 100k 20meg"
 COMMON_MODE_FREQUENCY = 1e3
-# from below the least damping tail of the code sweeps to above the largest main tail
+# from below the least damping tail, FC 0 and Q code 0, to above the largest main tail
+# The damping tail reaches 17/8 of the largest main tail at the top Q codes, so the laws of xgq are
+# extrapolated there, while the model's code sweeps stay within this range.
 TAIL_CURRENTS = np.geomspace(1e-6, 60e-6, 17)
 DC_SWEEP = (-0.3, 0.3, 0.005)
-FC_CODES = 64
-Q_CODES = 16
+FC_BITS = FC_CODES.bit_length() - 1
+# dac_q takes q0..q3 only, since q4 goes to damping_select
+DAC_Q_CODES = Q_CODES // 2
+DAC_Q_BITS = DAC_Q_CODES.bit_length() - 1
 
 # the diode of dac_q that sets vbq, read as the damping tail current
 DAMPING_DIODE = "@m.xdacq.xdiode.msky130_fd_pr__pfet_01v8[id]"
@@ -34,6 +40,19 @@ TOPOLOGY = {
     "xg1": (("lpp", "lpn"), ("bpn", "bpp"), "vbt"),
     "xgq": (("bpp", "bpn"), ("bpn", "bpp"), "vbq"),
 }
+
+DAMPING_SELECT_PORTS = ("bpp", "bpn", "vcm", "q4", "segp", "segn", "vdd", "vss")
+# the section's nets on the inputs of damping_select, as model/zarqbp.va draws it
+DAMPING_SELECT_INPUTS = {"bpp": "bpp", "bpn": "bpn", "vcm": "vcm", "q4": "q4", "vdd": "vdd", "vss": "vss"}
+# model/zarqbp.va follows q4 in the laws of this instance alone
+SELECTED_INSTANCE = "xgq"
+
+
+class Segments(NamedTuple):
+    """The C1 segments of an ota on its input, and those that damping_select adds to them while q4 is high."""
+
+    taken: tuple
+    selected: tuple = ()
 
 
 def preamble(title, header, netlist):
@@ -60,9 +79,9 @@ def dac_fc(folder, header, netlist):
 iiref vdd iref {{iref}}
 xbias iref vdd 0 bias
 vddfc vddfc 0 {{vdd}}
-xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vddfc 0 dac_fc
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vddfc 0 dac_fc
 vfccode fccode 0 0.5
-{code_sources("fc", 6, "fccode")}
+{code_sources("fc", FC_BITS, "fccode")}
 .control
 save i(vddfc) v(iref) v(vbt)
 dc vfccode 0.5 {FC_CODES - 0.5} 1
@@ -78,30 +97,34 @@ write dac_fc.raw i(vddfc) v(iref) v(vbt)
     return {"i_t": current, "v_iref": float(np.median(plot["v(iref)"].real))}
 
 
-def dac_q(folder, header, netlist, fc_code, q_code):
-    """Damping tail current of dac_q at every Q code (the 2 MHz code) and at every fc code (Q setting 2)."""
-    deck = preamble("dac_q output current at every Q code and every fc code", header, netlist) + f"""
+def dac_q(folder, header, netlist, fc_code, dac_code):
+    """Damping tail of dac_q over its codes at the 2 MHz code, over the fc codes at DAC_CODE, and its least, at FC 0 and code 0."""
+    deck = preamble("dac_q output current at every DAC code and every fc code", header, netlist) + f"""
 iiref vdd iref {{iref}}
 xbias iref vdd 0 bias
 vddfc vddfc 0 {{vdd}}
 vddq vddq 0 {{vdd}}
-xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 vbt vddfc 0 dac_fc
+xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vddfc 0 dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vddq 0 dac_q
 vfccode fccode 0 {fc_code + 0.5}
-vqcode qcode 0 {q_code + 0.5}
-{code_sources("fc", 6, "fccode")}{code_sources("q", 4, "qcode")}
+vqcode qcode 0 {dac_code + 0.5}
+{code_sources("fc", FC_BITS, "fccode")}{code_sources("q", DAC_Q_BITS, "qcode")}
 .control
 save i(vddfc) i(vddq) {DAMPING_DIODE}
-dc vqcode 0.5 {Q_CODES - 0.5} 1
+dc vqcode 0.5 {DAC_Q_CODES - 0.5} 1
 write dac_q_codes.raw i(vddfc) i(vddq) {DAMPING_DIODE}
 dc vfccode 0.5 {FC_CODES - 0.5} 1
 write dac_q_fc.raw i(vddfc) i(vddq) {DAMPING_DIODE}
+alter vfccode dc = 0.5
+alter vqcode dc = 0.5
+op
+write dac_q_least.raw i(vddfc) i(vddq) {DAMPING_DIODE}
 .endc
 .end
 """
     run(folder, "dac_q", deck)
     result = {}
-    for name, count in (("codes", Q_CODES), ("fc", FC_CODES)):
+    for name, count in (("codes", DAC_Q_CODES), ("fc", FC_CODES), ("least", 1)):
         plot = plots(folder, f"dac_q_{name}.raw")[-1]
         diode = np.abs(plot[DAMPING_VECTOR].real)
         main = -plot["i(vddfc)"].real
@@ -130,31 +153,60 @@ def subcircuit_ports(text, name):
     return tuple(word.lower() for word in found[0] if "=" not in word)
 
 
+def cell_ports(netlist, name, expected):
+    """The ports of cell NAME in the netlist that signoff simulates, which must be those the model expects."""
+    ports = subcircuit_ports(Path(netlist).read_text(), name)
+    if ports != expected:
+        raise ModelError(f"the {name}'s ports are {' '.join(ports)}, not {' '.join(expected)}")
+    return ports
+
+
 def ota_ports(netlist):
     """The ota's ports in the netlist that signoff simulates, which must be those the block decks drive."""
-    ports = subcircuit_ports(Path(netlist).read_text(), "ota")
-    if ports != OTA_PORTS:
-        raise ModelError(f"the ota's ports are {' '.join(ports)}, not {' '.join(OTA_PORTS)}")
-    return ports
+    return cell_ports(netlist, "ota", OTA_PORTS)
 
 
 def section_wiring(netlist):
     """The C1 segments that each ota of ip/zarqbp.spice ties to its input."""
-    return wiring(section_subcircuit(), ota_ports(netlist))
+    return wiring(section_subcircuit(), ota_ports(netlist), cell_ports(netlist, "damping_select", DAMPING_SELECT_PORTS))
 
 
-def wiring(section, ports):
-    """The segments, by their positive port, that each ota instance of SECTION ties to its input.
-
-    Every other segment must sit on vss, and each instance must have the input, output and tail
-    bias of TOPOLOGY, which is the section that model/zarqbp.va is written for.
-    """
-    found = {}
+def instances(section, cell):
+    """Name and nets of each instance of CELL in SECTION."""
+    found = []
     for line in joined_lines(section):
         words = line.lower().split()
-        if not words or not words[0].startswith("x") or words[-1] != "ota":
-            continue
-        name, nets = words[0], words[1:-1]
+        if words and words[0].startswith("x") and words[-1] == cell:
+            found.append((words[0], words[1:-1]))
+    return found
+
+
+def selected_pairs(section, ports):
+    """The output pairs of each damping_select in SECTION, with the input pair that q4 puts on them."""
+    pairs = {}
+    for name, nets in instances(section, "damping_select"):
+        if len(nets) != len(ports):
+            raise ModelError(f"{name} in ip/zarqbp.spice has {len(nets)} nets for the {len(ports)} ports of damping_select")
+        net = dict(zip(ports, nets))
+        if any(net[port] != expected for port, expected in DAMPING_SELECT_INPUTS.items()):
+            raise ModelError(f"{name} in ip/zarqbp.spice is not on the section's bp pair, vcm and q4")
+        outputs = (net["segp"], net["segn"])
+        if outputs in pairs or set(outputs) & {"vss", "vdd", "vcm", "bpp", "bpn"}:
+            raise ModelError(f"{name} in ip/zarqbp.spice drives {outputs}, which another cell or a supply holds")
+        pairs[outputs] = (net["bpp"], net["bpn"])
+    return pairs
+
+
+def wiring(section, ports, select_ports=DAMPING_SELECT_PORTS):
+    """The segments, by their positive port, that each ota instance of SECTION ties to its input, as Segments.
+
+    Every other segment must sit on vss, or for SELECTED_INSTANCE on the outputs of a damping_select
+    whose inputs are its own input pair. Each instance must have the input, output and tail bias of
+    TOPOLOGY, which is the section that model/zarqbp.va is written for.
+    """
+    selectable = selected_pairs(section, select_ports)
+    found = {}
+    for name, nets in instances(section, "ota"):
         if len(nets) != len(ports):
             raise ModelError(f"{name} in ip/zarqbp.spice has {len(nets)} nets for the {len(ports)} ports of the ota")
         if name in found or name not in TOPOLOGY:
@@ -164,14 +216,18 @@ def wiring(section, ports):
         drawn = ((net["inp"], net["inn"]), (net["outp"], net["outn"]), net["vbt"])
         if drawn != (source, load, bias) or (net["vcm"], net["vdd"], net["vss"]) != ("vcm", "vdd", "vss"):
             raise ModelError(f"{name} in ip/zarqbp.spice is wired {drawn}, where the model has {(source, load, bias)}")
-        taken = []
+        taken, selected = [], []
         for positive, negative in SEGMENTS:
             pair = (net[positive], net[negative])
             if pair == source:
                 taken.append(positive)
+            elif pair in selectable and name != SELECTED_INSTANCE:
+                raise ModelError(f"{name} ties its segment {positive} to damping_select, which the model follows in {SELECTED_INSTANCE} alone")
+            elif selectable.get(pair) == source:
+                selected.append(positive)
             elif pair != ("vss", "vss"):
-                raise ModelError(f"{name} ties its segment {positive} to {pair}, neither its input nor vss")
-        found[name] = tuple(taken)
+                raise ModelError(f"{name} ties its segment {positive} to {pair}, neither its input, vss nor its damping_select")
+        found[name] = Segments(tuple(taken), tuple(selected))
     missing = set(TOPOLOGY) - set(found)
     if missing:
         raise ModelError(f"ip/zarqbp.spice lacks the ota instances {sorted(missing)}")
@@ -221,7 +277,7 @@ alter vd{first} ac = 0
     sources = "\n".join(sources)
     deck = preamble("ota against its tail current", header, netlist) + f"""
 vddota vddota 0 {{vdd}}
-xdacfc 0 0 0 0 0 0 0 vbt vdd 0 dac_fc
+xdacfc 0 0 0 0 0 0 0 0 vbt vdd 0 dac_fc
 itail vbt 0 10u
 
 * differential drive of each segment and of the outputs about vcm, each pin through an ammeter

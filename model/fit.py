@@ -19,8 +19,8 @@ MODEL_NAME = "zarqbp_fit"
 INSTANCE_LAWS = {"g": ("g", True), "vl": ("v_l", True), "tau": ("tau", True), "sv": ("noise", True), "cin": ("c_in", False)}
 # those of the cell follow its current alone
 CELL_LAWS = {"gcm": ("g_cm", True), "supply": ("supply", True), "go": ("g_o", False), "cout": ("c_out", False)}
-# the suffix of each ota instance's parameters in model/zarqbp.va
-INSTANCES = {"xgin": "in", "xg2": "2", "xg1": "1", "xgq": "q"}
+# the suffix of each set of ota laws in model/zarqbp.va, with its instance and whether q4 is high
+LAW_SETS = {"in": ("xgin", False), "2": ("xg2", False), "1": ("xg1", False), "q": ("xgq", False), "q4": ("xgq", True)}
 
 
 def bits(code, count):
@@ -29,11 +29,26 @@ def bits(code, count):
 
 def binary_weights(currents, count):
     """Base and bit currents of a binary DAC by least squares over every code, and the worst misfit."""
+    if currents.size != 2 ** count:
+        raise ModelError(f"a {count}-bit DAC has {2 ** count} codes, not {currents.size}")
     codes_ = np.arange(currents.size)
     matrix = np.array([[1] + bits(int(code), count) for code in codes_], dtype=float)
     weights, *_ = np.linalg.lstsq(matrix, currents, rcond=None)
     misfit = np.max(np.abs(matrix @ weights - currents) / currents)
     return weights, float(misfit)
+
+
+def ranged_weights(currents, count):
+    """Base and bit currents of each range of a DAC whose top bit selects the range, and the worst misfit of both.
+
+    The ranges share the COUNT lower bits but not their weights, so each is a binary DAC of its own.
+    """
+    size = 2 ** count
+    if currents.size != 2 * size:
+        raise ModelError(f"a DAC of two {count}-bit ranges has {2 * size} codes, not {currents.size}")
+    fine, fine_misfit = binary_weights(currents[:size], count)
+    coarse, coarse_misfit = binary_weights(currents[size:], count)
+    return fine, coarse, max(fine_misfit, coarse_misfit)
 
 
 # share of the largest current up to which the DC transfer is fitted
@@ -83,13 +98,13 @@ def combined(ota, taken):
     return ota["y21"][:, mask].sum(axis=1), ota["y11"][:, mask][:, :, mask].sum(axis=(1, 2))
 
 
-def in_band(ota, norm, wiring):
+def in_band(ota, norm, segments):
     """The ota's admittances and noise at each tail current, read at the f_c that its G gives.
 
     f_c follows G, so a tail current whose low-frequency G is x times that of the 2 MHz code
     is read at x times 2 MHz. The output conductance changes sign within the band, so a
     single frequency would misplace Q at the ends of the code range. The cell's own laws come
-    first, then for each instance of WIRING the laws of the segments that it takes.
+    first, then for each entry of SEGMENTS the laws of the segments on that input.
     """
     currents, frequency = ota["i_t"], ota["frequency"]
     low = ota["y21"].sum(axis=1)[:, 0].real
@@ -107,7 +122,7 @@ def in_band(ota, norm, wiring):
     cell = {"i_t": currents, "frequency": where, "g_cm": ota["g_cm"], "supply": ota["supply"],
             "g_o": y22.real, "c_out": y22.imag / omega}
     instances = {}
-    for name, taken in wiring.items():
+    for name, taken in segments.items():
         forward, inward = combined(ota, taken)
         y21 = np.array([at(forward[index], index) for index in range(currents.size)])
         y11 = np.array([at(inward[index], index) for index in range(currents.size)])
@@ -116,6 +131,24 @@ def in_band(ota, norm, wiring):
         instances[name] = {"g": y21.real, "tau": -np.angle(y21) / omega, "c_in": y11.imag / omega,
                            "noise": output / np.abs(2 * y21) ** 2}
     return cell, instances
+
+
+def law_segments(wiring):
+    """The segments on the input of each set of laws, by its suffix, from the section's wiring."""
+    if set(wiring) != {instance for instance, _ in LAW_SETS.values()}:
+        raise ModelError(f"the section's ota instances {sorted(wiring)} are not the model's")
+    for instance, segments in wiring.items():
+        if segments.selected and (instance, True) not in LAW_SETS.values():
+            raise ModelError(f"{instance} takes segments through damping_select, which the model follows for xgq alone")
+    return {suffix: wiring[instance].taken + (wiring[instance].selected if high else ())
+            for suffix, (instance, high) in LAW_SETS.items()}
+
+
+def within_sweep(least, largest, swept):
+    """The least and the largest tail current must lie within the ota's sweep, so that no law is extrapolated there."""
+    if not swept[0] <= least < largest <= swept[-1]:
+        raise ModelError(f"the tails run from {least:.4g} A to {largest:.4g} A, outside the ota's sweep from "
+                         f"{swept[0]:.4g} A to {swept[-1]:.4g} A")
 
 
 def law(currents, values, norm, logarithmic):
@@ -150,29 +183,40 @@ def fit(data, reference_current, code_constants):
     parameters["i_ref"] = reference_current
     parameters["v_ref"] = data["dac_fc"]["v_iref"]
 
-    # dac_fc
+    # dac_fc, a binary DAC in each range of fc6
     main = data["dac_fc"]["i_t"]
-    weights, misfits["dac_fc"] = binary_weights(main, 6)
-    parameters["i_fc_base"] = float(weights[0])
-    for bit in range(6):
-        parameters[f"i_fc_bit{bit}"] = float(weights[bit + 1])
+    fine, coarse, misfits["dac_fc"] = ranged_weights(main, blocks.FC_BITS - 1)
+    for name, weights in (("fine", fine), ("coarse", coarse)):
+        parameters[f"i_{name}_base"] = float(weights[0])
+        for bit in range(blocks.FC_BITS - 1):
+            parameters[f"i_{name}_bit{bit}"] = float(weights[bit + 1])
     norm = float(main[fc_code])
     parameters["i_norm"] = norm
 
     # dac_q: share of the main tail at the 2 MHz code, then its drift over the fc codes
+    dac_code = q_code % blocks.DAC_Q_CODES
     q_codes = data["dac_q"]["codes"]
-    share, misfits["dac_q"] = binary_weights(q_codes["i_tq"] / q_codes["i_t"], 4)
+    share, misfits["dac_q"] = binary_weights(q_codes["i_tq"] / q_codes["i_t"], blocks.DAC_Q_BITS)
     parameters["r_q_base"] = float(share[0])
-    for bit in range(4):
+    for bit in range(blocks.DAC_Q_BITS):
         parameters[f"r_q_bit{bit}"] = float(share[bit + 1])
     over_fc = data["dac_q"]["fc"]
-    drift = (over_fc["i_tq"] / over_fc["i_t"]) / (q_codes["i_tq"][q_code] / q_codes["i_t"][q_code])
-    parameters["q_exponent"] = float(np.polyfit(np.log(over_fc["i_t"] / norm), np.log(drift), 1)[0])
+    drift = (over_fc["i_tq"] / over_fc["i_t"]) / (q_codes["i_tq"][dac_code] / q_codes["i_t"][dac_code])
+    x = np.log(over_fc["i_t"] / norm)
+    exponent = np.polyfit(x, np.log(drift), 1)
+    parameters["q_exponent"] = float(exponent[0])
+    misfits["dac_q_drift"] = float(np.max(np.abs(np.exp(np.polyval(exponent, x) - np.log(drift)) - 1)))
     copy = (q_codes["supply"] - q_codes["i_tq"]) / q_codes["i_t"]
     parameters["r_copy"] = float(np.mean(copy))
 
+    # least and largest tails within the ota's sweep
+    least = float(data["dac_q"]["least"]["i_tq"][0])
+    largest = float(max(np.max(main), np.max(over_fc["i_tq"]), np.max(q_codes["i_tq"])))
+    swept = data["ota"]["i_t"]
+    within_sweep(least, largest, swept)
+
     # one ota against its tail current, each law read where the section uses it
-    cell, instances = in_band(data["ota"], norm, data["wiring"])
+    cell, instances = in_band(data["ota"], norm, law_segments(data["wiring"]))
     currents = cell["i_t"]
     for key, (name, logarithmic) in CELL_LAWS.items():
         coefficients, misfits[name] = law(currents, cell[name], norm, logarithmic)
@@ -185,12 +229,10 @@ def fit(data, reference_current, code_constants):
 
     # In band the gate sees a = G / G_dc of an instance's input, where G follows its own segments,
     # so its linear range and offset at the input are those at the gate over a.
-    damping = float(q_codes["i_tq"][q_code])
-    if set(instances) != set(INSTANCES):
-        raise ModelError(f"the section's ota instances {sorted(instances)} are not the model's {sorted(INSTANCES)}")
+    damping = float(q_codes["i_tq"][dac_code])
     shares = {}
-    for instance, suffix in INSTANCES.items():
-        table = instances[instance]
+    for suffix, (instance, _) in LAW_SETS.items():
+        table = instances[suffix]
         a = table["g"] / g_dc
         table["v_l"] = v_l_gate / a
         for key, (name, logarithmic) in INSTANCE_LAWS.items():
@@ -201,7 +243,7 @@ def fit(data, reference_current, code_constants):
         current = damping if instance == "xgq" else norm
         offset_law, _ = law(currents, v_os_gate / a, norm, False)
         parameters[f"vos_{suffix}"] = evaluate(offset_law, current, norm, False)
-        shares[instance] = float(np.interp(np.log(current), np.log(currents), a))
+        shares[suffix] = float(np.interp(np.log(current), np.log(currents), a))
 
     # section capacitors a side
     capacitors = data["capacitors"]
@@ -214,10 +256,14 @@ def fit(data, reference_current, code_constants):
     summary = {
         "i_t_2mhz_code": norm,
         "i_tq_setting2": damping,
+        "i_tq_least": least,
+        "i_tail_largest": largest,
+        "i_tail_swept_low": float(swept[0]),
+        "i_tail_swept_high": float(swept[-1]),
         "g_xg2_2mhz_code": evaluate([parameters[f"g_2_c{i}"] for i in range(ORDER + 1)], norm, norm, True),
     }
-    # each instance's a at the current it runs at, the 2 MHz code and Q setting 2
-    summary.update({f"a_{instance}": share for instance, share in shares.items()})
+    # each set's a at the current it runs at, the 2 MHz code and Q setting 2
+    summary.update({f"a_{suffix}": share for suffix, share in shares.items()})
     return parameters, misfits, summary
 
 
@@ -243,7 +289,8 @@ def run_blocks(folder, header, netlist):
         "wiring": blocks.section_wiring(netlist),
         "capacitors": blocks.section_capacitors(folder / "capacitors", header),
         "dac_fc": blocks.dac_fc(folder / "dac_fc", header, netlist),
-        "dac_q": blocks.dac_q(folder / "dac_q", header, netlist, code_constants["fc_2mhz"], code_constants["q_setting2"]),
+        "dac_q": blocks.dac_q(folder / "dac_q", header, netlist, code_constants["fc_2mhz"],
+                              code_constants["q_setting2"] % blocks.DAC_Q_CODES),
         "ota": blocks.ota(folder / "ota", header, netlist),
     }
     return data, code_constants

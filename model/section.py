@@ -11,7 +11,7 @@ from model.fit import MODEL_NAME
 from model.spice import ROOT, plots, run, section_subcircuit
 
 SWEEP = "dec 100 100k 100meg"
-PORTS = "inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 q0 q1 q2 q3 vdd vss"
+PORTS = "inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 q0 q1 q2 q3 q4 vdd vss"
 # 256 points a period, 12 periods to settle and 8 to measure, as the transistor benches
 TONE_STEP = 1 / (256 * TONE)
 TONE_STOP = 20 / TONE

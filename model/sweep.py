@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.codes import smallest_step_pct
+from measure.codes import FC_BAND_HZ, FC_CODES, Q_CODES, largest_step_in_band_pct, smallest_step_pct
 from model import ModelError
 from model.fit import MODEL_NAME
 from model.section import Section, in_band_noise_uvrms
@@ -20,7 +20,7 @@ from runs import RunError, configuration, provenance, sim_lines, split_where  # 
 
 CONFIG = "signoff/zarqbp.toml"
 AMPLITUDES = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
-RESPONSE_CODES = (0, 16, 32, 43, 63)
+RESPONSE_CODES = (0, 32, 64, 96, 127)
 NOISE_BAND = (1e3, 100e6)
 
 
@@ -87,17 +87,19 @@ def main(arguments):
     for corner in configuration(CONFIG)[0]:
         model, record = fitted(options.sim, corner)
         models[corner] = model
-        over_fc = model.responses(out / corner, "fc_codes", [(code, q2) for code in range(64)])
-        over_q = model.responses(out / corner, "q_codes", [(fc_code, code) for code in range(16)])
+        over_fc = model.responses(out / corner, "fc_codes", [(code, q2) for code in range(FC_CODES)])
+        over_q = model.responses(out / corner, "q_codes", [(fc_code, code) for code in range(Q_CODES)])
         fc_rows += [[corner, code, number(r["fc_mhz"]), number(r["q"]), number(r["peak_db"], 4)] for code, r in enumerate(over_fc)]
         q_rows += [[corner, code, number(r["fc_mhz"]), number(r["q"]), number(r["peak_db"], 4)] for code, r in enumerate(over_q)]
         m, t, f = record["model"], record["transistors"], record["figures"]
         agreement.append([corner, number(m["fc_mhz"]), number(t["fc_mhz"]), number(f["fc_error_pct"], 4),
                           number(m["q"]), number(t["q"]), number(f["q_error_pct"], 4),
                           number(m["peak_db"], 4), number(t["peak_db"], 4), number(f["peak_gain_error_db"], 3),
-                          number(smallest_step_pct([r["fc_mhz"] for r in over_fc]), 4)])
+                          number(smallest_step_pct([r["fc_mhz"] for r in over_fc]), 4),
+                          number(largest_step_in_band_pct([1e6 * r["fc_mhz"] for r in over_fc], *FC_BAND_HZ), 4)])
     write_csv(out / "agreement.csv", ["corner", "fc_model_mhz", "fc_transistor_mhz", "fc_error_pct", "q_model", "q_transistor",
-                                      "q_error_pct", "peak_model_db", "peak_transistor_db", "peak_error_db", "fc_step_min_pct"], agreement)
+                                      "q_error_pct", "peak_model_db", "peak_transistor_db", "peak_error_db", "fc_step_min_pct",
+                                      "fc_step_max_pct"], agreement)
     write_csv(out / "fc_codes.csv", ["corner", "fc_code", "fc_mhz", "q", "peak_db"], fc_rows)
     write_csv(out / "q_codes.csv", ["corner", "q_code", "fc_mhz", "q", "peak_db"], q_rows)
 
@@ -147,8 +149,9 @@ def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, ga
               "the netlist that signoff simulates, with the OTA extracted from its layout. The transistor",
               "figures are of the whole section on the same netlist.", "",
               "## Agreement at the 2 MHz code and Q setting 2", "",
-              "| corner | f_c model (MHz) | f_c transistors (MHz) | f_c error (%) | Q model | Q transistors | Q error (%) | peak model (dB) | peak transistors (dB) | peak error (dB) | least f_c step (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | f_c model (MHz) | f_c transistors (MHz) | f_c error (%) | Q model | Q transistors | Q error (%) | peak model (dB) | peak transistors (dB) | peak error (dB) | least f_c step (%) "
+              f"| largest f_c step, {FC_BAND_HZ[0] / 1e6:g} to {FC_BAND_HZ[1] / 1e6:g} MHz (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in agreement]
     corners = [row[0] for row in agreement]
     for title, column in (("f_c (MHz)", 2), ("Q", 3), ("peak gain (dB)", 4)):

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, q0, q1, q2, q3, vdd, vss);
-    inout inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, q0, q1, q2, q3, vdd, vss;
-    electrical inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, q0, q1, q2, q3, vdd, vss;
+module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss);
+    inout inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss;
+    electrical inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss;
 
     // integrator outputs
     electrical lpp, lpn;
@@ -17,21 +17,29 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
     parameter real i_ref = 10e-6 from (0:inf);
     parameter real v_ref = 0.7 from (0:inf);
 
-    // dac_fc: base and binary bit currents of the main tail at i_ref
-    parameter real i_fc_base = 3.3e-6;
-    parameter real i_fc_bit0 = 0.65e-6;
-    parameter real i_fc_bit1 = 1.3e-6;
-    parameter real i_fc_bit2 = 2.6e-6;
-    parameter real i_fc_bit3 = 5.2e-6;
-    parameter real i_fc_bit4 = 10.4e-6;
-    parameter real i_fc_bit5 = 20.8e-6;
+    // dac_fc: base and binary bit currents of the main tail at i_ref, in the fine range (fc6 low)
+    // and in the coarse range (fc6 high)
+    parameter real i_fine_base = 4.17e-6;
+    parameter real i_fine_bit0 = 0.208e-6;
+    parameter real i_fine_bit1 = 0.417e-6;
+    parameter real i_fine_bit2 = 0.833e-6;
+    parameter real i_fine_bit3 = 1.67e-6;
+    parameter real i_fine_bit4 = 3.33e-6;
+    parameter real i_fine_bit5 = 6.67e-6;
+    parameter real i_coarse_base = 17.9e-6;
+    parameter real i_coarse_bit0 = 0.417e-6;
+    parameter real i_coarse_bit1 = 0.833e-6;
+    parameter real i_coarse_bit2 = 1.67e-6;
+    parameter real i_coarse_bit3 = 3.33e-6;
+    parameter real i_coarse_bit4 = 6.67e-6;
+    parameter real i_coarse_bit5 = 13.3e-6;
 
     // dac_q: damping tail as a share of the main tail, with a power law in the main tail
-    parameter real r_q_base = 0.13;
-    parameter real r_q_bit0 = 0.13;
-    parameter real r_q_bit1 = 0.26;
-    parameter real r_q_bit2 = 0.52;
-    parameter real r_q_bit3 = 1.04;
+    parameter real r_q_base = 0.25;
+    parameter real r_q_bit0 = 0.125;
+    parameter real r_q_bit1 = 0.25;
+    parameter real r_q_bit2 = 0.5;
+    parameter real r_q_bit3 = 1;
     parameter real q_exponent = 0;
     parameter real r_copy = 0.5;
 
@@ -40,31 +48,37 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
 
     // Laws of each instance, with the suffix in, 2, 1 or q, follow the C1 segments that it ties
     // to its input, so that its G, linear range, lag, input capacitance and noise are its own.
+    // xgq has a second set, suffix q4, for the segments it takes with q4 high.
     // G = exp(poly)
     parameter real g_in_c0 = -11.6, g_in_c1 = 0.8, g_in_c2 = 0, g_in_c3 = 0;
     parameter real g_2_c0 = -11.2, g_2_c1 = 0.8, g_2_c2 = 0, g_2_c3 = 0;
     parameter real g_1_c0 = -11.2, g_1_c1 = 0.8, g_1_c2 = 0, g_1_c3 = 0;
     parameter real g_q_c0 = -11.9, g_q_c1 = 0.8, g_q_c2 = 0, g_q_c3 = 0;
+    parameter real g_q4_c0 = -11.2, g_q4_c1 = 0.8, g_q4_c2 = 0, g_q4_c3 = 0;
     // V_L at the input = exp(poly)
     parameter real vl_in_c0 = -1.2, vl_in_c1 = 0.1, vl_in_c2 = 0, vl_in_c3 = 0;
     parameter real vl_2_c0 = -1.6, vl_2_c1 = 0.1, vl_2_c2 = 0, vl_2_c3 = 0;
     parameter real vl_1_c0 = -1.6, vl_1_c1 = 0.1, vl_1_c2 = 0, vl_1_c3 = 0;
     parameter real vl_q_c0 = -0.9, vl_q_c1 = 0.1, vl_q_c2 = 0, vl_q_c3 = 0;
+    parameter real vl_q4_c0 = -1.6, vl_q4_c1 = 0.1, vl_q4_c2 = 0, vl_q4_c3 = 0;
     // lag of the transconductance, tau = exp(poly)
     parameter real tau_in_c0 = -19.5, tau_in_c1 = -0.8, tau_in_c2 = 0, tau_in_c3 = 0;
     parameter real tau_2_c0 = -19.5, tau_2_c1 = -0.8, tau_2_c2 = 0, tau_2_c3 = 0;
     parameter real tau_1_c0 = -19.5, tau_1_c1 = -0.8, tau_1_c2 = 0, tau_1_c3 = 0;
     parameter real tau_q_c0 = -19.5, tau_q_c1 = -0.8, tau_q_c2 = 0, tau_q_c3 = 0;
+    parameter real tau_q4_c0 = -19.5, tau_q4_c1 = -0.8, tau_q4_c2 = 0, tau_q4_c3 = 0;
     // input capacitance to vss a side, poly
     parameter real cin_in_c0 = 0.2e-12, cin_in_c1 = 0, cin_in_c2 = 0, cin_in_c3 = 0;
     parameter real cin_2_c0 = 0.3e-12, cin_2_c1 = 0, cin_2_c2 = 0, cin_2_c3 = 0;
     parameter real cin_1_c0 = 0.3e-12, cin_1_c1 = 0, cin_1_c2 = 0, cin_1_c3 = 0;
     parameter real cin_q_c0 = 0.15e-12, cin_q_c1 = 0, cin_q_c2 = 0, cin_q_c3 = 0;
+    parameter real cin_q4_c0 = 0.3e-12, cin_q4_c1 = 0, cin_q4_c2 = 0, cin_q4_c3 = 0;
     // input-referred white noise in V^2/Hz, exp(poly)
     parameter real sv_in_c0 = -31.2, sv_in_c1 = -0.8, sv_in_c2 = 0, sv_in_c3 = 0;
     parameter real sv_2_c0 = -32, sv_2_c1 = -0.8, sv_2_c2 = 0, sv_2_c3 = 0;
     parameter real sv_1_c0 = -32, sv_1_c1 = -0.8, sv_1_c2 = 0, sv_1_c3 = 0;
     parameter real sv_q_c0 = -30.6, sv_q_c1 = -0.8, sv_q_c2 = 0, sv_q_c3 = 0;
+    parameter real sv_q4_c0 = -32, sv_q4_c1 = -0.8, sv_q4_c2 = 0, sv_q4_c3 = 0;
 
     // laws of the cell, the same in every instance at the same tail current
     // output conductance, poly
@@ -77,7 +91,7 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
     parameter real supply_c0 = -10.7, supply_c1 = 1, supply_c2 = 0, supply_c3 = 0;
 
     // input offsets
-    parameter real vos_in = 0, vos_2 = 0, vos_1 = 0, vos_q = 0;
+    parameter real vos_in = 0, vos_2 = 0, vos_1 = 0, vos_q = 0, vos_q4 = 0;
 
     // section capacitance to vss of bp and lp a side, less the ota ports
     parameter real c_bp = 30e-15 from [0:inf);
@@ -86,12 +100,12 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
     // width of the code pins' logic threshold
     parameter real bit_width = 0.02 from (0:inf);
 
-    real scale, b0, b1, b2, b3, b4, b5, c0, c1, c2, c3, half;
-    real i_t, i_tq, l_t, l_q;
+    real scale, b0, b1, b2, b3, b4, b5, b6, c0, c1, c2, c3, c4, half;
+    real i_fine, i_coarse, i_t, i_tq, l_t, l_q;
     real g_in, g_2, g_1, g_q, vl_in, vl_2, vl_1, vl_q, tau_in, tau_2, tau_1, tau_q;
     real cin_in, cin_2, cin_1, cin_q, sv_in, sv_2, sv_1, sv_q;
     real go, gcm, cout, supply, go_q, gcm_q, cout_q, supply_q;
-    real i_in, i_2, i_1, i_q, v_cm_bp, v_cm_lp;
+    real i_in, i_2, i_1, i_q, v_cm_bp, v_cm_lp, offset_q;
 
     analog function real poly;
         input c0, c1, c2, c3, x;
@@ -113,40 +127,51 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         b3 = 0.5 * (1 + tanh((V(fc3, vss) - half) / bit_width));
         b4 = 0.5 * (1 + tanh((V(fc4, vss) - half) / bit_width));
         b5 = 0.5 * (1 + tanh((V(fc5, vss) - half) / bit_width));
+        b6 = 0.5 * (1 + tanh((V(fc6, vss) - half) / bit_width));
         c0 = 0.5 * (1 + tanh((V(q0, vss) - half) / bit_width));
         c1 = 0.5 * (1 + tanh((V(q1, vss) - half) / bit_width));
         c2 = 0.5 * (1 + tanh((V(q2, vss) - half) / bit_width));
         c3 = 0.5 * (1 + tanh((V(q3, vss) - half) / bit_width));
+        c4 = 0.5 * (1 + tanh((V(q4, vss) - half) / bit_width));
 
-        // tail currents
-        i_t = scale * (i_fc_base + b0 * i_fc_bit0 + b1 * i_fc_bit1 + b2 * i_fc_bit2
-                       + b3 * i_fc_bit3 + b4 * i_fc_bit4 + b5 * i_fc_bit5);
+        // tail currents, the main one from the range that fc6 selects
+        i_fine = i_fine_base + b0 * i_fine_bit0 + b1 * i_fine_bit1 + b2 * i_fine_bit2
+                 + b3 * i_fine_bit3 + b4 * i_fine_bit4 + b5 * i_fine_bit5;
+        i_coarse = i_coarse_base + b0 * i_coarse_bit0 + b1 * i_coarse_bit1 + b2 * i_coarse_bit2
+                   + b3 * i_coarse_bit3 + b4 * i_coarse_bit4 + b5 * i_coarse_bit5;
+        i_t = scale * ((1 - b6) * i_fine + b6 * i_coarse);
         i_tq = i_t * (r_q_base + c0 * r_q_bit0 + c1 * r_q_bit1 + c2 * r_q_bit2 + c3 * r_q_bit3)
                * pow(i_t / i_norm, q_exponent);
         l_t = ln(i_t / i_norm);
         l_q = ln(i_tq / i_norm);
 
-        // xgin, xg2 and xg1 at I_T, xgq at I_Tq
+        // xgin, xg2 and xg1 at I_T, xgq at I_Tq with the laws of the segments that q4 gives it
         g_in = exp(poly(g_in_c0, g_in_c1, g_in_c2, g_in_c3, l_t));
         g_2 = exp(poly(g_2_c0, g_2_c1, g_2_c2, g_2_c3, l_t));
         g_1 = exp(poly(g_1_c0, g_1_c1, g_1_c2, g_1_c3, l_t));
-        g_q = exp(poly(g_q_c0, g_q_c1, g_q_c2, g_q_c3, l_q));
+        g_q = (1 - c4) * exp(poly(g_q_c0, g_q_c1, g_q_c2, g_q_c3, l_q))
+              + c4 * exp(poly(g_q4_c0, g_q4_c1, g_q4_c2, g_q4_c3, l_q));
         vl_in = exp(poly(vl_in_c0, vl_in_c1, vl_in_c2, vl_in_c3, l_t));
         vl_2 = exp(poly(vl_2_c0, vl_2_c1, vl_2_c2, vl_2_c3, l_t));
         vl_1 = exp(poly(vl_1_c0, vl_1_c1, vl_1_c2, vl_1_c3, l_t));
-        vl_q = exp(poly(vl_q_c0, vl_q_c1, vl_q_c2, vl_q_c3, l_q));
+        vl_q = (1 - c4) * exp(poly(vl_q_c0, vl_q_c1, vl_q_c2, vl_q_c3, l_q))
+               + c4 * exp(poly(vl_q4_c0, vl_q4_c1, vl_q4_c2, vl_q4_c3, l_q));
         tau_in = exp(poly(tau_in_c0, tau_in_c1, tau_in_c2, tau_in_c3, l_t));
         tau_2 = exp(poly(tau_2_c0, tau_2_c1, tau_2_c2, tau_2_c3, l_t));
         tau_1 = exp(poly(tau_1_c0, tau_1_c1, tau_1_c2, tau_1_c3, l_t));
-        tau_q = exp(poly(tau_q_c0, tau_q_c1, tau_q_c2, tau_q_c3, l_q));
+        tau_q = (1 - c4) * exp(poly(tau_q_c0, tau_q_c1, tau_q_c2, tau_q_c3, l_q))
+                + c4 * exp(poly(tau_q4_c0, tau_q4_c1, tau_q4_c2, tau_q4_c3, l_q));
         cin_in = poly(cin_in_c0, cin_in_c1, cin_in_c2, cin_in_c3, l_t);
         cin_2 = poly(cin_2_c0, cin_2_c1, cin_2_c2, cin_2_c3, l_t);
         cin_1 = poly(cin_1_c0, cin_1_c1, cin_1_c2, cin_1_c3, l_t);
-        cin_q = poly(cin_q_c0, cin_q_c1, cin_q_c2, cin_q_c3, l_q);
+        cin_q = (1 - c4) * poly(cin_q_c0, cin_q_c1, cin_q_c2, cin_q_c3, l_q)
+                + c4 * poly(cin_q4_c0, cin_q4_c1, cin_q4_c2, cin_q4_c3, l_q);
         sv_in = exp(poly(sv_in_c0, sv_in_c1, sv_in_c2, sv_in_c3, l_t));
         sv_2 = exp(poly(sv_2_c0, sv_2_c1, sv_2_c2, sv_2_c3, l_t));
         sv_1 = exp(poly(sv_1_c0, sv_1_c1, sv_1_c2, sv_1_c3, l_t));
-        sv_q = exp(poly(sv_q_c0, sv_q_c1, sv_q_c2, sv_q_c3, l_q));
+        sv_q = (1 - c4) * exp(poly(sv_q_c0, sv_q_c1, sv_q_c2, sv_q_c3, l_q))
+               + c4 * exp(poly(sv_q4_c0, sv_q4_c1, sv_q4_c2, sv_q4_c3, l_q));
+        offset_q = (1 - c4) * vos_q + c4 * vos_q4;
 
         // cell laws at each tail current
         go = poly(go_c0, go_c1, go_c2, go_c3, l_t);
@@ -172,7 +197,7 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         I(lag_in) <+ V(lag_in) - (V(inp, inn) + V(noise_in) - vos_in) + ddt(tau_in * V(lag_in));
         I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(noise_2) - vos_2) + ddt(tau_2 * V(lag_2));
         I(lag_1) <+ V(lag_1) - (V(lpp, lpn) + V(noise_1) - vos_1) + ddt(tau_1 * V(lag_1));
-        I(lag_q) <+ V(lag_q) - (V(bpp, bpn) + V(noise_q) - vos_q) + ddt(tau_q * V(lag_q));
+        I(lag_q) <+ V(lag_q) - (V(bpp, bpn) + V(noise_q) - offset_q) + ddt(tau_q * V(lag_q));
 
         // transconductors, G V_L tanh(v / V_L) into each output a side
         i_in = g_in * vl_in * tanh(V(lag_in) / vl_in);

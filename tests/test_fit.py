@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from model import ModelError
-from model.fit import binary_weights, combined, in_band, law, tanh_curve
+from model.blocks import TAIL_CURRENTS, Segments
+from model.fit import (LAW_SETS, binary_weights, combined, in_band, law, law_segments, ranged_weights, tanh_curve,
+                       within_sweep)
 
 
 def dac(base, unit, bits, missing_in=None):
@@ -26,6 +28,76 @@ def test_binary_weights_see_a_missing_unit():
     # codes 31 and 32 then carry the same current
     currents = dac(5, 1e-6, 6, missing_in=5)
     assert currents[31] == pytest.approx(currents[32])
+
+
+def test_binary_weights_refuse_a_short_sweep():
+    with pytest.raises(ModelError):
+        binary_weights(dac(5, 1e-6, 6)[:63], 6)
+
+
+def ranged_dac(unit=0.417e-6, missing_in=None):
+    """dac_fc's two ranges: (20 + code) / 2 units with fc6 low and 43 + code units with fc6 high."""
+    fine = dac(20, unit / 2, 6, missing_in)
+    coarse = dac(43, unit, 6, missing_in)
+    return np.concatenate([fine, coarse])
+
+
+def test_ranged_weights_of_an_exact_dac():
+    fine, coarse, misfit = ranged_weights(ranged_dac(), 6)
+    assert fine == pytest.approx([10 * 0.417e-6] + [0.417e-6 / 2 * 2 ** bit for bit in range(6)], rel=1e-9)
+    assert coarse == pytest.approx([43 * 0.417e-6] + [0.417e-6 * 2 ** bit for bit in range(6)], rel=1e-9)
+    assert misfit < 1e-9
+
+
+def test_ranged_weights_keep_each_range_apart():
+    # one law over all seven bits misses each range by far more than its own law does
+    currents = ranged_dac()
+    _, single = binary_weights(currents, 7)
+    assert single > 0.05
+    assert ranged_weights(currents, 6)[2] < 1e-9
+
+
+def test_ranged_weights_see_a_missing_unit_in_both_ranges():
+    fine, coarse, _ = ranged_weights(ranged_dac(missing_in=5), 6)
+    assert fine[6] == pytest.approx(31 * 0.417e-6 / 2)
+    assert coarse[6] == pytest.approx(31 * 0.417e-6)
+
+
+@pytest.mark.parametrize("size", [64, 127, 256])
+def test_ranged_weights_refuse_another_count(size):
+    with pytest.raises(ModelError):
+        ranged_weights(np.linspace(1e-6, 2e-6, size), 6)
+
+
+WIRING = {"xgin": Segments(("inp", "inbp")), "xg2": Segments(("inp", "inbp", "incp")),
+          "xg1": Segments(("inp", "inbp", "incp")), "xgq": Segments(("inp",), ("inbp", "incp"))}
+
+
+def test_law_segments_follow_q4_in_xgq():
+    segments = law_segments(WIRING)
+    assert set(segments) == set(LAW_SETS)
+    assert segments["q"] == ("inp",)
+    assert segments["q4"] == ("inp", "inbp", "incp")
+    assert segments["2"] == segments["q4"]
+    assert segments["in"] == ("inp", "inbp")
+
+
+def test_law_segments_refuse_a_selected_segment_elsewhere():
+    with pytest.raises(ModelError):
+        law_segments({**WIRING, "xg1": Segments(("inp", "inbp"), ("incp",))})
+    with pytest.raises(ModelError):
+        law_segments({name: segments for name, segments in WIRING.items() if name != "xgq"})
+
+
+def test_the_tails_of_the_codes_lie_within_the_ota_sweep():
+    # the least damping tail, FC 0 and Q code 0, is 2/8 of about 4.2 uA, and the largest main tail about 44 uA
+    within_sweep(2 / 8 * 4.2e-6, 44.2e-6, TAIL_CURRENTS)
+
+
+@pytest.mark.parametrize("least, largest", [(0.95e-6, 44e-6), (1.05e-6, 61e-6), (50e-6, 44e-6)])
+def test_a_tail_outside_the_ota_sweep_fails(least, largest):
+    with pytest.raises(ModelError):
+        within_sweep(least, largest, np.geomspace(1e-6, 60e-6, 17))
 
 
 @pytest.mark.parametrize("v_os", [-3e-3, 0.0, 2e-3])

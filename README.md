@@ -112,16 +112,18 @@ setting 2, 444 uVrms at Q setting 1) the dynamic range is 51.3 dB to 1 dB compre
 section's pins, so a deck can put it in the place of the `zarqbp` subcircuit. Each of its four
 transconductors drives G V_L tanh((v_in - V_os) / V_L) into its output pair, with its own output
 conductance, port capacitances, lag, offset and white input-referred noise, and G, V_L and the rest
-follow the tail current that the fc and Q codes give through the fitted DAC currents. Each
-transconductor has its own share of the coupler, from the segments that `ip/zarqbp.spice` ties to its
-input. `model/fit.py` takes every parameter from block runs of `dac_fc`, `dac_q` and one extracted `ota`
-(each C1 segment driven alone) at the same corner, through the netlist that signoff simulates, and
-`model/bench.py` is the `model` bench of
-`signoff/zarqbp.toml`. It fits the model, runs it and the transistor section at the 2 MHz code and Q
-setting 2, and sweeps every fc code with the model. The f_c error is the row `model_agreement`, and the
-smallest rise of f_c from one fc code to the next is the project's row `fc_step_min` (at least 0.25%,
-a fifth of the ideal step at FC 63), which catches a DAC unit left off a bit. The design notes give the
-equations and the choices of the fit.
+follow the tail current that the fc and Q codes give through the fitted DAC currents, with their own
+base and bit currents in each range of `fc6`. Each transconductor has its own share of the coupler,
+from the segments that `ip/zarqbp.spice` ties to its input, and the damping transconductor has a
+second share for the segments that `damping_select` adds while `q4` is high. `model/fit.py` takes
+every parameter from block runs of `dac_fc`, `dac_q` and one extracted `ota` (each C1 segment driven
+alone) at the same corner, through the netlist that signoff simulates, and `model/bench.py` is the
+`model` bench of `signoff/zarqbp.toml`. It fits the model, runs it and the transistor section at the 2
+MHz code and Q setting 2, and sweeps every fc code with the model. The f_c error is the row
+`model_agreement`. The smallest rise of f_c from one fc code to the next is the project's row
+`fc_step_min` (at least 0.25%), which catches a DAC unit left off a bit, and the largest step whose
+f_c lies in 1 to 4 MHz is the row `fc_step_max` (at most 4%). The design notes give the equations and
+the choices of the fit.
 
 `make model` runs the bench at the six corners, then sweeps every fc code and every Q code with the
 fitted model, and runs the model at 100 mVpp to 1.2 Vpp and over 1 kHz to 100 MHz of noise at tt, beside
