@@ -19,7 +19,7 @@ xcopy1 mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58
 xcopy2 mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcopy3 mid vbt vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* intermediate diode, four units at I_T/8 each, 1.6 to 22 uA in all
+* intermediate diode, four units at I_T/8 each, 2.1 to 22 uA in all
 * W/L near 0.33 keeps V_GS between the extremes of vbt and vbq, which holds the copy and the units
 * within 5 % of their ratios. 21 um2 a unit leaves the unit ratio at 0.5 % sigma, under the pMOS copies.
 xmid0 mid mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
@@ -41,7 +41,7 @@ xswitch_base vbq vdd base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * bit 0, 1 unit
 xunit0_0 bit0 mid vss vss sky130_fd_pr__nfet_01v8 w={q_unit_width} l=8 ad={0.29*q_unit_width} as={0.29*q_unit_width} pd={2*(q_unit_width+0.29)} ps={2*(q_unit_width+0.29)}
-* Switches are scaled with their bit, the widest for 44 uA at FC 63 and Q code 15.
+* Switches are scaled with their bit, the widest for 44 uA at FC 127 and Q code 15.
 xswitch0 vbq q0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 1, 2 units
