@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import datasheet
+from measure.codes import FC_CODES, Q_CODES
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
 
@@ -39,7 +40,7 @@ def test_values_land_in_the_tables(case):
     assert "| `differential_dc` (zarqbp) | mV | 1.237 to 3.02 (2 seeds) |" in text
     assert table_line(text, "| `model_agreement` (model) |").split(" | ")[2] == "0.99"
     assert "| `ota_coupler_corner` | `ota_coupler.hp_khz` | at most 20 kHz |" in text
-    assert len(list((case / "out").glob("datasheet_*.png"))) == 8
+    assert len(list((case / "out").glob("datasheet_*.png"))) == 9
 
     # the project's new rows, q_mismatch at both of its corners, and the drawn OTA's divider row
     assert table_line(text, "| `q_lowest_code` (zarqbp) |").split(" | ")[2] == "1.9"
@@ -59,9 +60,25 @@ def test_values_land_in_the_tables(case):
     assert "| dynamic range, 1 dB compression over the noise | 2 | 53.98 | dB | range_amplitude, range_noise_q2 |" in text
     assert "| dynamic range, HD3 of -40 dBc over the noise | 1 | 52.04 | dB | range_amplitude, range_noise_q1 |" in text
     assert "| range_noise_q1 | `make range`, which runs `signoff sim signoff/zarqbp.toml noise --corner tt --samples 0 " \
-           "--at q_code=15 --out build/range/noise_q1` | Wed Dec 23 09:00:00 UTC 2026 at commit 000000000000 " \
+           "--at q_code=22 --out build/range/noise_q1` | Wed Dec 23 09:00:00 UTC 2026 at commit 000000000000 " \
            "| signoff sim exited with status 0 |" in text
     assert (case / "out" / "datasheet_range.png").stat().st_size > 0
+
+    # the code ranges: pins, codes, steps and the rows on them
+    assert "| `fc6` | digital input |" in text and "| `q4` | digital input |" in text
+    assert "A 7-bit code tunes its centre frequency f_c over 1 to 4 MHz and a 5-bit code sets its Q." in text
+    assert f"| {FC_CODES // 2} to {FC_CODES - 1} | 1 | I_c (43 + n) |" in text
+    assert "| top fc code | `fc_top` | FC 127 | 5.665 MHz |" in text
+    assert "| Q setting 1 | `q_setting1` | Q code 22 | 0.986 |" in text
+    assert "| tt | 3.221 | FC 6 and 7 (0.9719 and 1.003 MHz) | 0.7993 | FC 126 and 127 (5.62 and 5.665 MHz) |" in text
+    assert "| ss_hot | 3.027 | FC 63 and 64 (2.268 and 2.336 MHz) |" in text
+    assert table_line(text, "| ff_cold | 2.139 |").endswith("| 0.7994 | 3.488 |")
+    assert table_line(text, "| `fc_step_max` (zarqbp) |").split(" | ")[1:3] == ["%", "3.221"]
+    assert table_line(text, "| `fc_current_rise` |").split(" | ")[4:6] == ["schematic of bias and dac_fc", "zarqbp"]
+    assert table_line(text, "| `q_setting_1` (zarqbp) |").split(" | ")[2] == "1.01"
+    assert "The conditions of `fc_highest_code`, `differential_dc` and `fc_step_min` quote signoff's configuration" in text
+    assert "6-bit" not in text and "4-bit" not in text and "FC 14" not in text and "Q code 15)" not in text
+    assert (case / "out" / "datasheet_fc_steps.png").stat().st_size > 0
 
     readme = (case / "README.md").read_text()
     assert "| `power` | zarqbp | at most 0.7 mW | 0.5751 | 0.5751 | tt | met on the schematic |" in readme
@@ -79,7 +96,9 @@ def test_same_inputs_give_the_same_bytes(case):
     ("model/fc_codes.csv", None, None, "fc_codes.csv is missing"),
     ("model/run.txt", "status = 0", "status = 2", "exited with status 2"),
     ("model/agreement.csv", "tt,", "typical,", "one row at each of"),
-    ("model/q_codes.csv", "tt,3,", "tt,4,", "tt must hold codes 0 to 15"),
+    ("model/q_codes.csv", "tt,3,", "tt,4,", f"tt holds {Q_CODES} codes, not codes 0 to {Q_CODES - 1} once each"),
+    ("model/agreement.csv", ",fc_step_max_pct\n", "\n", "the header must be"),
+    ("model/agreement.csv", ",0.7993,3.221\n", ",0.7993,2.9\n", "does not follow from fc_codes.csv"),
     ("signoff/zarqbp/spec/values.csv", "q_setting_2,tt,1.97247", "q_setting_2,tt,1.97.247", "is not a number"),
     ("signoff/ota/spec/table.md", "| met |", "| met |  |", "has 9 cells"),
     ("mismatch_seeds.csv", "\n3,", "\n4,", "without a gap"),
@@ -103,8 +122,18 @@ def test_a_missing_or_garbled_input_fails(case, capsys, path, old, new, message)
         text = target.read_text()
         assert old in text
         target.write_text(text.replace(old, new, 1))
-    readme = (case / "README.md").read_text()
+    refused(case, capsys, message)
 
+
+def test_fc_codes_of_the_six_bit_code_fail(case, capsys):
+    target = case / "model" / "fc_codes.csv"
+    lines = target.read_text().splitlines()
+    target.write_text("\n".join([lines[0], *[line for line in lines[1:] if int(line.split(",")[1]) < FC_CODES // 2]]) + "\n")
+    refused(case, capsys, f"fc_codes.csv: tt holds {FC_CODES // 2} codes, not codes 0 to {FC_CODES - 1} once each")
+
+
+def refused(case, capsys, message):
+    readme = (case / "README.md").read_text()
     assert generate(case) == 1
     assert message in capsys.readouterr().err
     assert not (case / "out").exists()

@@ -1,5 +1,7 @@
 # zarqbp test README
 
+Every input in this folder is synthetic and was made up for tests/test_datasheet.py, so no figure here comes from a simulation. make_tables.py writes model/fc_codes.csv, model/q_codes.csv and model/agreement.csv from simple formulas, with every fc code and Q code that measure/codes.py counts at every corner.
+
 ```
   inp/inn --> [xgin] --> bp --> [xg2] --> lp
 ```
