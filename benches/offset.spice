@@ -30,7 +30,7 @@ let margin_gin = v(vdd) - v(xdut.xgin.cs) - vdsat_fc
 let margin_g2 = v(vdd) - v(xdut.xg2.cs) - vdsat_fc
 let margin_g1 = v(vdd) - v(xdut.xg1.cs) - vdsat_fc
 let margin_gq = v(vdd) - v(xdut.xgq.cs) - vdsat_q
-write op_q15.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
+write op_top.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
 write margin.raw margin_gin margin_g2 margin_g1 margin_gq
 .endc
 .end
