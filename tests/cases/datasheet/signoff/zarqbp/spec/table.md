@@ -16,7 +16,7 @@
 | gain of a 2 MHz, 100 mVpp tone through the whole section in transient, the 2 MHz code, Q setting 2 | at least 0, at most 12 | 5.1566 | dB | fs_hot | 5.1566 | 5.9814 | met on the schematic |
 | time from the end of a 10 us supply ramp from zero until a 2 MHz, 100 mVpp tone at bp stays within 1 dB of its amplitude in a run started from the operating point, the 2 MHz code, Q setting 2 | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
 | model against transistors, centre frequency at the 2 MHz code, Q setting 2 | at most 3 |  | % |  |  |  | not measured |
-| smallest rise of the model's f_c between neighbouring fc codes, Q setting 2, a fifth of the ideal step at FC 63 | at least 0.25 | 0.7993 | % | tt | 0.7993 | 0.7995 | met on the schematic |
+| smallest rise of the model's f_c between neighbouring fc codes, Q setting 2, a third of the smallest step of the design (at the top fc code), so that a code that leaves f_c where it was fails | at least 0.25 | 0.7993 | % | tt | 0.7993 | 0.7995 | met on the schematic |
 | largest step of the model's f_c between neighbouring fc codes whose f_c lies in 1 to 4 MHz, Q setting 2 | at most 4 | 3.488 | % | ff_cold | 3.027 | 3.488 | met on the schematic |
 | smallest rise of I_T between neighbouring fc codes on the transistor DAC over 30 mismatch seeds, a tenth of the fine range's unit of about 0.21 uA, so that a code that leaves I_T where it was fails | at least 20 | 150 | nA | fs_hot sample 2 | 150 | 190 | met on the schematic |
 | largest Q at the top Q code over the lowest, the 2 MHz and the top fc code, so that codes reach below Q 1 everywhere | at most 0.95 | 0.5 |  | tt | 0.5 | 0.5 | met on the schematic |
