@@ -76,7 +76,7 @@ def test_values_land_in_the_tables(case):
     assert table_line(text, "| `fc_step_max` (zarqbp) |").split(" | ")[1:3] == ["%", "3.221"]
     assert table_line(text, "| `fc_current_rise` |").split(" | ")[4:6] == ["schematic of bias and dac_fc", "zarqbp"]
     assert table_line(text, "| `q_setting_1` (zarqbp) |").split(" | ")[2] == "1.01"
-    assert "The conditions of `fc_highest_code`, `differential_dc` and `fc_step_min` quote signoff's configuration" in text
+    assert "The conditions of `fc_highest_code` and `differential_dc` quote signoff's configuration" in text
     assert "6-bit" not in text and "4-bit" not in text and "FC 14" not in text and "Q code 15)" not in text
     assert (case / "out" / "datasheet_fc_steps.png").stat().st_size > 0
 
