@@ -190,6 +190,74 @@ C_B against the drawn ports
    grown against C_B. C_B is now four 18 x 18 um units a side, which gives Q 2.009 at tt, and the fc
    codes nearest 2 MHz and 4 MHz are 14 and 39.
 
+Code ranges
+-----------
+
+These notes come from scratch copies of the section with the extracted OTA, one bench at one corner,
+unless they say otherwise, and then from ``signoff run signoff/zarqbp.toml`` at commit af32e16.
+
+fc steps of 9.5% near 1 MHz
+   With I_T = I_u (5 + FC), neighbouring codes differed by 17% at FC 0 and 9.5% near 1 MHz, so a
+   channel tuned there could miss its centre by 4.75%. A single linear code with steps under 4% at
+   1 MHz needs about 8 bits and a unit under half the old one, whose top step nears the 0.25% of
+   ``fc_step_min`` and whose largest carries can step backwards over mismatch. We kept a 6-bit code
+   and added a range bit ``fc6`` above it. In the fine range the 24 units of the ``fine`` reference
+   join the 24 of ``bias`` on ``vbn``, so every unit carries half its coarse current with the same
+   device, model bin and area. The fine range is I_c (20 + code) / 2 and the coarse range I_c (43 +
+   code), with I_c near 0.417 uA, so the 7-bit code raises f_c at every step. In the sign-off run the
+   largest step whose f_c lies in 1 to 4 MHz is 3.62% at ff_cold and 2.81 to 3.44% elsewhere, the
+   smallest step is 0.70% (fs_hot, at the top code), and the smallest rise of I_T over 30 seeds at
+   six corners is 144 nA (sf_cold) against a nominal fine step of 209 nA. With the fine reference
+   held off in a scratch copy, the model bench read a largest step of 71% and a smallest of -42% at
+   tt, so both step rows fail without the fine range.
+
+The model's steps against the transistors
+   ``signoff sim signoff/zarqbp.toml typ --at fc_code=0,...,127`` at tt and ff_cold at commit
+   af32e16 ran the transistor section at every fc code, beside ``make model`` at the same commit.
+   The model's f_c lies within -0.41 to +0.20% of the transistors' at tt and -0.49 to +0.32% at
+   ff_cold, and its steps between neighbouring codes within 0.03 percentage points of theirs. The
+   largest step in 1 to 4 MHz is 3.324% in the model and 3.307% on the transistors at tt (FC 6 to
+   7), and 3.617% and 3.588% at ff_cold (FC 4 to 5). The smallest is 0.753% and 0.744% at tt (FC
+   126 to 127), and the range step from FC 63 to 64 is 2.739% and 2.752%. Q at setting 2 stays
+   within 1.990 to 2.011 over the 128 codes at tt and 2.089 to 2.106 at ff_cold.
+
+Damping tail out of saturation at 2.8 I_T
+   Q setting 1 sat on the top Q code, so Q there was 1.07 at fs_hot and 1.18 at the top fc code, and
+   no code reached Q 1. Scaling the ``dac_q`` units so that the top code gave 2.83 I_T brought Q at
+   the top code and FC 63 to 0.954 at fs_hot, 0.918 at ff_cold, 0.805 at ss_cold and 0.861 at tt,
+   but left the damping tail 32 mV above V_dsat at sf_cold against the 50 mV of ``tail_margin``
+   (78 mV at 2.125 I_T). Current alone cannot widen the range, so ``damping_select`` now puts the
+   damping OTA's other three C1 units on ``bp`` when ``q4`` is high, which doubles G_q at the same
+   current. Q setting 1 is Q code 22, all six units at I_T, so Q follows unit ratios at both
+   settings. ``dac_q`` keeps its 4 bits and its top of 17/8 I_T, and Q code 0 keeps its I_T/4.
+   In the sign-off run Q setting 1 reads 0.950 (ss_hot) to 1.056 (fs_hot), and Q at the top code
+   reads at most 0.611 (fs_hot, top fc code). With ``q4`` held low in a scratch copy at tt, Q at the
+   top code read 1.082 and Q setting 1 read 2.009, so both rows fail without the switch.
+
+Switched segments must keep their DC
+   A segment switched between ``bp`` and ``vss`` would step its plate by 0.8 V and lift the damping
+   OTA's gates by about 0.15 V, which returns through the pseudo-resistors over up to a second at
+   sf_cold. The unused segments therefore sit on ``vcm``, at the DC of ``bp``. f_c falls by about
+   1.2% when ``q4`` rises, from the extra load of three C1 units on ``bp``.
+
+Switch resistance at ss and 0 C
+   The first ``damping_select`` used transmission gates of W 2, which gave 2.36 kohm at ss_cold
+   (1.00 kohm at tt). W 4 gives at most 1.02 kohm, which with the three units' 0.1 pF lags by under
+   0.1 degree at 2 MHz. The ``dac_fc`` switches drop at most 24 mV (fs_hot, every bit on) and the
+   fine reference's switch at most 8.2 mV, from operating points at the six corners.
+
+Seeds drawn afresh by the new devices
+   The mismatch of each device is drawn in the order of the netlist, so every device added to
+   ``dac_fc`` moves the draw of every device after it. With 74 unconnected devices added to the old
+   ``dac_fc``, Q over 30 seeds at tt spanned 1.920 to 2.084 against 1.969 to 2.082 before. One
+   scratch copy of this design (its switch cell named otherwise and drawn at W 2) read Q up to 2.308
+   at fs_hot over 30 seeds, over the 2.3 of ``q_mismatch``, and the sign-off run reads 2.206. A
+   100-seed study of the mirrors alone (the ``vbt`` diode, two loop tails, ``dac_q`` and the damping
+   tail as 96/1 devices at 1.0 V) gave 1.15% sigma for each tail device and 1.83% for the damping
+   tail against the loop tails, almost all of it from the tail devices, so a larger ``dac_q`` would
+   not narrow Q. The tails belong to the OTA cell, and the 4.5-sigma estimate stays in
+   ``signoff/pending``.
+
 Measurement
 -----------
 

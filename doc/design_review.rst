@@ -25,7 +25,7 @@ at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the seco
      - serious
      - The input pair and the CMFB devices at 0.8 V are ``pfet_01v8_lvt`` (or nMOS with room), each
        pair in its own n-well on the common source. The tail is sized for about 0.1 V of V_dsat.
-     - ``offset`` prints ``tail_margin_mv`` at FC 63 and Q code 15, held by the project row
+     - ``offset`` prints ``tail_margin_mv`` at the top fc code and the top Q code, held by the project row
        ``tail_margin`` (50 mV or more) at every corner; ``tune`` at ss_cold
    * - R2
      - With Cw on ``vdd``, a 10 us supply ramp lifts every floating gate by 0.9 to 1.3 V and a
@@ -228,3 +228,94 @@ names another run.
      - note
      - None needed, since tt at 0 C is not among the project's corners.
      - none
+
+The segmented coupler and the redrawn OTA were then read and run over every fc code and every Q code,
+at six conditions off the corner grid, through a supply ramp at FC 39 to 63, a two-tone test and a
+transmit burst, which gave the cases X1 to X9. The figures in the fix column come from ``signoff run
+signoff/zarqbp.toml`` at commit af32e16 unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - X1
+     - After the supply ramp with the input already at 0.8 V, the rising common source lifts the input
+       OTA's floating gates through C_gs. At sf_cold they end about 220 mV above ``inp`` and ``inn``,
+       the tail is in triode, and at FC 63 the 2 MHz tone stays 1.55 dB low for the whole run. The
+       ``startup`` bench runs only at the 2 MHz code, and ``tail_margin`` and ``gate_dc_error`` come
+       from operating points, where every gate equals its input.
+     - serious
+     - In the power-down and blanking issue: a power-down pin and holds that set every gate to its DC
+       at wake-up and at power-on.
+     - not built yet
+   * - X2
+     - Q setting 1 sat on the top Q code, which gave Q 1.073 at fs_hot, 1.039 at ff_cold and 1.181 at
+       the top fc code at fs_hot, so no code reached Q 1 there.
+     - serious
+     - A damping tail of 2.83 I_T at the top code left 32 mV of tail margin at sf_cold, so ``q4`` and
+       ``damping_select`` put the damping OTA's other three C1 units on ``bp``, which doubles G_q at
+       the same current. Q setting 1 is Q code 22, all six units at I_T, and reads 0.950 to 1.056 over
+       the six corners. Q at the top Q code (31) is at most 0.611 at FC 0, the 2 MHz code and the top
+       fc code.
+     - project rows ``q_top_code`` (at most 0.95) and ``q_setting_1`` (0.85 to 1.15); ``offset``
+       and ``cmfb`` at the top Q code from ``benches/codes.spice``
+   * - X3
+     - The fc steps were I_u over I_u (5 + FC), 9.5% near 1 MHz, so a channel tuned there could miss
+       its centre by 4.75%.
+     - moderate
+     - A range bit ``fc6`` above the 6-bit code. The fine range doubles the reference, so I_T is
+       I_c (20 + code) / 2 there and I_c (43 + code) in the coarse range. The largest step in 1 to
+       4 MHz is 3.62% (ff_cold), the smallest 0.70% (fs_hot), and I_T rises by at least 144 nA at
+       every code over 30 seeds at six corners.
+     - project rows ``fc_step_max`` (at most 4%), ``fc_step_min`` and ``fc_current_rise`` (the
+       ``dac_fc`` bench); the fault of a missing bit-5 unit fails ``fc_step_min`` and
+       ``fc_current_rise``
+   * - X4
+     - Two tones at 1.95 and 2.05 MHz at Q setting 2 give IM3 of -40.5 dBc at 50 mVpp a tone and
+       -29.0 dBc at 100 mVpp, because the integrators' G falls with amplitude and moves f_c, while
+       HD3 at 6 MHz falls outside the band.
+     - serious
+     - In the dynamic-range revision of the OTA.
+     - not built yet
+   * - X5
+     - Noise over 1 to 4 MHz is 410.9 uVrms at tt and 494.5 uVrms at fs_hot against the 500 uVrms
+       stretch. The fold's sinks make two thirds of each OTA's noise.
+     - moderate
+     - In the dynamic-range revision of the OTA.
+     - ``noise`` at every corner (409.4 uVrms at tt, 492.8 at fs_hot in this run)
+   * - X6
+     - Q at setting 2 is 2.11 to 2.16 at every MIM-low condition whatever the process, because C_A is
+       mostly the ideal 2 pF load and C_B is all MIM, and the 4.5-sigma estimate named only fs_hot.
+     - moderate
+     - The estimate in ``signoff/pending`` now names the condition of the highest Q over the corners
+       and ``make crossings``.
+     - ``q_mismatch`` at tt and fs_hot; ``make mc``; ``make crossings``
+   * - X7
+     - After an 8-cycle 2.8 Vpp differential burst the input OTA's gates take 58 and 69 mV of charge
+       at fs_hot through the fast pseudo-resistors, and the probe takes 10.5 us to come within
+       0.1 dB.
+     - moderate
+     - In the power-down and blanking issue: a blanking input that holds the input OTA's gates.
+     - not built yet
+   * - X8
+     - Stale text: the figures of R7, the note that no code needs under 1.7 uA (the damping tail
+       carried 0.85 uA at FC 0 and Q code 0, under the model's 1 uA fit floor), and a ``dac_q`` base
+       switch of W 0.5 for two units that dropped 102 mV.
+     - minor
+     - R7 carries the figures of the latest ``make mc``. The least damping tail is now 2/8 of 4.2 uA,
+       1.07 uA at tt, and the fit stops if it falls outside the swept currents. The base switch is
+       W 1, as wide as bit 1's.
+     - the model bench's fit
+   * - X9
+     - Q code 0 gives 4.66 times the Q of code 6 and 16.5 dB of peak gain from the integrators'
+       excess phase, and each side's C1 centroid sits 11 um from its Cw.
+     - note
+     - None needed. Q code 0 keeps its damping tail of I_T/4, and ``doc/model.md`` gives the peak
+       gain at every Q code.
+     - ``make model`` sweeps every Q code
+
