@@ -13,11 +13,12 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the section's benches run the OTA as signoff extracts it from this GDS, built here when it is
-# missing or older than its script
-LAYOUT_GDS := build/layout/ota.gds
+# the section's benches run the leaves as signoff extracts them from these GDS, built here when
+# one is missing or older than the scripts
+LAYOUT_CELLS := ota
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-$(LAYOUT_GDS): layout/ota.tcl
+$(LAYOUT_GDS) &: $(wildcard layout/*.tcl)
 	$(MAKE) layout
 
 typ: $(VENV)/installed $(LAYOUT_GDS)
@@ -144,12 +145,13 @@ range: $(VENV)/installed $(if $(findstring --schematic,$(SIM_FLAGS)),,$(LAYOUT_G
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Magic returns 0 after a script error, so the GDS is removed first and must come back
+# Magic returns 0 after a script error, so each GDS is removed first and must come back
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s build/layout/ota.gds || { tail -20 build/layout/magic.log; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+		timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; done
 
 layout-png: layout
 	timeout 300 $${PYTHON_EXE:-python3} layout/ota_png.py build/layout/ota.gds doc/ota_layout.png

@@ -1,0 +1,132 @@
+# Drawing primitives shared by the cell scripts: rectangles on the 5 nm grid, vias, MOS
+# islands with their contacts, and substrate or well taps. Sourced from the project's root.
+
+proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { pad m1 $x $y 0.16; pad m2 $x $y 0.16; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad m2 $x $y 0.185; pad m3 $x $y 0.2; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad m3 $x $y 0.2; pad m4 $x $y 0.2; pad via3 $x $y 0.16 }
+
+# every terminal leaves as an m1 stub going up to its net's track
+proc stub {net x y} {
+    global stubs
+    lappend stubs [list $net $x $y]
+}
+
+# source and drain column with its contacts
+proc column {kind net cx y wf} {
+    rect [expr {[string match p* $kind] ? "pdc" : "ndc"}] [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
+    rect li [expr {$cx - 0.085}] [expr {$y - 0.02}] [expr {$cx + 0.085}] [expr {$y + $wf + 0.02}]
+    rect mcon [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $wf - 0.06}]
+    rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] [expr {$y + $wf}]
+    stub $net $cx $y
+}
+
+# MOS island: diffusion along x, nf poly fingers along y.
+# cols holds the nf+1 diffusion nets, gates the nf gate nets. Fingers on the
+# first gate net are strapped above the island, the others below. The top
+# strap is contacted right of the island and the bottom one left of it, or
+# the other way round when flip is set.
+proc mos {kind x y wf l cols gates {flip 0}} {
+    set diff [expr {[string match p* $kind] ? "pdiff" : "ndiff"}]
+    set nf [llength $gates]
+    set pitch [expr {$l + 0.28}]
+    set cx0 [expr {$x + 0.145}]
+    set xr [expr {$cx0 + $nf * $pitch + 0.145}]
+    set ytop [expr {$y + $wf + 0.34}]
+    set ybot [expr {$y - 0.34}]
+    set top [lindex $gates 0]
+    rect $diff $x $y $xr [expr {$y + $wf}]
+
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx [expr {$cx0 + $k * $pitch + 0.14}]
+        rect $kind $gx $y [expr {$gx + $l}] [expr {$y + $wf}]
+        if {[lindex $gates $k] eq $top} {
+            rect poly $gx [expr {$y + $wf}] [expr {$gx + $l}] [expr {$ytop + 0.35}]
+            rect poly $gx [expr {$y - 0.13}] [expr {$gx + $l}] $y
+        } else {
+            set bottom [lindex $gates $k]
+            rect poly $gx [expr {$y + $wf}] [expr {$gx + $l}] [expr {$y + $wf + 0.13}]
+            rect poly $gx [expr {$ybot - 0.35}] [expr {$gx + $l}] $y
+        }
+    }
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        column $kind [lindex $cols $k] [expr {$cx0 + $k * $pitch}] $y $wf
+    }
+
+    # gate straps, contacted beyond the island's ends
+    set first [expr {$cx0 + 0.14}]
+    set last [expr {$cx0 + ($nf - 1) * $pitch + 0.14 + $l}]
+    if {$flip} {
+        rect poly [expr {$x - 0.6}] $ytop $last [expr {$ytop + 0.35}]
+        set top_x [expr {$x - 0.385}]
+        set bottom_x [expr {$xr + 0.385}]
+    } else {
+        rect poly $first $ytop [expr {$xr + 0.6}] [expr {$ytop + 0.35}]
+        set top_x [expr {$xr + 0.385}]
+        set bottom_x [expr {$x - 0.385}]
+    }
+    gate_contact $top_x [expr {$ytop + 0.175}]
+    stub $top $top_x [expr {$ytop + 0.175}]
+    if {[info exists bottom]} {
+        if {$flip} {
+            rect poly $first [expr {$ybot - 0.35}] [expr {$xr + 0.6}] $ybot
+        } else {
+            rect poly [expr {$x - 0.6}] [expr {$ybot - 0.35}] $last $ybot
+        }
+        gate_contact $bottom_x [expr {$ybot - 0.175}]
+        stub $bottom $bottom_x [expr {$ybot - 0.175}]
+    }
+    return $xr
+}
+
+proc gate_contact {x y} {
+    pad pc $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    pad mcon $x $y 0.085
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+# substrate or well tap with one contact
+proc tap {kind x y net} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    pad $diff $x $y 0.25
+    pad $cont $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    pad mcon $x $y 0.085
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    stub $net $x $y
+}
+
+# one schematic instance as its own island: columns alternate source and drain
+proc unit {kind x y wf l nf d g s {flip 0}} {
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$k % 2 ? $d : $s}] }
+    if {$flip} { set cols [lreverse $cols] }
+    return [mos $kind $x $y $wf $l $cols [lrepeat $nf $g] $flip]
+}
+
+# A unit with its body tap on the left, returning the island's right edge.
+# Flipped, it is drawn as its own mirror image in the same span, tap on the
+# right, and returns where the unflipped island would end.
+proc placed {kind x y wf l nf d g s body {flip 0}} {
+    set tap_kind [expr {[string match p* $kind] ? "n" : "p"}]
+    if {!$flip} {
+        tap $tap_kind [expr {$x + 0.25}] [expr {$y + 0.25}] $body
+        return [unit $kind [expr {$x + 0.9}] $y $wf $l $nf $d $g $s]
+    }
+    set xr [unit $kind [expr {$x + 0.6}] $y $wf $l $nf $d $g $s 1]
+    tap $tap_kind [expr {$xr + 0.65}] [expr {$y + 0.25}] $body
+    return [expr {$xr + 0.3}]
+}
+
