@@ -154,4 +154,5 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; done
 
 layout-png: layout
-	timeout 300 $${PYTHON_EXE:-python3} layout/ota_png.py build/layout/ota.gds doc/ota_layout.png
+	for cell in $(LAYOUT_CELLS); do \
+		timeout 300 $${PYTHON_EXE:-python3} layout/png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done

@@ -1,4 +1,4 @@
-# Writes doc/ota_layout.png from build/layout/ota.gds (run by make layout-png)
+# Writes doc/CELL_layout.png from build/layout/CELL.gds (run by make layout-png)
 import struct
 import sys
 import zlib
@@ -36,10 +36,14 @@ for (layer, datatype), colour in layers:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 700, 1100)
+
+# 700 pixels on the longer side, the other in proportion
+box = layout.top_cell().bbox()
+scale = 700 / max(box.width(), box.height())
+view.save_image(png, max(100, round(box.width() * scale)), max(100, round(box.height() * scale)))
 
 # say in the file what drew it
-text = b"Comment\0Drawn by layout/ota_png.py from build/layout/ota.gds (make layout-png)"
+text = f"Comment\0Drawn by layout/png.py from {gds} (make layout-png)".encode()
 chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
 with open(png, "rb") as file:
     data = file.read()
