@@ -10,8 +10,8 @@ vramp ramp 0 pwl(0 {-vdd} 10u 0)
 .control
 set num_threads=1
 save v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
-* 64 points a period, 60 us after the ramp
-tran 7.8125n 70u 0 7.8125n
+* steps of at most 1/32 of a period, kept at 64 points a period, 60 us after the ramp
+tran 7.8125n 70u 0 15.625n
 linearize v(bpp) v(bpn)
 write startup_ramp.raw v(bpp) v(bpn)
 
@@ -19,7 +19,7 @@ write startup_ramp.raw v(bpp) v(bpn)
 alter @vramp[pwl] = [ 0 0 7e-5 0 ]
 op
 write op.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
-tran 7.8125n 10u 0 7.8125n
+tran 7.8125n 10u 0 15.625n
 linearize v(bpp) v(bpn)
 write startup_steady.raw v(bpp) v(bpn)
 .endc
