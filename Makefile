@@ -34,9 +34,19 @@ signoff: $(VENV)/installed $(LAYOUT_GDS)
 # pending list is printed whatever it was
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The section's run is the long one, so the drawn cells' runs go beside it on two cores, each
+# into its own log, printed in turn once all have ended
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 check: test layout
-	status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=$$?; done; \
+	mkdir -p build/check
+	status=0; \
+	( cells=0; for config in $(CELL_CONFIGS); do \
+		signoff run -j 2 $$config > build/check/$$(basename $$config .toml).log 2>&1 || cells=1; done; \
+		exit $$cells ) & cells_pid=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$cells_pid || { [ $$status -ne 0 ] || status=1; }; \
+	for config in $(CELL_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 corners: signoff
@@ -80,21 +90,26 @@ crossings: $(VENV)/installed $(LAYOUT_GDS)
 		--output doc/crossings.md || status=1; \
 	exit $$status
 
-# mismatch seeds at typical, the coupler at 85 C, outside CI
+# mismatch seeds at typical, the coupler at 85 C, outside CI; the f_c steps of the dac_fc seeds
+# go through make model's f_c at tt
 SAMPLES := 300
-MC_BENCHES := offset gateoffset typ dac_fc
+MC_BENCHES := offset gateoffset typ
 MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
+MC_DAC_RUN = signoff sim signoff/dac_fc.toml dac_fc --corner tt --samples $(SAMPLES) -j 3 --out build/mc_dac
 MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot
 
-mc: $(VENV)/installed $(LAYOUT_GDS)
+mc: $(VENV)/installed $(LAYOUT_GDS) $(MODEL_AGREEMENT)
 	mkdir -p build
-	started="$$(python3 doc/runs.py)"; status=0; hot=0; \
+	started="$$(python3 doc/runs.py)"; status=0; dac=0; hot=0; \
 	timeout 7200 $(MC_RUN) > build/mc.log 2>&1 || status=$$?; \
+	timeout 3600 $(MC_DAC_RUN) > build/mc_dac.log 2>&1 || dac=$$?; \
 	timeout 3600 $(MC_HOT_RUN) > build/mc_hot.log 2>&1 || hot=$$?; \
 	python3 doc/mismatch.py --samples $(SAMPLES) --started "$$started" --output doc/mismatch.md --seeds doc/mismatch_seeds.csv \
+		--model build/model/fc_codes.csv \
 		--run "$(MC_RUN)" build/mc.log build/mc $$status \
+		--run "$(MC_DAC_RUN)" build/mc_dac.log build/mc_dac $$dac \
 		--run "$(MC_HOT_RUN)" build/mc_hot.log build/mc_hot $$hot || status=1; \
-	[ $$hot -eq 0 ] || status=$$hot; exit $$status
+	[ $$dac -eq 0 ] || status=$$dac; [ $$hot -eq 0 ] || status=$$hot; exit $$status
 
 # the fitted model at every corner over every code, beside transistor points at tt, outside CI
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,fs_hot,sf_cold

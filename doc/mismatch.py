@@ -1,12 +1,20 @@
 """Spread of the mismatch figures over the seeds of make mc, from the logs and run folders of signoff sim."""
 
 import argparse
+import csv
 import math
 import statistics
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from runs import ROOT, RunError, bench_names, configuration, limit_text, provenance, row_complaints, sim_lines, within
+
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError  # noqa: E402
+from measure.codes import FC_BAND_HZ, FC_CODES, largest_step_in_band_pct, smallest_step_pct  # noqa: E402
+from measure.post import dac_fc_current  # noqa: E402
 
 SPAN_SIGMAS = 4.5
 SIGNED_DC = ("bp_low_mv", "lp_low_mv", "bp_high_mv", "lp_high_mv")
@@ -48,10 +56,10 @@ def agrees(mine, printed, digits):
     return math.isclose(mine, printed, rel_tol=0.6 * 10.0 ** (1 - digits), abs_tol=1e-12)
 
 
-def spreads(log, folder, samples):
+def spreads(log, folder, samples, config):
     """Per bench: the conditions, the figures of every seed, and signoff's own least, greatest and sigma."""
     results = {}
-    for bench, where, mismatch, found in sim_lines(log, bench_names("signoff/zarqbp.toml")):
+    for bench, where, mismatch, found in sim_lines(log, bench_names(config)):
         if isinstance(found, str):
             raise RunError(f"{bench} {where}: {found}")
         if not mismatch:
@@ -68,6 +76,44 @@ def spreads(log, folder, samples):
     if not results:
         raise RunError(f"{log} holds no mismatch line")
     return results
+
+
+def model_fc(path):
+    """The model's f_c at every fc code at tt, Q setting 2, from make model's table."""
+    if not path.is_file():
+        raise RunError(f"{path.relative_to(ROOT)} is missing, so make model has not run")
+    with open(path, newline="") as stream:
+        rows = [row for row in csv.DictReader(stream) if row["corner"] == "tt"]
+    codes = [int(row["fc_code"]) for row in rows]
+    if codes != list(range(FC_CODES)):
+        raise RunError(f"{path.relative_to(ROOT)} holds tt codes {codes[:3]}... and not 0 to {FC_CODES - 1}")
+    return np.array([1e6 * float(row["fc_mhz"]) for row in rows])
+
+
+def fc_steps(folder, samples, fc_model):
+    """Smallest f_c step and largest step in the band of every seed, in percent.
+
+    Each seed's f_c at a code is the model's f_c at tt scaled by that seed's I_T over the mean I_T
+    of all seeds, raised to the local slope of ln f_c against ln I_T of the model and the mean.
+    """
+    currents = []
+    for seed in range(1, samples + 1):
+        runs = list((ROOT / folder / "spec" / "dac_fc").glob(f"*_sample_{seed}"))
+        if len(runs) != 1:
+            raise RunError(f"{folder}/spec/dac_fc holds {len(runs)} runs of seed {seed}, not one")
+        try:
+            currents.append(dac_fc_current(runs[0]))
+        except MeasureError as error:
+            raise RunError(f"{runs[0].relative_to(ROOT)}: {error}") from error
+    currents = np.array(currents)
+    mean = currents.mean(axis=0)
+    slope = np.gradient(np.log(fc_model), np.log(mean))
+    smallest, largest = [], []
+    for current in currents:
+        fc = fc_model * (current / mean) ** slope
+        smallest.append(smallest_step_pct(fc))
+        largest.append(largest_step_in_band_pct(fc, *FC_BAND_HZ))
+    return {"fc_step_min_pct": smallest, "fc_step_max_pct": largest}
 
 
 def seed_table(benches, samples, first_line):
@@ -88,6 +134,7 @@ def main():
     parser.add_argument("--output", required=True)
     parser.add_argument("--seeds", required=True, help="CSV of the per-seed Q and differential DC")
     parser.add_argument("--run", nargs=4, action="append", required=True, metavar=("COMMAND", "LOG", "FOLDER", "STATUS"))
+    parser.add_argument("--model", required=True, help="make model's f_c at every code, for the f_c steps of the dac_fc seeds")
     arguments = parser.parse_args()
 
     try:
@@ -105,7 +152,13 @@ def main():
                 problems += [f"`{command}` exited with status {status}{' (the time-out)' if status == '124' else ''}"
                              f"{'. signoff did not find these rows met:' if complaints else '.'}", ""]
                 problems += [f"- {line}" for line in complaints] + ([""] if complaints else [])
-            benches.update(spreads(ROOT / log, folder, arguments.samples))
+            config = command.split()[2]
+            found = spreads(ROOT / log, folder, arguments.samples, config)
+            if "dac_fc" in found:
+                steps = fc_steps(folder, arguments.samples, model_fc(ROOT / arguments.model))
+                found["fc_steps"] = (found["dac_fc"][0] + ", through the model's f_c at tt", steps)
+            benches.update(found)
+        step_rows = {name: next(row for row in rows if row["name"] == name) for name in ("fc_step_min", "fc_step_max")}
     except (RunError, OSError, KeyError, ValueError, StopIteration) as error:
         print(f"error: mismatch: {error}", file=sys.stderr)
         return 1
@@ -126,6 +179,7 @@ def main():
              f"The span, the mean plus and minus {SPAN_SIGMAS:g} sigma, is held to the limit that every sample must meet.", "",
              "| figure | mean | sigma | span | row | limit | verdict |", "|---|---|---|---|---|---|---|"]
     spans = [("typ", "q", q_row, q_row)] + [("offset", name, dc_row, {"min": -dc_row["max"], "max": dc_row["max"]}) for name in SIGNED_DC]
+    spans += [("fc_steps", f"{name}_pct", row, row) for name, row in step_rows.items()]
     for bench, name, row, bounds in spans:
         if bench not in benches or name not in benches[bench][1]:
             text.append(f"| {bench}.{name} | | | not run | {row['name']} | {limit_text(row)} | **MISS** |")

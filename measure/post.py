@@ -191,7 +191,7 @@ def startup(folder):
     return {"settle_us": seconds * 1e6}
 
 
-def dac_fc(folder):
+def dac_fc_current(folder):
     """Tail current of dac_fc at every fc code, from the supply of its own diode."""
     plot = one_plot(folder, "dac_fc.raw")
     sweep = plot[plot.scale].real
@@ -200,6 +200,11 @@ def dac_fc(folder):
     current = -plot["i(vdac)"].real
     if np.any(current <= 0):
         raise MeasureError("dac_fc gives a tail current that is not positive")
+    return current
+
+
+def dac_fc(folder):
+    current = dac_fc_current(folder)
     return {"rise_min_na": 1e9 * codes.smallest_rise(current), "i_t_low_ua": 1e6 * current[0],
             "i_t_high_ua": 1e6 * current[-1]}
 
