@@ -15,7 +15,7 @@ $(VENV)/installed: requirements.txt
 
 # the section's benches run the leaves as signoff extracts them from these GDS, built here when
 # one is missing or older than the scripts
-LAYOUT_CELLS := ota
+LAYOUT_CELLS := ota bias dac_fc dac_q
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 $(LAYOUT_GDS) &: $(wildcard layout/*.tcl)

@@ -343,7 +343,6 @@ proc ports {ports} {
             set layer metal3
         } else {
             lassign [dict get $track_at $net] x y
-            set x [expr {$x + 0.4}]
             set layer metal2
         }
         box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
