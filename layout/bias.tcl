@@ -25,7 +25,7 @@ set track_at [dict create]
 set rows {}
 set trunk_span [dict create]
 
-set y [array nfet $array_x 0 2 8 $unit_map iref {R iref} {}]
+set y [unit_array nfet $array_x 0 2 8 $unit_map iref {R iref} {}]
 wire
 
 # vdd has no device here, so its trunk is bare metal for the level above to join

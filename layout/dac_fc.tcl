@@ -70,7 +70,7 @@ set y [row [expr {$y + 2.0}] {
     {nfet 0.42 0.15 1 fine_on fc6 vss}
 } {vss vbt vdd fc6 fine_on vbn base coarse bit0 bit1 bit2 bit3 bit4 bit5 fine fc0 fc1 fc2 fc3 fc4 fc5}]
 
-array nfet $array_x [expr {$y + 0.4}] 2 8 $unit_map vbn $legend $tied
+unit_array nfet $array_x [expr {$y + 0.4}] 2 8 $unit_map vbn $legend $tied
 
 draw_wells
 wire

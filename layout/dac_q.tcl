@@ -59,7 +59,7 @@ set y [row [expr {$y + 2.0}] {
     {nfet 4 0.15 1 vbq q3 bit3}
 } {vss vbq vdd base bit0 bit1 bit2 bit3 q0 q1 q2 q3}]
 
-array nfet $array_x [expr {$y + 0.4}] 2.6 8 $unit_map mid $legend $tied
+unit_array nfet $array_x [expr {$y + 0.4}] 2.6 8 $unit_map mid $legend $tied
 
 draw_wells
 wire

@@ -305,7 +305,7 @@ proc array_row {kind x y wf l line gate legend tied} {
 
 # Array rows from a placement map, top line first, each row's tracks above
 # it. Returns the y of the top track.
-proc array {kind x y wf l map gate legend tied} {
+proc unit_array {kind x y wf l map gate legend tied} {
     set lines [lmap line $map { string trim $line }]
     foreach line [lreverse $lines] {
         set y [expr {[array_row $kind $x [expr {$y + 1.6}] $wf $l $line $gate $legend $tied] + 0.4}]
