@@ -24,8 +24,6 @@ DAC_Q_CODES = Q_CODES // 2
 DAC_Q_BITS = DAC_Q_CODES.bit_length() - 1
 
 # the diode of dac_q that sets vbq, read as the damping tail current
-DAMPING_DIODE = "@m.xdacq.xdiode.msky130_fd_pr__pfet_01v8[id]"
-DAMPING_VECTOR = f"i({DAMPING_DIODE})"
 
 OTA_PORTS = ("inp", "inn", "inbp", "inbn", "incp", "incn", "outp", "outn", "vcm", "vbt", "vdd", "vss")
 # C1 segments of the ota as port pairs, the first also the return of its pseudo-resistors
@@ -106,19 +104,23 @@ vddfc vddfc 0 {{vdd}}
 vddq vddq 0 {{vdd}}
 xdacfc iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 vbt vddfc 0 dac_fc
 xdacq vbt q0 q1 q2 q3 vbq vddq 0 dac_q
+* the damping tail's copy, at the diode's V_SG and V_SD, since the drawn dac_q's devices lose their names
+vddcopy vddcopy 0 {{vdd}}
+xcopy copy vbq vddcopy vddcopy sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+ecopy copy 0 vbq 0 1
 vfccode fccode 0 {fc_code + 0.5}
 vqcode qcode 0 {dac_code + 0.5}
 {code_sources("fc", FC_BITS, "fccode")}{code_sources("q", DAC_Q_BITS, "qcode")}
 .control
-save i(vddfc) i(vddq) {DAMPING_DIODE}
+save i(vddfc) i(vddq) i(vddcopy)
 dc vqcode 0.5 {DAC_Q_CODES - 0.5} 1
-write dac_q_codes.raw i(vddfc) i(vddq) {DAMPING_DIODE}
+write dac_q_codes.raw i(vddfc) i(vddq) i(vddcopy)
 dc vfccode 0.5 {FC_CODES - 0.5} 1
-write dac_q_fc.raw i(vddfc) i(vddq) {DAMPING_DIODE}
+write dac_q_fc.raw i(vddfc) i(vddq) i(vddcopy)
 alter vfccode dc = 0.5
 alter vqcode dc = 0.5
 op
-write dac_q_least.raw i(vddfc) i(vddq) {DAMPING_DIODE}
+write dac_q_least.raw i(vddfc) i(vddq) i(vddcopy)
 .endc
 .end
 """
@@ -126,7 +128,7 @@ write dac_q_least.raw i(vddfc) i(vddq) {DAMPING_DIODE}
     result = {}
     for name, count in (("codes", DAC_Q_CODES), ("fc", FC_CODES), ("least", 1)):
         plot = plots(folder, f"dac_q_{name}.raw")[-1]
-        diode = np.abs(plot[DAMPING_VECTOR].real)
+        diode = -plot["i(vddcopy)"].real
         main = -plot["i(vddfc)"].real
         supply = -plot["i(vddq)"].real
         if diode.size != count or np.any(diode <= 0) or np.any(main <= 0):
