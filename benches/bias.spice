@@ -3,7 +3,7 @@ zarqbp bias reference, one dac_fc unit's current against its share of iref
 
 * defaults for a run by hand; signoff appends each corner's values
 .param vdd=1.8 iref=10u
-* vbt at the 2 MHz code at tt, where the DAC units' switches meet them
+* the DAC units' drains sit near vbt, 0.78 V at the 2 MHz code at tt
 .param unit_drain=0.78
 vsupply vdd 0 {vdd}
 iiref vdd iref {iref}

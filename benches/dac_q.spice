@@ -8,6 +8,7 @@ zarqbp dac_q damping tail against the main tail at Q setting 2 and the 2 MHz cod
 .param i_t=12.5u
 * the OTA tail's drain (cs) at the 2 MHz code at tt, vcm plus the lvt pair's V_SG
 .param tail_drain=1.16
+* the code on q0 to q3, since q4 goes to damping_select
 .param dac_code={q_setting2 - 16*floor(q_setting2/16)}
 vsupply vdd 0 {vdd}
 
