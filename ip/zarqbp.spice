@@ -5,6 +5,7 @@
 .include dac_fc.spice
 .include dac_q.spice
 .include damping_select.spice
+.include cb.spice
 
 .subckt zarqbp inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 q0 q1 q2 q3 q4 vdd vss
 
@@ -27,16 +28,8 @@ xg1 lpp lpn lpp lpn lpp lpn bpn bpp vcm vbt vdd vss ota
 xgq bpp bpn qsegp qsegn qsegp qsegn bpn bpp vcm vbq vdd vss ota
 xdampsel bpp bpn vcm q4 qsegp qsegn vdd vss damping_select
 
-* C_B, four 18 x 18 um units a side, which with the OTA ports on lp comes near C_A, the 2 pF load
-* and the OTA ports on bp
-xcbp1 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbp2 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbp3 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbp4 lpp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbn1 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbn2 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbn3 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcbn4 lpn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* C_B
+xcb lpp lpn vss cb
 
 * wire estimates, until the section is drawn
 cwire_bpp bpp vss 30f

@@ -47,6 +47,9 @@ DAMPING_SELECT_INPUTS = {"bpp": "bpp", "bpn": "bpn", "vcm": "vcm", "q4": "q4", "
 # model/zarqbp.va follows q4 in the laws of this instance alone
 SELECTED_INSTANCE = "xgq"
 
+# C_B's cell: one side on each of the first two ports, the bottom plates on vss
+CB_PORTS = ("lpp", "lpn", "vss")
+
 
 class Segments(NamedTuple):
     """The C1 segments of an ota on its input, and those that damping_select adds to them while q4 is high."""
@@ -337,11 +340,16 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
     return result
 
 
-def section_capacitors(folder, header):
-    """Capacitance to vss of each net of the zarqbp subcircuit that carries a capacitor of its own."""
-    body = section_subcircuit().splitlines()
+def section_capacitors(folder, header, netlist):
+    """Capacitance to vss of each net of the zarqbp subcircuit that carries a capacitor of its own.
+
+    These are its capacitor elements (the wire estimates) and its cb instances, simulated with the
+    cb of the netlist that signoff hands the bench, which is the extracted cell once it is drawn.
+    """
+    section = section_subcircuit()
+    body = section.splitlines()
     ports = body[0].split()[2:]
-    capacitors = []
+    elements = []
     for line in body[1:-1]:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -351,19 +359,30 @@ def section_capacitors(folder, header):
             nets = words[1:3]
             if "vss" not in nets or nets[0] == nets[1]:
                 raise ModelError(f"capacitor {words[0]} does not sit between one net and vss")
-            capacitors.append(words)
-    if not capacitors:
+            elements.append((words[0], nets, words[3:]))
+    cells = instances(section, "cb")
+    if cells:
+        cell_ports(netlist, "cb", CB_PORTS)
+    for name, nets in cells:
+        if len(nets) != len(CB_PORTS) or nets[-1] != "vss" or len(set(nets)) != len(nets):
+            raise ModelError(f"{name} in ip/zarqbp.spice is not on two nets of its own and vss")
+        elements.append((name, nets, ["cb"]))
+    if not elements:
         raise ModelError("the zarqbp subcircuit holds no capacitor")
-    nets = sorted({word for words in capacitors for word in words[1:3] if word != "vss"})
+    nets = sorted({net for _, terminals, _ in elements for net in terminals if net != "vss"})
+    # The n net of each pair is driven in antiphase, as the filter drives it, so that a capacitance
+    # between the two nets counts twice as it does in the section.
+    sign = {net: -1 if net.endswith("n") and net[:-1] + "p" in nets else 1 for net in nets}
     lines = []
-    for words in capacitors:
-        renamed = ["0" if net == "vss" else f"n_{net}" for net in words[1:3]]
-        lines.append(" ".join([words[0]] + renamed + words[3:]))
+    for name, terminals, rest in elements:
+        renamed = ["0" if net == "vss" else f"n_{net}" for net in terminals]
+        lines.append(" ".join([name] + renamed + rest))
     for net in nets:
         lines.append(f"vs_{net} d_{net} n_{net} 0")
-        lines.append(f"vd_{net} d_{net} 0 dc 0 ac 1")
+        lines.append(f"vd_{net} d_{net} 0 dc 0 ac {sign[net]}")
     deck = f"""capacitors of the zarqbp subcircuit
 .include {header}
+.include {netlist}
 {chr(10).join(lines)}
 .control
 ac lin 1 {FIT_FREQUENCY:g} {FIT_FREQUENCY:g}
@@ -374,7 +393,7 @@ write capacitors.raw {" ".join(f"i(vs_{net})" for net in nets)}
     run(folder, "capacitors", deck)
     plot = plots(folder, "capacitors.raw")[-1]
     omega = 2 * np.pi * FIT_FREQUENCY
-    values = {net: float(plot[f"i(vs_{net})"][0].imag / omega) for net in nets}
+    values = {net: float(sign[net] * plot[f"i(vs_{net})"][0].imag / omega) for net in nets}
     for net, value in values.items():
         if not value > 0:
             raise ModelError(f"net {net} of the zarqbp subcircuit reads {value:.3g} F")

@@ -287,7 +287,7 @@ def run_blocks(folder, header, netlist):
     folder = Path(folder)
     data = {
         "wiring": blocks.section_wiring(netlist),
-        "capacitors": blocks.section_capacitors(folder / "capacitors", header),
+        "capacitors": blocks.section_capacitors(folder / "capacitors", header, netlist),
         "dac_fc": blocks.dac_fc(folder / "dac_fc", header, netlist),
         "dac_q": blocks.dac_q(folder / "dac_q", header, netlist, code_constants["fc_2mhz"],
                               code_constants["q_setting2"] % blocks.DAC_Q_CODES),
