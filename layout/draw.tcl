@@ -130,3 +130,123 @@ proc placed {kind x y wf l nf d g s body {flip 0}} {
     return [expr {$xr + 0.3}]
 }
 
+
+# Tracks from y0 up, 0.5 um apart. An entry may list several nets that share
+# one track height, each on its own stretch of it.
+proc tracks {y0 levels} {
+    global stubs rows
+    set track [dict create]
+    set k 0
+    foreach level $levels {
+        foreach net $level { dict set track $net [expr {$y0 + 0.5 * $k}] }
+        incr k
+    }
+    lappend rows [list $track $stubs]
+    set stubs {}
+    return [expr {$y0 + 0.5 * ($k - 1)}]
+}
+
+# Stubs and tracks of every row, with their vias to the trunks.
+proc wire {} {
+    global rows trunk_x trunk_span track_at
+    set seen {}
+    foreach entry $rows {
+        foreach net [dict keys [lindex $entry 0]] {
+            if {$net in $seen && ![dict exists $trunk_x $net]} { error "net $net spans rows but has no trunk" }
+            lappend seen $net
+        }
+    }
+    foreach entry $rows {
+        lassign $entry track list
+        set span [dict create]
+        foreach terminal $list {
+            lassign $terminal net x y
+            set ty [dict get $track $net]
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
+            via1 $x $ty
+            dict lappend span $net $x
+        }
+        set taken [dict create]
+        dict for {net xs} $span {
+            set ty [dict get $track $net]
+            if {[dict exists $trunk_x $net]} {
+                set tx [dict get $trunk_x $net]
+                lappend xs $tx
+                via2 $tx $ty
+                dict lappend trunk_span $net $ty
+            }
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            if {[dict exists $taken $ty]} {
+                foreach other [dict get $taken $ty] {
+                    lassign $other o1 o2
+                    if {$x1 < $o2 + 0.7 && $o1 < $x2 + 0.7} { error "track of $net overlaps another at y $ty" }
+                }
+            }
+            dict lappend taken $ty [list $x1 $x2]
+            rect m2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
+            dict set track_at $net [list $x1 $ty]
+        }
+    }
+}
+
+# m3 trunks over the span of the tracks and lanes that reach them
+proc trunks {} {
+    global trunk_x trunk_span
+    dict for {trunk ys} $trunk_span {
+        set tx [dict get $trunk_x $trunk]
+        rect m3 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {$tx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+    }
+}
+
+# ports at the foot of their trunks, in the order given
+proc port_labels {ports} {
+    global trunk_x trunk_span
+    foreach net $ports {
+        set tx [dict get $trunk_x $net]
+        set ty [tcl::mathfunc::min {*}[dict get $trunk_span $net]]
+        box [grid $tx]um [grid [expr {$ty - 0.3}]]um [grid $tx]um [grid [expr {$ty - 0.3}]]um
+        label $net c metal3
+        port make
+    }
+}
+
+# a label on the track of every net that is not a port
+proc net_labels {ports} {
+    global track_at
+    dict for {net at} $track_at {
+        if {$net in $ports} continue
+        lassign $at x ty
+        box [grid [expr {$x + 0.4}]]um [grid $ty]um [grid [expr {$x + 0.4}]]um [grid $ty]um
+        label $net c metal2
+    }
+}
+
+# One cap_mim_m3_1 unit of size um a side at x y, with its bottom plate's
+# via2 tab right of the plate for a left-side unit and left of it otherwise,
+# at height yb, and its top plate contact under a lane at height yt. Returns
+# the tab's x.
+proc mim_unit {x y size side yb yt} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $size + 0.14}] [expr {$y + $size + 0.14}]
+    if {$side eq "left"} {
+        rect m3 [expr {$x + $size}] [expr {$yb - 0.2}] [expr {$x + $size + 0.54}] [expr {$yb + 0.2}]
+        set tab [expr {$x + $size + 0.3}]
+    } else {
+        rect m3 [expr {$x - 0.54}] [expr {$yb - 0.2}] $x [expr {$yb + 0.2}]
+        set tab [expr {$x - 0.3}]
+    }
+    via2 $tab $yb
+    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect mimcc [expr {$x + 0.5}] [expr {$yt - 0.25}] [expr {$x + $size - 0.5}] [expr {$yt + 0.25}]
+    return $tab
+}
+
+# top cell to build/layout/NAME.mag and NAME.gds
+proc write_cell {name} {
+    select top cell
+    file mkdir build/layout
+    cd build/layout
+    save $name
+    gds write $name.gds
+    cd ../..
+}

@@ -157,65 +157,6 @@ proc row {y devices tracks {well ""}} {
     return [tracks [expr {$y + $height + 1.2}] $tracks]
 }
 
-# Tracks from y0 up, 0.5 um apart. An entry may list several nets that share
-# one track height, each on its own stretch of it.
-proc tracks {y0 levels} {
-    global stubs rows
-    set track [dict create]
-    set k 0
-    foreach level $levels {
-        foreach net $level { dict set track $net [expr {$y0 + 0.5 * $k}] }
-        incr k
-    }
-    lappend rows [list $track $stubs]
-    set stubs {}
-    return [expr {$y0 + 0.5 * ($k - 1)}]
-}
-
-# Stubs and tracks of every row, with their vias to the trunks.
-proc wire {} {
-    global rows trunk_x trunk_span track_at
-    set seen {}
-    foreach entry $rows {
-        foreach net [dict keys [lindex $entry 0]] {
-            if {$net in $seen && ![dict exists $trunk_x $net]} { error "net $net spans rows but has no trunk" }
-            lappend seen $net
-        }
-    }
-    foreach entry $rows {
-        lassign $entry track list
-        set span [dict create]
-        foreach terminal $list {
-            lassign $terminal net x y
-            set ty [dict get $track $net]
-            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
-            via1 $x $ty
-            dict lappend span $net $x
-        }
-        set taken [dict create]
-        dict for {net xs} $span {
-            set ty [dict get $track $net]
-            if {[dict exists $trunk_x $net]} {
-                set tx [dict get $trunk_x $net]
-                lappend xs $tx
-                via2 $tx $ty
-                dict lappend trunk_span $net $ty
-            }
-            set x1 [tcl::mathfunc::min {*}$xs]
-            set x2 [tcl::mathfunc::max {*}$xs]
-            if {[dict exists $taken $ty]} {
-                foreach other [dict get $taken $ty] {
-                    lassign $other o1 o2
-                    if {$x1 < $o2 + 0.7 && $o1 < $x2 + 0.7} { error "track of $net overlaps another at y $ty" }
-                }
-            }
-            dict lappend taken $ty [list $x1 $x2]
-            rect m2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
-            dict set track_at $net [list $x1 $ty]
-        }
-    }
-}
-
 # Coupler array. A capm must keep 1.34 um from any m3 but its own plate,
 # which with the via2 tab beside each plate sets the 6 um pitch. p-side units
 # have the tab on the right and n-side units on the left, so the halves are
@@ -248,17 +189,7 @@ proc mim_array {x0 y0} {
             set top_net [dict get $top $c]
             set yb [expr {$y + [dict get $lane_m2 $bottom_net]}]
             set yt [expr {$y + [dict get $lane_m4 $top_net]}]
-            rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 4.14}] [expr {$y + 4.14}]
-            if {$side eq "left"} {
-                rect m3 [expr {$x + 4.0}] [expr {$yb - 0.2}] [expr {$x + 4.54}] [expr {$yb + 0.2}]
-                set tab [expr {$x + 4.3}]
-            } else {
-                rect m3 [expr {$x - 0.54}] [expr {$yb - 0.2}] $x [expr {$yb + 0.2}]
-                set tab [expr {$x - 0.3}]
-            }
-            via2 $tab $yb
-            rect mimcap $x $y [expr {$x + 4.0}] [expr {$y + 4.0}]
-            rect mimcc [expr {$x + 0.5}] [expr {$yt - 0.25}] [expr {$x + 3.5}] [expr {$yt + 0.25}]
+            set tab [mim_unit $x $y 4.0 $side $yb $yt]
             dict lappend lanes [list m2 $side $bottom_net] $tab
             dict lappend lanes [list m4 $side $top_net] [expr {$x + 0.3}] [expr {$x + 3.7}]
             incr k
@@ -415,36 +346,17 @@ mim_array $mim_x [expr {$y + 3.0}]
 # The right vss trunk runs down as far as the gn trunk, so that each gate
 # trunk has vss beside it over the same length.
 dict lappend trunk_span vss_right [tcl::mathfunc::min {*}[dict get $trunk_span gn]]
-dict for {trunk ys} $trunk_span {
-    set tx [dict get $trunk_x $trunk]
-    rect m3 [expr {$tx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] [expr {$tx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-}
+trunks
 
 # ports on the trunks, in the schematic's order
 set ports {inp inn inbp inbn incp incn outp outn vcm vbt vdd vss}
-foreach net $ports {
-    set tx [dict get $trunk_x $net]
-    set ty [tcl::mathfunc::min {*}[dict get $trunk_span $net]]
-    box [grid $tx]um [grid [expr {$ty - 0.3}]]um [grid $tx]um [grid [expr {$ty - 0.3}]]um
-    label $net c metal3
-    port make
-}
+port_labels $ports
 
 # Labels, not ports, on every inner net, so that the extraction keeps the
 # schematic's names for the benches' probes
-dict for {net at} $track_at {
-    if {$net in $ports} continue
-    lassign $at x ty
-    box [grid [expr {$x + 0.4}]]um [grid $ty]um [grid [expr {$x + 0.4}]]um [grid $ty]um
-    label $net c metal2
-}
+net_labels $ports
 
-select top cell
-file mkdir build/layout
-cd build/layout
-save ota
-gds write ota.gds
-cd ../..
+write_cell ota
 
 if {[info exists env(OTA_DRC)]} {
     drc on
