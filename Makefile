@@ -15,7 +15,7 @@ $(VENV)/installed: requirements.txt
 
 # the section's benches run the leaves as signoff extracts them from these GDS, built here when
 # one is missing or older than the scripts
-LAYOUT_CELLS := ota
+LAYOUT_CELLS := ota cb damping_select
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 $(LAYOUT_GDS) &: $(wildcard layout/*.tcl)

@@ -204,11 +204,48 @@ def dac_fc(folder):
             "i_t_high_ua": 1e6 * current[-1]}
 
 
+CB_FREQUENCY = 2e6
+# test current of the damping_select bench, into each segment net
+SEGMENT_CURRENT = 10e-6
+
+
+def cb(folder):
+    """Each side's capacitance of C_B in pF and their difference over their mean, from the currents of its drive."""
+    plot = one_plot(folder, "cb.raw")
+    frequency = plot["frequency"].real
+    if frequency.size != 1 or not math.isclose(frequency[0], CB_FREQUENCY, rel_tol=1e-6):
+        raise MeasureError(f"cb.raw is not one point at {CB_FREQUENCY:g} Hz")
+    omega = 2 * math.pi * CB_FREQUENCY
+    # a source's current flows into its positive node, and lpn is driven at -1
+    positive = float(-plot["i(vlpp)"][0].imag / omega)
+    negative = float(plot["i(vlpn)"][0].imag / omega)
+    if not (positive > 0 and negative > 0):
+        raise MeasureError(f"cb reads {positive:.3g} F and {negative:.3g} F, not two capacitances")
+    mismatch = 200 * abs(positive - negative) / (positive + negative)
+    return {"cp_pf": positive * 1e12, "cn_pf": negative * 1e12, "side_mismatch_pct": mismatch}
+
+
+def damping_select(folder):
+    """Largest on-resistance from bp to each segment net over the swing of bp, with q4 high."""
+    plot = one_plot(folder, "ron.raw")
+    figures = {}
+    for side in ("p", "n"):
+        bp = plot[f"v(bp{side})"].real
+        if bp.size < 2:
+            raise MeasureError("ron.raw holds no sweep of bp")
+        ohms = (plot[f"v(seg{side})"].real - bp) / SEGMENT_CURRENT
+        if np.any(ohms <= 0):
+            raise MeasureError(f"seg{side} does not sit above bp{side} under the test current")
+        figures[f"ron_{side}_ohm"] = float(ohms.max())
+    figures["ron_ohm"] = max(figures["ron_p_ohm"], figures["ron_n_ohm"])
+    return figures
+
+
 BENCHES = {"typ": typ, "tune": tune, "offset": offset, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
            "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup,
-           "ota_coupler": ota_coupler, "dac_fc": dac_fc}
+           "ota_coupler": ota_coupler, "dac_fc": dac_fc, "cb": cb, "damping_select": damping_select}
 # benches of a block with no output pair to hold at vcm
-NO_OUTPUT_PAIR = {"dac_fc"}
+NO_OUTPUT_PAIR = {"dac_fc", "cb"}
 
 
 def main(arguments):
