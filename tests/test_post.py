@@ -120,17 +120,23 @@ def test_tone_of_a_dead_section_keeps_its_gain_and_no_hd3(tmp_path):
     assert figures["gain_db"] == pytest.approx(-60.0, abs=0.01)
 
 
-def write_sweep(path, vectors):
+def write_sweep(path, vectors, plotname="DC transfer characteristic"):
     names = list(vectors)
     points = len(vectors[names[0]])
-    lines = ["Title: dc sweep written by the test", "Date: Wed Dec 23 00:00:00  2026",
-             "Plotname: DC transfer characteristic", "Flags: real", f"No. Variables: {len(names)}",
+    complex_data = any(np.iscomplexobj(values) for values in vectors.values())
+
+    def number(value):
+        value = complex(value)
+        return f"{value.real:.15e},{value.imag:.15e}" if complex_data else f"{value.real:.15e}"
+
+    lines = ["Title: sweep written by the test", "Date: Wed Dec 23 00:00:00  2026",
+             f"Plotname: {plotname}", f"Flags: {'complex' if complex_data else 'real'}", f"No. Variables: {len(names)}",
              f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     lines.append("Values:")
     for point in range(points):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
-        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+        lines.append(f" {point}\t{number(vectors[names[0]][point])}")
+        lines += [f"\t{number(vectors[name][point])}" for name in names[1:]]
     path.write_text("\n".join(lines) + "\n\n")
 
 
@@ -163,3 +169,51 @@ def test_dac_short_sweep_or_dead_dac_refused(folder):
     dac_sweep(folder, np.zeros(128))
     with pytest.raises(MeasureError, match="not positive"):
         post.dac_fc(folder)
+
+
+def cb_currents(folder, positive, negative, frequency=2e6):
+    # each source's current flows into its positive node, and lpn is driven at -1
+    omega = 2j * np.pi * frequency
+    write_sweep(folder / "cb.raw", {"frequency": np.array([frequency + 0j]), "i(vlpp)": np.array([-omega * positive]),
+                                    "i(vlpn)": np.array([omega * negative])}, "AC Analysis")
+
+
+def test_cb_sides_and_their_match(folder):
+    cb_currents(folder, 2.64e-12, 2.62e-12)
+    figures = post.cb(folder)
+    assert figures["cp_pf"] == pytest.approx(2.64)
+    assert figures["cn_pf"] == pytest.approx(2.62)
+    assert figures["side_mismatch_pct"] == pytest.approx(200 * 0.02 / 5.26)
+
+
+def test_cb_side_missing_refused(folder):
+    cb_currents(folder, 2.64e-12, 0.0)
+    with pytest.raises(MeasureError, match="not two capacitances"):
+        post.cb(folder)
+
+
+def test_cb_other_frequency_refused(folder):
+    cb_currents(folder, 2.64e-12, 2.64e-12, 1e6)
+    with pytest.raises(MeasureError, match="one point"):
+        post.cb(folder)
+
+
+def ron_sweep(folder, ohms_p, ohms_n):
+    bp = np.linspace(0.6, 1.0, 5)
+    current = post.SEGMENT_CURRENT
+    write_sweep(folder / "ron.raw", {"v(v-sweep)": bp, "v(bpp)": bp, "v(bpn)": bp,
+                                     "v(segp)": bp + current * np.asarray(ohms_p), "v(segn)": bp + current * np.asarray(ohms_n)})
+
+
+def test_ron_is_the_largest_over_the_swing(folder):
+    ron_sweep(folder, [900, 1000, 1100, 1000, 950], [800, 1200, 900, 900, 900])
+    figures = post.damping_select(folder)
+    assert figures["ron_p_ohm"] == pytest.approx(1100)
+    assert figures["ron_n_ohm"] == pytest.approx(1200)
+    assert figures["ron_ohm"] == pytest.approx(1200)
+
+
+def test_ron_below_bp_refused(folder):
+    ron_sweep(folder, [900, 1000, -5, 1000, 950], [900] * 5)
+    with pytest.raises(MeasureError, match="segp"):
+        post.damping_select(folder)
