@@ -245,7 +245,7 @@ BENCHES = {"typ": typ, "tune": tune, "offset": offset, "gateoffset": gateoffset,
            "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup,
            "ota_coupler": ota_coupler, "dac_fc": dac_fc, "cb": cb, "damping_select": damping_select}
 # benches of a block with no output pair to hold at vcm
-NO_OUTPUT_PAIR = {"dac_fc", "cb"}
+NO_OUTPUT_PAIR = {"dac_fc", "cb", "damping_select"}
 
 
 def main(arguments):
