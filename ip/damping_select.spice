@@ -15,8 +15,8 @@ xinvertp q4b q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * segments to bp
 * lvt transmission gates, since an nfet_01v8 alone has little overdrive at 0.8 V and 1.7 V. W 4
-* gives at most 1.02 kohm (ss, 0 C), which against the three units' 0.1 pF lags by under 0.1
-* degree at 2 MHz.
+* gives 1.04 kohm with bp at vcm and 3.26 kohm at 1.0 V (ss, 0 C, extracted), which against the
+* three units' 0.12 pF lags by under 1 degree at 6.2 MHz.
 xbpn segp q4 bpp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpp segp q4b bpp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbnn segn q4 bpn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
