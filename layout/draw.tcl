@@ -377,3 +377,22 @@ proc finish {cell} {
     }
     quit -noprompt
 }
+
+# One cap_mim_m3_1 unit of size um a side at x y, with its bottom plate's
+# via2 tab right of the plate for a left-side unit and left of it otherwise,
+# at height yb, and its top plate contact under a lane at height yt. Returns
+# the tab's x.
+proc mim_unit {x y size side yb yt} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $size + 0.14}] [expr {$y + $size + 0.14}]
+    if {$side eq "left"} {
+        rect m3 [expr {$x + $size}] [expr {$yb - 0.2}] [expr {$x + $size + 0.54}] [expr {$yb + 0.2}]
+        set tab [expr {$x + $size + 0.3}]
+    } else {
+        rect m3 [expr {$x - 0.54}] [expr {$yb - 0.2}] $x [expr {$yb + 0.2}]
+        set tab [expr {$x - 0.3}]
+    }
+    via2 $tab $yb
+    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect mimcc [expr {$x + 0.5}] [expr {$yt - 0.25}] [expr {$x + $size - 0.5}] [expr {$yt + 0.25}]
+    return $tab
+}
