@@ -333,7 +333,10 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
                 and np.allclose(noise_frequency, spectrum["frequency"].real, rtol=1e-9)):
             raise ModelError(f"the sweeps of tail current {current:.3g} A have other frequencies")
     result = {key: np.array(values) for key, values in table.items()}
-    if np.any(result["y21"].sum(axis=1).real <= 0) or np.any(result["y21"][:, :, 0].real <= 0):
+    # The fit reads y21 at each tail current's f_c, under 6 MHz. At 1 uA and fs_hot the excess phase
+    # reaches 90 degrees near the sweep's 20 MHz top, so the sum is held positive up to 10 MHz only.
+    in_band = frequency <= 10e6
+    if np.any(result["y21"].sum(axis=1)[:, in_band].real <= 0) or np.any(result["y21"][:, :, 0].real <= 0):
         raise ModelError("the ota's transconductance is not positive at every tail current and segment")
     if not all(np.all(np.isfinite(values)) for values in result.values()):
         raise ModelError("the ota's block runs hold a value that is not finite")
