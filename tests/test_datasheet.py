@@ -9,6 +9,7 @@ import datasheet
 from measure.codes import FC_CODES, Q_CODES
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
+EVERY_LEAF = "section with every leaf extracted (ota, bias, dac_fc, dac_q, damping_select and cb)"
 
 
 @pytest.fixture
@@ -23,6 +24,7 @@ def generate(folder):
                            "--mismatch", str(folder / "mismatch.md"), "--seeds", str(folder / "mismatch_seeds.csv"),
                            "--range", str(folder / "range.csv"),
                            "--pending", str(folder / "pending"), "--readme", str(folder / "README.md"),
+                           "--pictures", str(folder / "pictures"),
                            "--output", str(folder / "out" / "datasheet.md")])
 
 
@@ -74,15 +76,66 @@ def test_values_land_in_the_tables(case):
     assert "| ss_hot | 3.027 | FC 63 and 64 (2.268 and 2.336 MHz) |" in text
     assert table_line(text, "| ff_cold | 2.139 |").endswith("| 0.7994 | 3.488 |")
     assert table_line(text, "| `fc_step_max` (zarqbp) |").split(" | ")[1:3] == ["%", "3.221"]
-    assert table_line(text, "| `fc_current_rise` |").split(" | ")[4:6] == ["schematic of bias and dac_fc", "zarqbp"]
+    assert table_line(text, "| `fc_current_rise` |").split(" | ")[4:6] == ["extracted bias and dac_fc", "dac_fc"]
     assert table_line(text, "| `q_setting_1` (zarqbp) |").split(" | ")[2] == "1.01"
     assert "The conditions of `fc_highest_code` and `differential_dc` quote signoff's configuration" in text
     assert "6-bit" not in text and "4-bit" not in text and "FC 14" not in text and "Q code 15)" not in text
     assert (case / "out" / "datasheet_fc_steps.png").stat().st_size > 0
 
     readme = (case / "README.md").read_text()
-    assert "| `power` | zarqbp | at most 0.7 mW | 0.5751 | 0.5751 | tt | met on the schematic |" in readme
-    assert readme.endswith("<!-- end of results -->\n\n## Use\n")
+    assert f"| `power` | zarqbp | {EVERY_LEAF} | at most 0.7 mW | 0.5751 | 0.5751 | tt | met |" in readme
+    assert "| `q_tail_ratio` | dac_q | extracted dac_q | at least 0.95, at most 1.05 |  | 0.97 | ss_cold, seed 1 | met |" in readme
+    assert readme.endswith("<!-- end of layout -->\n\nThe OTA's coupler array sits at the top.\n\n## Use\n")
+
+
+def test_every_configuration_and_its_source(case):
+    assert generate(case) == 0
+    text = (case / "out" / "datasheet.md").read_text()
+    for name in ("zarqbp", "ota", "bias", "dac_fc", "dac_q", "damping_select", "cb"):
+        assert f"| {name} | `signoff run signoff/{name}.toml` |" in text
+    assert table_line(text, "| `noise` |").split(" | ")[4] == EVERY_LEAF
+    assert table_line(text, "| `fc_step_min` |").split(" | ")[4] == "model"
+    assert table_line(text, "| `divider_side_mismatch` |").split(" | ")[4] == "extracted ota with bias and dac_fc schematic"
+    assert table_line(text, "| `cb_side_mismatch` |").split(" | ")[4:6] == ["extracted cb", "cb"]
+    assert table_line(text, "| `cb_side_mismatch` (cb) |").split(" | ")[2] == "0.01 to 0.0103 (2 seeds)"
+    assert "The section's benches simulate every leaf as signoff extracts it from its layout: ota in all 4 places, " \
+           "bias, dac_fc, dac_q, damping_select and cb." in text
+    specification = text[text.index("## Specification"):text.index("## Layout")]
+    assert "stay schematic" not in specification and "on the schematic" not in specification
+
+
+def test_the_layout_of_every_drawn_cell(case):
+    assert generate(case) == 0
+    text = (case / "out" / "datasheet.md").read_text()
+    layout = text[text.index("## Layout"):text.index("## Tuning codes")]
+    assert "| `ota` | ota | 11250 | 4 | pass | pass | `ota_coupler_unit_missing` in ota, to fail lvs: pass, caught by lvs:ota:" in layout
+    assert "| `bias` | bias, dac_fc | 2600 | 1 | pass | pass | none |" in layout
+    assert table_line(layout, "| `dac_fc` |").count("`dac_fc_bit5_on_bit4` in ") == 2
+    assert "add up to 80600 um2 (0.0806 mm2)" in layout and "(ota 4 times)" in layout
+    assert "before the section's own wiring, which is not drawn" in layout
+    assert all(f"![The drawn {cell}](../pictures/{cell}_layout.png)" in layout
+               for cell in ("ota", "bias", "dac_fc", "dac_q", "damping_select", "cb"))
+
+    readme = (case / "README.md").read_text()
+    block = readme[readme.index("<!-- layout: generated"):readme.index("<!-- end of layout -->")]
+    assert "`signoff run signoff/cb.toml` and `make layout-png`" in block
+    assert "| `ota` | ota | 11250 | 4 | 45000 |" in block and "add up to 80600 um2" in block
+    assert "![The drawn damping_select](pictures/damping_select_layout.png)" in block
+
+
+@pytest.mark.parametrize("leaves, drawn, words", [
+    (["ota", "bias", "cb"], ["ota", "bias", "cb"], "section with every leaf extracted (ota, bias and cb)"),
+    (["ota", "bias", "cb"], ["ota"], "section with ota extracted and bias and cb schematic"),
+    (["ota", "bias"], [], "section with every leaf schematic"),
+])
+def test_section_words(leaves, drawn, words):
+    assert datasheet.section_words(leaves, drawn) == words
+
+
+def test_block_words():
+    assert datasheet.block_words(["dac_fc"], ["dac_fc"]) == "extracted dac_fc"
+    assert datasheet.block_words(["ota", "bias"], ["ota"]) == "extracted ota with bias schematic"
+    assert datasheet.block_words(["bias", "dac_fc"], []) == "schematic of bias and dac_fc"
 
 
 def test_same_inputs_give_the_same_bytes(case):
@@ -113,15 +166,29 @@ def test_same_inputs_give_the_same_bytes(case):
     ("range.csv", "# run noise_q1, exit status 0:", "# run noise_q1, exit status none:", "unread run line"),
     ("range.csv", "gain,2,0.8,4.6,", "gain,2,0.8,5.5,", "does not follow from the points"),
     ("range.csv", "hd3,1,0.01,-110,", "hd3,1,0.01,-30,", "already at -40"),
+    ("signoff/dac_q/report.json", None, None, "dac_q/report.json is missing"),
+    ("signoff/cb/spec/values.csv", None, None, "cb/spec/values.csv is missing"),
+    ("signoff/bias/report.json", '"bias.area_um2"', '"bias.area"', "gives no figure bias.area_um2"),
+    ("signoff/dac_fc/report.json", '"bias.area_um2": 2600.0', '"bias.area_um2": 2700.0', "bias.area_um2 is 2600 in the bias run"),
+    ("signoff/damping_select/report.json", '"name": "damping_select_bp_pmos_on_q4"', '"name": "other"',
+     "the faults check has no item damping_select_bp_pmos_on_q4"),
+    ("signoff/ota/report.json", '"name": "ota",', '"name": "ota_",', "the drc check has no item ota"),
+    ("signoff/dac_fc/spec/values.csv", "tt sample 1,150.0,nA,layout", "tt sample 1,150.0,nA,extracted",
+     "row fc_current_rise has the netlist labels"),
+    ("pictures/cb_layout.png", None, None, "cb_layout.png is missing"),
+    ("pictures/bias_layout.png", "build/layout/bias.gds", "build/layout/ota.gds", "drawn from build/layout/bias.gds"),
+    ("README.md", "<!-- end of layout -->\n", "", "followed by <!-- end of layout --> once"),
+    ("README.md", "\n## Layout\n", "\n## Pictures\n", "must stand under ## Layout"),
 ])
 def test_a_missing_or_garbled_input_fails(case, capsys, path, old, new, message):
     target = case / path
     if old is None:
         target.unlink()
     else:
-        text = target.read_text()
+        # latin-1 keeps every byte, so a PNG's text chunk can be garbled too
+        text = target.read_text(encoding="latin-1")
         assert old in text
-        target.write_text(text.replace(old, new, 1))
+        target.write_text(text.replace(old, new, 1), encoding="latin-1")
     refused(case, capsys, message)
 
 
