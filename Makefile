@@ -34,19 +34,22 @@ signoff: $(VENV)/installed $(LAYOUT_GDS)
 # pending list is printed whatever it was
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The section's run is the long one, so the drawn cells' runs go beside it on two cores, each
-# into its own log, printed in turn once all have ended
+# The section's run is the long one, so pytest and the drawn cells' runs (on two cores) go
+# beside it, each into its own log, printed in turn once all have ended
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-check: test layout
+check: $(VENV)/installed layout
 	mkdir -p build/check
 	status=0; \
+	python3 -m pytest -q tests > build/check/pytest.log 2>&1 & tests_pid=$$!; \
 	( cells=0; for config in $(CELL_CONFIGS); do \
 		signoff run -j 2 $$config > build/check/$$(basename $$config .toml).log 2>&1 || cells=1; done; \
 		exit $$cells ) & cells_pid=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$cells_pid || { [ $$status -ne 0 ] || status=1; }; \
+	wait $$tests_pid || { [ $$status -ne 0 ] || status=1; }; \
 	for config in $(CELL_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	echo "--- pytest"; cat build/check/pytest.log; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 corners: signoff
@@ -73,7 +76,7 @@ datasheet: $(VENV)/installed $(SIGNOFF_REPORTS) $(MODEL_AGREEMENT)
 	python3 doc/datasheet.py
 
 # crossings of the specification's ranges, one sample each, outside CI
-BENCHES := typ tune offset gateoffset hd3 tone noise cmfb power coupler startup dac_fc
+BENCHES := typ tune offset headroom gateoffset hd3 tone noise cmfb power coupler startup dac_fc
 COLD_CROSSINGS := ss_cold,ss_cold_mim_low,sf_cold_mim_low,sf_cold_mim_high,ff_cold_mim_high
 FF_HOT_CROSSINGS := ff_hot_1v7_mim_low,ff_hot_1v7_mim_high,ff_hot_1v9_mim_low,ff_hot_1v9_mim_high
 FS_HOT_CROSSINGS := fs_hot,fs_hot_1v7_mim_high,fs_hot_1v9_mim_low,fs_hot_1v9_mim_high
@@ -93,7 +96,7 @@ crossings: $(VENV)/installed $(LAYOUT_GDS)
 # mismatch seeds at typical, the coupler at 85 C, outside CI; the f_c steps of the dac_fc seeds
 # go through make model's f_c at tt
 SAMPLES := 300
-MC_BENCHES := offset gateoffset typ
+MC_BENCHES := offset headroom gateoffset typ
 MC_RUN = signoff sim $(CONFIG) $(MC_BENCHES) --corner tt --samples $(SAMPLES) -j 3 --out build/mc
 MC_DAC_RUN = signoff sim signoff/dac_fc.toml dac_fc --corner tt --samples $(SAMPLES) -j 3 --out build/mc_dac
 MC_HOT_RUN = signoff sim $(CONFIG) coupler --corner tt --at temp=85 --samples $(SAMPLES) -j 3 --out build/mc_hot

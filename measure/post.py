@@ -76,9 +76,13 @@ def offset(folder):
         plot = one_plot(folder, name)
         signed[f"bp_{code}_mv"] = 1e3 * signal(plot, "v(bpp)", "v(bpn)")[0].real
         signed[f"lp_{code}_mv"] = 1e3 * signal(plot, "v(xdut.lpp)", "v(xdut.lpn)")[0].real
+    return {"diff_dc_mv": worst.largest_magnitude(list(signed.values())), **signed}
+
+
+def headroom(folder):
     plot = one_plot(folder, "margin.raw")
     margins = [plot[f"margin_{name}"][0].real for name in ("gin", "g2", "g1", "gq")]
-    return {"diff_dc_mv": worst.largest_magnitude(list(signed.values())), "tail_margin_mv": 1e3 * worst.smallest(margins), **signed}
+    return {"tail_margin_mv": 1e3 * worst.smallest(margins)}
 
 
 def gateoffset(folder):
@@ -246,7 +250,7 @@ def damping_select(folder):
     return figures
 
 
-BENCHES = {"typ": typ, "tune": tune, "offset": offset, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
+BENCHES = {"typ": typ, "tune": tune, "offset": offset, "headroom": headroom, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
            "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup,
            "ota_coupler": ota_coupler, "dac_fc": dac_fc, "cb": cb, "damping_select": damping_select}
 # benches of a block with no output pair to hold at vcm
