@@ -10,7 +10,7 @@ set num_threads=1
 save v(bpp) v(bpn) v(inp) v(inn) v(xdut.lpp) v(xdut.lpn)
 op
 write op.raw v(bpp) v(bpn) v(xdut.lpp) v(xdut.lpn)
-* 256 points a period, 12 periods to settle and 8 to measure
+* steps of at most 1/128 of a period, kept at 256 points a period, 12 periods to settle and 8 to measure
 tran 1.953125n 10u 0 3.90625n
 linearize v(bpp) v(bpn) v(inp) v(inn)
 write hd3.raw v(bpp) v(bpn) v(inp) v(inn)

@@ -18,6 +18,9 @@ COMMON_MODE_FREQUENCY = 1e3
 # extrapolated there, while the model's code sweeps stay within this range.
 TAIL_CURRENTS = np.geomspace(1e-6, 60e-6, 17)
 DC_SWEEP = (-0.3, 0.3, 0.005)
+# The DC sweep is most of the bench's time, so it runs at every other tail current, both ends
+# included, and the laws of V_L and V_os are fitted over those nine.
+DC_CURRENTS = np.arange(0, TAIL_CURRENTS.size, 2)
 FC_BITS = FC_CODES.bit_length() - 1
 # dac_q takes q0..q3 only, since q4 goes to damping_select
 DAC_Q_CODES = Q_CODES // 2
@@ -239,6 +242,12 @@ def wiring(section, ports, select_ports=DAMPING_SELECT_PORTS):
     return found
 
 
+def dc_step(source, index):
+    if index not in DC_CURRENTS:
+        return ""
+    return f"dc vd{source} {DC_SWEEP[0]} {DC_SWEEP[1]} {DC_SWEEP[2]}\nwrite dc_{index}.raw i(vsoutp) i(vsoutn)\n"
+
+
 def ota(folder, header, netlist):
     """One ota against its tail current: admittances of each C1 segment over frequency, DC transfer and noise.
 
@@ -271,9 +280,7 @@ alter vcmout ac = 1
 ac lin 1 {COMMON_MODE_FREQUENCY:g} {COMMON_MODE_FREQUENCY:g}
 write common_{index}.raw i(vsoutp) i(vsoutn)
 alter vcmout ac = 0
-dc vd{first} {DC_SWEEP[0]} {DC_SWEEP[1]} {DC_SWEEP[2]}
-write dc_{index}.raw i(vsoutp) i(vsoutn)
-alter vd{first} ac = 1
+{dc_step(first, index)}alter vd{first} ac = 1
 noise v(sensep, sensen) vd{first} {AC_SWEEP}
 setplot previous
 write noise_{index}.raw onoise_spectrum
@@ -319,13 +326,15 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
         common = plots(folder, f"common_{index}.raw")[-1]
         table["g_cm"].append(((common["i(vsoutp)"][0] + common["i(vsoutn)"][0]) / 2).real)
         table["supply"].append(-op["i(vddota)"][0].real)
-        dc = plots(folder, f"dc_{index}.raw")[-1]
-        table["dc_output"].append(-(dc["i(vsoutp)"].real - dc["i(vsoutn)"].real) / 2)
+        if index in DC_CURRENTS:
+            dc = plots(folder, f"dc_{index}.raw")[-1]
+            table["dc_output"].append(-(dc["i(vsoutp)"].real - dc["i(vsoutn)"].real) / 2)
+            sweep = dc[dc.scale].real
         spectrum = plots(folder, f"noise_{index}.raw")[-1]
         # density of the differential output current i(outp) - i(outn), in A^2/Hz
         table["noise"].append((np.abs(spectrum["onoise_spectrum"]) / SENSE_OHMS) ** 2)
         if frequency is None:
-            frequency, noise_frequency, sweep = backward["frequency"].real, spectrum["frequency"].real, dc[dc.scale].real
+            frequency, noise_frequency = backward["frequency"].real, spectrum["frequency"].real
         # .ac and .noise step a decade slightly differently, so each keeps its own scale
         scales = [plot["frequency"].real for plot in forward + [backward]]
         if not (all(scale.shape == frequency.shape and np.allclose(frequency, scale, rtol=1e-9) for scale in scales)
@@ -340,7 +349,7 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
         raise ModelError("the ota's transconductance is not positive at every tail current and segment")
     if not all(np.all(np.isfinite(values)) for values in result.values()):
         raise ModelError("the ota's block runs hold a value that is not finite")
-    result.update(i_t=TAIL_CURRENTS.copy(), frequency=frequency, noise_frequency=noise_frequency, dc_input=sweep,
+    result.update(i_t=TAIL_CURRENTS.copy(), dc_index=DC_CURRENTS.copy(), frequency=frequency, noise_frequency=noise_frequency, dc_input=sweep,
                   segments=tuple(positive for positive, _ in SEGMENTS))
     return result
 

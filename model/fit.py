@@ -230,20 +230,23 @@ def fit(data, reference_current, code_constants):
     # In band the gate sees a = G / G_dc of an instance's input, where G follows its own segments,
     # so its linear range and offset at the input are those at the gate over a.
     damping = float(q_codes["i_tq"][dac_code])
+    swept = data["ota"]["dc_index"]
     shares = {}
     for suffix, (instance, _) in LAW_SETS.items():
         table = instances[suffix]
-        a = table["g"] / g_dc
-        table["v_l"] = v_l_gate / a
+        a = table["g"][swept] / g_dc
         for key, (name, logarithmic) in INSTANCE_LAWS.items():
-            coefficients, misfits[f"{name}_{suffix}"] = law(currents, table[name], norm, logarithmic)
+            if name == "v_l":
+                coefficients, misfits[f"{name}_{suffix}"] = law(currents[swept], v_l_gate / a, norm, logarithmic)
+            else:
+                coefficients, misfits[f"{name}_{suffix}"] = law(currents, table[name], norm, logarithmic)
             for index, value in enumerate(coefficients):
                 parameters[f"{key}_{suffix}_c{index}"] = value
         # offsets at the 2 MHz code and Q setting 2
         current = damping if instance == "xgq" else norm
-        offset_law, _ = law(currents, v_os_gate / a, norm, False)
+        offset_law, _ = law(currents[swept], v_os_gate / a, norm, False)
         parameters[f"vos_{suffix}"] = evaluate(offset_law, current, norm, False)
-        shares[suffix] = float(np.interp(np.log(current), np.log(currents), a))
+        shares[suffix] = float(np.interp(np.log(current), np.log(currents[swept]), a))
 
     # section capacitors a side
     capacitors = data["capacitors"]
