@@ -9,8 +9,10 @@ Bias and DACs
 
 ``vbn`` left floating
    The first ``bias`` put the reference diode on ``iref`` and left the ``vbn`` port unconnected
-   inside the subcircuit, so every DAC unit saw 0 V. The diode now sits on ``vbn``, and an always-on
-   nMOS switch joins ``iref`` to it. Its drop (up to 60 mV at ss and 85 C) moves only ``iref``.
+   inside the subcircuit, so every DAC unit saw 0 V. The diode then sat on ``vbn``, with an
+   always-on nMOS switch from ``iref``. Since the fc ranges were added, ``bias`` is 24 diode units
+   on ``iref`` alone, and the section feeds ``iref`` to the ``vbn`` pin of ``dac_fc``, so the units
+   take their gate straight from the reference and no switch sits in the way.
 
 One wide device is not sixteen units
    A single ``nfet_01v8`` of W 32 and 16 fingers carried 15.5% more current than 16 devices of W 2
@@ -398,6 +400,67 @@ Automatic net names
    Magic's own names for inner nets broke the benches' probes on ``gp``, ``cs`` and the like.
    Every inner net is labelled in the cell.
 
+Layout of the bias, the DACs, damping_select and C_B
+----------------------------------------------------
+
+With every leaf drawn, the section's benches simulate each one as signoff extracts it. These are the
+failures met on the way, each in scratch runs at one corner unless the note says otherwise.
+
+Probes on device names
+   The ``offset`` bench read each tail's V_dsat on the ``dac_fc`` and ``dac_q`` diodes by name
+   (``@m.xdut.xdacfc.xdiode...``), and the model bench read the damping tail's current on the
+   ``dac_q`` diode the same way. Extraction renames every device, so both would have stopped. A probe
+   device of the tail's size now sits in the deck at each diode's V_SG, with its drain held at the
+   diode's voltage by a follower so that it loads nothing. ``tail_margin`` gave 78.45 mV at sf_cold
+   both ways on the schematic leaves, and the model's damping tail is read on such a copy. The tail
+   headroom now has a bench of its own (``headroom``), so the 120 seeds of ``offset`` skip its
+   operating point.
+
+Odd units on shared drains
+   Two unit fingers of one net share each drain column, so a net with an odd count has one finger
+   left over. ``dac_fc``'s bit 0 and its 23 coarse units, and ``dac_q``'s bit 0, take the ends of
+   the centre row beside a dummy with every terminal on their own drain, which LVS drops. The same
+   pairing is why the planted slip moves a pair of bit 5 units onto bit 4 (18 and 30 units), not one:
+   a single finger cannot change its drain without its partner.
+
+Substrate taps under the arrays
+   Magic's full rules want every n-diffusion within 15 um of a substrate tap, which rows of 14
+   fingers of L 8 exceed. A tap strip runs under every row of units.
+
+Transconductance check at the top of the sweep
+   With the leaves extracted, the model bench stopped at fs_hot because the ``ota``'s forward
+   admittance at 1 uA had a phase of -90.08 degrees at 20 MHz, the top of its AC sweep (-89.82 degrees
+   before). Its real part went negative there, and the check held it positive over the whole sweep.
+   The fit reads each current's admittance at its own f_c, under 6 MHz, so the check now holds the
+   sum over the segments positive up to 10 MHz and each segment at the lowest frequency.
+
+C_B grew with its wiring
+   The extracted ``cb`` carries about 47 fF a side more than its eight units alone (2.682 against
+   2.635 pF at tt), which moved f_c at the 2 MHz code down by about 0.9% at tt. It stays inside
+   ``function_typical`` and the codes were left as they are.
+
+``q_tail_ratio`` on the edge
+   Over 30 seeds the ratio of the damping tail to the main tail at Q setting 2 has a sigma of 2.2 to
+   2.3%, so 5% is about two sigma. On the schematic leaves the seeds reached 0.920 at sf_cold. The
+   extracted cell draws other numbers for the same seeds, which gave 0.9513 to 1.0412, inside the
+   limit. The row is met as drawn, but it rests on the seed draw, and the spread is the one that
+   stands under ``q_spread``.
+
+``damping_select`` near 1 V
+   The transmission gates give 1.04 kohm at 0.8 V but 3.26 kohm at 1.0 V at ss_cold, because the
+   pMOS half at L 0.35 is weak there. The row holds 3.7 kohm, the resistance that lags the
+   segments' 0.12 pF by one degree at the highest f_c, so the margin is 12%.
+
+Sign-off time
+   With the cells' own runs added, ``make check`` took 10 min 21 s on 8 cores. The section's spec
+   was busy on all 8 cores for 431 of its 458 s, so only less work could shorten it. The ``tone``
+   and ``hd3`` benches now step at most 1/128 of a period (HD3 moved by 0.03 dB at tt and ff_cold),
+   ``startup`` at most 1/32, the model's DC sweep runs at nine of its seventeen tail currents (f_c's
+   agreement unchanged, V_L at tt 0.3% higher), and the cells' runs and pytest go beside the
+   section's. Aiming ``xgq_uncrossed`` at the short ``typ`` bench did not work, because the undamped
+   loop leaves ``typ`` with no figure at all and signoff counts only a row that goes from pass to
+   fail. The fault stays on ``function``.
+
 Behavioural model
 -----------------
 
@@ -410,13 +473,14 @@ and bit currents, and ``xgq`` takes I_T times the ``dac_q`` share of its code. `
 laws, one for its three units on ``bp`` (``q4`` low) and one for all six (``q4`` high), and the code
 pin picks between them. Each law of one ``ota`` (G, V_L, tau, g_o, g_cm, C_in, C_out, the noise
 density and the supply current) is a cubic in ln(I / I_norm), with I_norm the tail current of the
-2 MHz code. C_B and the wiring on ``bp`` and ``lp`` are the section's own capacitors, read from
-``ip/zarqbp.spice`` and simulated with the corner's MIM model.
+2 MHz code. C_B (the ``cb`` cell, extracted) and the wiring on ``bp`` and ``lp`` are the section's own
+capacitors, read from ``ip/zarqbp.spice`` and the netlist, and simulated with the corner's MIM model.
 
 ``model/fit.py`` takes every parameter from block runs at the corner, through the header and netlist
 that signoff hands the model bench. These are the currents of ``dac_fc`` at all 128 codes, of
 ``dac_q`` at its 16 codes and all fc codes and at its least (FC 0 and Q code 0), and one extracted
-``ota`` at 17 tail currents from 1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode. The fit
+``ota`` at 17 tail currents from 1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode (its DC
+transfer at every other one of them). The fit
 stops when the least damping tail or the largest tail of the model's code sweeps falls outside that
 sweep. The damping tail reaches 17/8 of the top main tail (about 94 uA at tt) only at high fc codes
 and the top Q codes, where the laws of ``xgq`` are extrapolated. At each current we run AC from 100

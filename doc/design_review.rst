@@ -25,7 +25,7 @@ at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the seco
      - serious
      - The input pair and the CMFB devices at 0.8 V are ``pfet_01v8_lvt`` (or nMOS with room), each
        pair in its own n-well on the common source. The tail is sized for about 0.1 V of V_dsat.
-     - ``offset`` prints ``tail_margin_mv`` at the top fc code and the top Q code, held by the project row
+     - ``headroom`` prints ``tail_margin_mv`` at the top fc code and the top Q code, held by the project row
        ``tail_margin`` (50 mV or more) at every corner; ``tune`` at ss_cold
    * - R2
      - With Cw on ``vdd``, a 10 us supply ramp lifts every floating gate by 0.9 to 1.3 V and a
@@ -318,4 +318,56 @@ signoff/zarqbp.toml`` at commit af32e16 unless the row names another run.
      - None needed. Q code 0 keeps its damping tail of I_T/4, and ``doc/model.md`` gives the peak
        gain at every Q code.
      - ``make model`` sweeps every Q code
+
+The bias, both DACs, ``damping_select`` and C_B were then drawn, each signed off alone, and the section
+run with every leaf extracted, which gave the cases L1 to L6. Their figures come from scratch runs at
+one corner and from ``make check`` runs of the work in progress; the design notes give each in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - L1
+     - The tail headroom and the model's damping tail were read on DAC devices by name, which
+       extraction renames, so both benches would stop once the DACs were drawn.
+     - serious
+     - Probe devices of the tail's size in the decks, at each diode's V_SG and V_SD, held by a
+       follower so that they load nothing; the headroom has a bench of its own.
+     - ``headroom.tail_margin_mv`` (78.45 mV at sf_cold on the schematic leaves both ways)
+   * - L2
+     - At fs_hot and 1 uA the ``ota``'s forward admittance passes -90 degrees at 20 MHz, the top of
+       the model's sweep, and the model bench stopped on the sign of its real part.
+     - moderate
+     - The sum over the segments is held positive up to 10 MHz, above every f_c at which the fit reads
+       it, and each segment at the lowest frequency.
+     - the model bench at every corner
+   * - L3
+     - The extracted ``cb`` adds about 47 fF a side, which lowers f_c at the 2 MHz code by about 0.9%.
+     - minor
+     - None needed: ``function_typical`` still holds at tt.
+     - ``typ.fc_mhz``
+   * - L4
+     - The ``dac_q`` tail ratio at Q setting 2 has a sigma of about 2.3% over 30 seeds, so its 5% row
+       holds on the extracted cell's draw (0.9513 worst) and missed on the schematic's (0.920).
+     - moderate
+     - None yet: the spread is the one under ``q_spread`` in ``signoff/pending``.
+     - ``q_tail_ratio`` in ``signoff/dac_q.toml``
+   * - L5
+     - ``damping_select`` reaches 3.26 kohm at 1.0 V and ss_cold, 12% under its 3.7 kohm row.
+     - minor
+     - None needed at the drawn width; the comment in ``ip/damping_select.spice`` gives the figure.
+     - ``damping_select_ron`` in ``signoff/damping_select.toml``
+   * - L6
+     - With the cells' runs added, ``make check`` took over ten minutes on 8 cores, with the section's
+       spec busy on every core.
+     - moderate
+     - Coarser time steps in ``tone``, ``hd3`` and ``startup`` (HD3 within 0.03 dB), the model's DC
+       sweep at nine tail currents, the headroom split from ``offset``, and the cells' runs and
+       pytest beside the section's.
+     - ``.ci/run`` on a clean clone
 

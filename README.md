@@ -171,7 +171,21 @@ both ends and two inside, in a pattern that reads the same backwards with the si
 own n-well on `cs`. The rows below hold the folded cascode, the top sources, the DDA common-mode
 feedback and the local bias, each ratio drawn as repeated unit devices. Every port is labelled on
 metal 3 and every inner net on metal 2, so that the extraction keeps the schematic's names for the
-benches' probes. `make layout-png` draws the pictures above with KLayout.
+benches' probes.
+
+The current mirrors are drawn as arrays of unit fingers on continuous diffusion, one letter a finger in
+each script's placement map. In `dac_fc` the 130 nMOS units of W 2 and L 8 (base, coarse, the six bits
+and the 24 fine reference units) fill 11 rows of 14 fingers between dummy rows, with a dummy at each row
+end. Two units of one net share their drain column, and the lower half of the array is the upper half
+turned about its centre, so every bit's centroid sits at or near the centre (bit 0's one unit cannot).
+The switches stand in a row below the array in bit order, and the tail diode and the range inverter's
+pMOS in an n-well below them. `bias` draws its 24 reference units in the same rows of 14 fingers with the
+same dummies, so each reference unit has the neighbours and diffusion ends of a DAC unit. `dac_q` puts its
+units and its four diode units in three rows of 10 fingers the same way, beside its 96/1 diode and the
+four 12/1 copies in one n-well. `damping_select` draws its nMOS and pMOS rows with the n side the mirror
+image of the p side, and `cb` puts the four 18 x 18 um units of each side in a common-centroid core of
+two rows (`ABBA` over `BAAB`) ringed by dummy units. `make layout-png` draws the pictures above with
+KLayout.
 
 ## Use
 
