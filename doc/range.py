@@ -5,6 +5,7 @@ import csv
 import io
 import math
 import re
+import tomllib
 import sys
 
 from runs import ROOT, RunError, provenance, row_complaints, sim_lines, split_where
@@ -103,6 +104,15 @@ def noise_uvrms(run, settings):
     return figure(run.figures("noise", settings), "in_uvrms", f"noise in `{run.command}`")
 
 
+def every_leaf_drawn(config):
+    """Whether every cell of CONFIG's library has a layout, which signoff sim calls its configured netlists."""
+    with open(ROOT / config, "rb") as stream:
+        settings = tomllib.load(stream)
+    library = settings.get("library", {})
+    own = {cell["name"]: cell for cell in settings.get("cell", [])}
+    return all(own.get(name, {}).get("layout", library.get("layout")) for name in library.get("cells", []))
+
+
 def ota_netlist(runs):
     """'schematic' or 'extracted', from signoff sim's own statement of what it simulated."""
     statements = {run.netlists for run in runs}
@@ -112,6 +122,8 @@ def ota_netlist(runs):
     if statement.startswith("Schematic of "):
         netlist = "schematic" if "ota" in statement.removeprefix("Schematic of ").split(", ") else "extracted"
     elif statement == "Extracted netlists":
+        netlist = "extracted"
+    elif statement == "Configured netlists" and every_leaf_drawn(runs[0].command.split()[2]):
         netlist = "extracted"
     else:
         raise RunError(f"signoff sim's netlist line {statement!r} is not read")
@@ -170,7 +182,7 @@ def page(first_line, netlist, statement, runs, codes, points, figures):
     gain_small = by_key[("small_signal_gain", 2)][1]
     compression = by_key[("compression_1db", 2)][1]
     ota = ("from its schematic, as `--schematic` asks" if netlist == "schematic"
-           else "as signoff extracts it from build/layout/ota.gds")
+           else "as signoff extracts it from build/layout/ota.gds, with every other leaf extracted too")
     text = [first_line, "", "# Linear range", "",
             f"The section was driven at tt with a 2 MHz tone at the 2 MHz code (FC {codes['fc_2mhz']}), and the "
             "differential peak-to-peak input amplitude was swept. The `tone` bench runs at Q setting 2 "
