@@ -1308,7 +1308,7 @@ def range_plot(plots, linear):
         plain_log(axes.xaxis)
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
-    netlist = "schematic OTA" if linear["ota"] == "schematic" else "extracted OTA"
+    netlist = "schematic OTA" if linear["ota"] == "schematic" else "every leaf extracted"
     top.set_title(f"Gain and HD3 of a 2 MHz tone at tt, {netlist}")
     return plots.save(figure, "range", caption("make range", linear["commands"], linear["started"]))
 

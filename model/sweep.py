@@ -146,7 +146,7 @@ def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, ga
     lines = [provenance("model/sweep.py", options.command, options.started), ""]
     lines += ["# Fitted model over every code", "",
               "The model (model/zarqbp.va) was fitted at each corner by the model bench from block runs of",
-              "the netlist that signoff simulates, with the OTA extracted from its layout. The transistor",
+              "the netlist that signoff simulates, with every leaf extracted from its layout. The transistor",
               "figures are of the whole section on the same netlist.", "",
               "## Agreement at the 2 MHz code and Q setting 2", "",
               "| corner | f_c model (MHz) | f_c transistors (MHz) | f_c error (%) | Q model | Q transistors | Q error (%) | peak model (dB) | peak transistors (dB) | peak error (dB) | least f_c step (%) "
@@ -160,7 +160,7 @@ def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, ga
         lines += ["", f"## {title} at the 2 MHz code against Q code (model)", ""] + code_table("Q code", q_rows, column, corners)
     lines += ["", "## Large signals at tt", "",
               "HD3 is taken at Q setting 1 and the gain at Q setting 2, for a 2 MHz tone at the 2 MHz code.",
-              "The transistor points are of the section with the extracted OTA.", "",
+              "The transistor points are of the section with every leaf extracted.", "",
               "| amplitude (Vpp) | HD3 model (dBc) | HD3 transistors (dBc) | gain model (dB) | gain transistors (dB) |",
               "|---|---|---|---|---|"]
     for amplitude, d, g in zip(AMPLITUDES, distortion, gain):
