@@ -74,8 +74,8 @@ at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the seco
      - minor
      - ``make mc`` runs 300 seeds of ``offset``, and the sigma of the differential DC is held to
        44 mV (200 mV over 4.5).
-     - ``make mc`` at tt at commit af32e16: sigma 7.06 mV at ``lp`` and FC 0, the worst node, and
-       20.8 mV worst of 300 seeds
+     - ``make mc`` at tt at commit a9bf80b, every leaf extracted: sigma 6.73 mV at ``lp`` and FC 0,
+       the worst node, and 22.5 mV worst of 300 seeds
    * - C1
      - The 2 pF external load is most of the ``bp`` capacitance C_A (2.6 pF a side). In a cascade
        the first section drives only the next section's couplers (about 0.16 pF), so its C_A falls to
