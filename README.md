@@ -56,7 +56,7 @@ MIM low), and at two corners of the project's own, fs_hot (fs, 1.7 V, 85 C, MIM 
 0 C). Every section bench runs every leaf as signoff extracts it from its layout, the OTA in all four
 places. The section's own wiring is not drawn yet, so `ip/zarqbp.spice` keeps estimated wire loads on
 `bp` and `lp`.
-A row judged over 30 seeds gives the least and greatest of the seeds at tt. The two model rows come from the
+A row judged over 30 seeds gives the least and greatest of the seeds at tt. The three model rows come from the
 `model` bench, which fits the behavioural model at each corner and holds it against the transistor section
 (see Model below).
 
