@@ -20,7 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib import ticker
 
-from runs import ROOT, RunError, configuration, limit_text, provenance
+from runs import ROOT, RunError, cell_layouts, configuration, limit_text, provenance
 
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError, linearity, raw
@@ -255,11 +255,7 @@ class SignoffRun:
         self.benches = {bench["name"]: bench for bench in data.get("bench", [])}
         self.faults = data.get("fault", [])
 
-        # a [[cell]] entry adds a cell or overrides the library's layout, and "" takes it away
-        library = data.get("library", {})
-        layouts = {cell: library.get("layout", "") for cell in library.get("cells", [])}
-        for cell in data.get("cell", []):
-            layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
+        layouts = cell_layouts(data)
         self.leaves = list(layouts)
         self.drawn = [cell for cell, layout in layouts.items() if layout]
         self.commit, self.changed = input_commit(self.report["inputs"])

@@ -8,7 +8,7 @@ import re
 import tomllib
 import sys
 
-from runs import ROOT, RunError, provenance, row_complaints, sim_lines, split_where
+from runs import ROOT, RunError, cell_layouts, provenance, row_complaints, sim_lines, split_where
 
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
@@ -107,10 +107,7 @@ def noise_uvrms(run, settings):
 def every_leaf_drawn(config):
     """Whether every cell of CONFIG's library has a layout, which signoff sim calls its configured netlists."""
     with open(ROOT / config, "rb") as stream:
-        settings = tomllib.load(stream)
-    library = settings.get("library", {})
-    own = {cell["name"]: cell for cell in settings.get("cell", [])}
-    return all(own.get(name, {}).get("layout", library.get("layout")) for name in library.get("cells", []))
+        return all(cell_layouts(tomllib.load(stream)).values())
 
 
 def ota_netlist(runs):

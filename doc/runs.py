@@ -30,6 +30,18 @@ def configuration(path):
     return corners, rows
 
 
+def cell_layouts(data):
+    """Each cell of a loaded configuration with its layout, "" where it has none.
+
+    A [[cell]] entry adds a cell or overrides the library's layout, and "" takes it away.
+    """
+    library = data.get("library", {})
+    layouts = {cell: library.get("layout", "") for cell in library.get("cells", [])}
+    for cell in data.get("cell", []):
+        layouts[cell["name"]] = cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
+    return layouts
+
+
 def split_where(where):
     """'fs_hot temp=85' gives ('fs_hot', {'temp': 85.0}); 'tt' gives ('tt', {})."""
     words = where.split()

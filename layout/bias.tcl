@@ -17,13 +17,7 @@ set array_x 4.4
 
 source layout/draw.tcl
 
-drc off
-snap internal
-load bias
-set stubs {}
-set track_at [dict create]
-set rows {}
-set trunk_span [dict create]
+start_cell bias
 
 set y [unit_array nfet $array_x 0 2 8 $unit_map iref {R iref} {}]
 wire

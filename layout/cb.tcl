@@ -19,11 +19,7 @@ set lane_m4 {vss 0.9 lpp 6.0 lpn 12.0}
 
 source layout/draw.tcl
 
-drc off
-snap internal
-load cb
-set trunk_span [dict create]
-set track_at [dict create]
+start_cell cb
 
 set rows [lmap line $mim_map { string trim $line }]
 set columns [string length [lindex $rows 0]]

@@ -1,5 +1,7 @@
 # dac_fc: hand-placed layout of ip/dac_fc.spice, written to build/layout/dac_fc.gds
 
+source layout/draw.tcl
+
 # Unit array, top row first, one letter a finger of W 2 and L 8: 0 to 5 = bit
 # units, B = base, C = coarse, F = fine, D = dummy on vss, o and c = dummies
 # with every terminal on bit0 and on coarse. Pairs of one letter share their
@@ -29,26 +31,13 @@ set tied {o bit0 c coarse}
 
 # m3 trunks, left to right
 set trunk_order {vdd vbt fc6 fine_on vbn vss base coarse bit0 bit1 bit2 bit3 bit4 bit5 fine}
-set trunk_x [dict create]
-set k 0
-foreach net $trunk_order {
-    dict set trunk_x $net [expr {0.5 + $k * 0.8}]
-    incr k
-}
+set trunk_x [trunk_columns $trunk_order]
 set x_devices [expr {[llength $trunk_order] * 0.8 + 1.0}]
 set array_x [expr {$x_devices + 1.0}]
 set centre [expr {$array_x + 14 * 8.28 / 2 + 0.145}]
 
-source layout/draw.tcl
 
-drc off
-snap internal
-load dac_fc
-set stubs {}
-set track_at [dict create]
-set rows {}
-set wells {}
-set trunk_span [dict create]
+start_cell dac_fc
 
 # tail diode and the range inverter's pMOS
 set y [row 1.0 {

@@ -1,5 +1,7 @@
 # dac_q: hand-placed layout of ip/dac_q.spice, written to build/layout/dac_q.gds
 
+source layout/draw.tcl
+
 # Unit array, top row first, one letter a finger of W 2.6 and L 8: 0 to 3 =
 # bit units, B = base, M = mid diode unit, D = dummy on vss, o = dummy with
 # every terminal on bit0. Pairs of one letter share their drain, and the
@@ -20,26 +22,13 @@ set tied {o bit0}
 
 # m3 trunks, left to right
 set trunk_order {vdd vbt vbq vss mid base bit0 bit1 bit2 bit3}
-set trunk_x [dict create]
-set k 0
-foreach net $trunk_order {
-    dict set trunk_x $net [expr {0.5 + $k * 0.8}]
-    incr k
-}
+set trunk_x [trunk_columns $trunk_order]
 set x_devices [expr {[llength $trunk_order] * 0.8 + 1.0}]
 set array_x [expr {$x_devices + 1.0}]
 set centre [expr {$array_x + 10 * 8.28 / 2 + 0.145}]
 
-source layout/draw.tcl
 
-drc off
-snap internal
-load dac_q
-set stubs {}
-set track_at [dict create]
-set rows {}
-set wells {}
-set trunk_span [dict create]
+start_cell dac_q
 
 # I_T/2 copies about the damping tail diode
 set y [row 1.0 {

@@ -33,13 +33,7 @@ proc mirrored_row {y middle pairs body} {
     return [list $edge [expr {2 * $centre - $edge}]]
 }
 
-drc off
-snap internal
-load damping_select
-set stubs {}
-set rows {}
-set track_at [dict create]
-set trunk_span [dict create]
+start_cell damping_select
 
 # q4 nMOS, then the nMOS halves of the gates to bp and to vcm
 set y 1.0

@@ -396,3 +396,27 @@ proc mim_unit {x y size side yb yt} {
     rect mimcc [expr {$x + 0.5}] [expr {$yt - 0.25}] [expr {$x + $size - 0.5}] [expr {$yt + 0.25}]
     return $tab
 }
+
+# x of each net's m3 trunk, left to right in order
+proc trunk_columns {order {pitch 0.8}} {
+    set columns [dict create]
+    set k 0
+    foreach net $order {
+        dict set columns $net [expr {0.5 + $k * $pitch}]
+        incr k
+    }
+    return $columns
+}
+
+# a new top cell, with the wiring state that the procedures above gather emptied
+proc start_cell {cell} {
+    global stubs track_at rows wells trunk_span
+    drc off
+    snap internal
+    load $cell
+    set stubs {}
+    set track_at [dict create]
+    set rows {}
+    set wells {}
+    set trunk_span [dict create]
+}

@@ -1,5 +1,7 @@
 # ota: hand-placed layout of ip/ota.spice, written to build/layout/ota.gds
 
+source layout/draw.tcl
+
 # pseudo-resistors: pr1 is the corner device at minimum width, pr2 the
 # return device at five times its width
 set pr1 {w 0.42 l 5}
@@ -37,17 +39,11 @@ set x_devices [expr {[llength $trunk_order] * $trunk_pitch + 1.0}]
 set mim_x [expr {$x_devices + 1.0}]
 set centre [expr {$mim_x + 26.0}]
 
-set trunk_x [dict create]
-set k 0
-foreach net $trunk_order {
-    dict set trunk_x $net [expr {0.5 + $k * $trunk_pitch}]
-    incr k
-}
+set trunk_x [trunk_columns $trunk_order $trunk_pitch]
 foreach {left right} $trunk_mirror {
     dict set trunk_x $right [expr {2.0 * $centre - [dict get $trunk_x $left]}]
 }
 
-source layout/draw.tcl
 
 # Input pair on one diffusion, centred on centre. Drains sit between the two
 # fingers of a pair, cs everywhere else, so every dummy has all four
@@ -212,14 +208,7 @@ proc mim_array {x0 y0} {
     }
 }
 
-drc off
-snap internal
-load ota
-set stubs {}
-set track_at [dict create]
-set rows {}
-set wells {}
-set trunk_span [dict create]
+start_cell ota
 
 # DDA tails and tail reference
 set y 1.0

@@ -26,7 +26,6 @@ FC_BITS = FC_CODES.bit_length() - 1
 DAC_Q_CODES = Q_CODES // 2
 DAC_Q_BITS = DAC_Q_CODES.bit_length() - 1
 
-# the diode of dac_q that sets vbq, read as the damping tail current
 
 OTA_PORTS = ("inp", "inn", "inbp", "inbn", "incp", "incn", "outp", "outn", "vcm", "vbt", "vdd", "vss")
 # C1 segments of the ota as port pairs, the first also the return of its pseudo-resistors
