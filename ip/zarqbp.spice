@@ -7,7 +7,7 @@
 .include damping_select.spice
 .include cb.spice
 
-.subckt zarqbp inp inn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 q0 q1 q2 q3 q4 vdd vss
+.subckt zarqbp inp inn gainp gainn bpp bpn vcm iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 q0 q1 q2 q3 q4 vdd vss
 
 * bias and tuning
 xbias iref vdd vss bias
@@ -18,7 +18,9 @@ xdacq vbt q0 q1 q2 q3 vbq vdd vss dac_q
 * The integrators take all six C1 units, the input OTA four and the damping OTA three, so
 * G_in = 2/3 G and G_q = G/2 at equal tail currents. Q and the peak gain then follow only
 * unit ratios, and the damping OTA has twice the integrators' linear range.
-xgin inp inn inp inn vss vss bpp bpn vcm vbt vdd vss ota
+* gainp and gainn take the input OTA's last two units. Tied to vss they leave the peak gain at
+* 4/3 at Q setting 2, and tied to inp and inn they raise it to 2 with Q and f_c unchanged.
+xgin inp inn inp inn gainp gainn bpp bpn vcm vbt vdd vss ota
 xg2 bpp bpn bpp bpn bpp bpn lpp lpn vcm vbt vdd vss ota
 * feedback and damping outputs are crossed for the negative sign
 xg1 lpp lpn lpp lpn lpp lpn bpn bpp vcm vbt vdd vss ota
