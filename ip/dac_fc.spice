@@ -7,8 +7,8 @@
 * Two ranges of a 6-bit code, with fc6 as the range bit, make one 7-bit code whose f_c rises at
 * every step. A linear code with steps under 4% at 1 MHz would need 8 bits and a unit under half
 * this one, whose carries could step backwards over mismatch.
-*   fc6 = 0: I_T = I_c (20 + code) / 2, 4.2 to 17.3 uA at tt
-*   fc6 = 1: I_T = I_c (43 + code), 17.9 to 44.2 uA at tt
+*   fc6 = 0: I_T = I_c (17 + code) / 2, 3.6 to 16.8 uA at tt
+*   fc6 = 1: I_T = I_c (41 + code), 17.1 to 43.4 uA at tt
 * I_c = 10 uA * fc_unit_width / 48 um, because the bias reference is 24 devices of W 2.
 * The fine range halves I_c by doubling the reference with 24 more of the same device, so every
 * unit keeps its model bin and area in both ranges, and each ratio stays a count of units.
@@ -20,7 +20,7 @@
 * Same device as every OTA tail, so each tail carries I_T.
 xdiode vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
-* base of both ranges, 20 units
+* base of both ranges, 17 units
 * Units are L 8 so that the drain voltage moves them by under 0.3 % per 100 mV, and W/L near 0.25
 * puts V_GS near that of the bias reference, between the extremes of vbt. Every unit is a separate
 * instance for mismatch.
@@ -41,15 +41,12 @@ xbase13 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_un
 xbase14 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xbase15 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xbase16 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
-xbase17 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
-xbase18 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
-xbase19 base vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 * always-on switch, so the base drains sit where the switched units do
 * Switches are scaled with the units they carry, near 0.094 um a unit, for under 30 mV of drop.
-xswitch_base vbt vdd base vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xswitch_base vbt vdd base vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* coarse base, 23 units on in the coarse range
-* 43 units put the coarse range's first code 3.3 % above the fine range's last (2.7 % in f_c at
+* coarse base, 24 units on in the coarse range
+* 41 units put the coarse range's first code 2.2 % above the fine range's last (1.8 % in f_c at
 * tt), so the step stays positive over mismatch and under 4 % in f_c.
 xcoarse0 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xcoarse1 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
@@ -74,7 +71,8 @@ xcoarse19 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={f
 xcoarse20 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xcoarse21 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
 xcoarse22 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
-xswitch_coarse vbt fc6 coarse vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xcoarse23 coarse vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
+xswitch_coarse vbt fc6 coarse vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * bit 0, 1 unit
 xunit0_0 bit0 vbn vss vss sky130_fd_pr__nfet_01v8 w={fc_unit_width} l=8 ad={fc_unit_ad} as={fc_unit_ad} pd={fc_unit_pd} ps={fc_unit_pd}
