@@ -8,5 +8,5 @@
 * eight pairs near 1.302 and 0.768 times 2 MHz: centre 1.999 MHz, 0.06 dB from the Butterworth
 .param bp4_fc_upper=64 bp4_fc_lower=28
 * pairs at the ends of the range whose section f_c at tt keep the design's ratio (2.560 over
-* 1.543 MHz, 1.659): 1.118 over 0.667 MHz and 5.473 over 3.321 MHz
+* 1.543 MHz, 1.659): 1.121 over 0.667 MHz and 5.473 over 3.320 MHz (typ bench)
 .param bp4_low_upper=14 bp4_low_lower=0 bp4_high_upper=127 bp4_high_lower=79
