@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure import bandpass, codes, coupler, loop, noise, raw, settle, spectrum, worst
+from measure import bandpass, cascade, codes, coupler, loop, noise, raw, settle, spectrum, worst
 
 COMMON_MODE_WINDOW = 0.1
 TONE = 2e6
@@ -250,9 +250,61 @@ def damping_select(folder):
     return figures
 
 
+# the cascade zarqbp4, whose first section's bp is mid
+CASCADE_PAIRS = (("v(xdut.midp)", "v(xdut.midn)"), ("v(xdut.xa.lpp)", "v(xdut.xa.lpn)"),
+                 ("v(xdut.xb.lpp)", "v(xdut.xb.lpn)"))
+
+
+def cascade_response(folder, name):
+    plot = one_plot(folder, name)
+    return plot, signal(plot, "v(bpp)", "v(bpn)") / signal(plot, "v(inp)", "v(inn)")
+
+
+def bp4(folder):
+    """The cascade's figures at the design codes, and its largest inner swing against the output's at the tone."""
+    plot, h = cascade_response(folder, "bp4.raw")
+    frequency = plot["frequency"].real
+    figures = cascade.response_figures(frequency, h)
+    output_db = 20 * np.log10(np.abs(signal(plot, "v(bpp)", "v(bpn)")))
+    output = cascade.gain_at(frequency, output_db, TONE, "the tone")
+    swings = []
+    for positive, negative in CASCADE_PAIRS:
+        inner_db = 20 * np.log10(np.abs(signal(plot, positive, negative)))
+        swings.append(cascade.gain_at(frequency, inner_db, TONE, "the tone") - output)
+    return {"centre_mhz": figures["centre_hz"] / 1e6, "low_edge_mhz": figures["low_edge_hz"] / 1e6,
+            "high_edge_mhz": figures["high_edge_hz"] / 1e6, "gain_db": figures["gain_db"],
+            "deviation_db": figures["deviation_db"], "attenuation_db": figures["attenuation_db"],
+            "internal_swing_db": worst.largest(swings)}
+
+
+def bp4_tune(folder):
+    centres = {}
+    for band in ("low", "high"):
+        plot, h = cascade_response(folder, f"bp4_tune_{band}.raw")
+        centres[f"centre_{band}_mhz"] = cascade.response_figures(plot["frequency"].real, h)["centre_hz"] / 1e6
+    return centres
+
+
+def bp4_hd3(folder):
+    plot = one_plot(folder, "bp4_hd3.raw")
+    time, source = plot["time"].real, signal(plot, "v(inp)", "v(inn)").real
+    output = passed_hd3(time, source, signal(plot, "v(bpp)", "v(bpn)").real)
+    mid = passed_hd3(time, source, signal(plot, "v(xdut.midp)", "v(xdut.midn)").real)
+    return {"hd3_dbc": output, "hd3_mid_dbc": mid, "hd3_worst_dbc": worst.largest([output, mid])}
+
+
+def bp4_cmfb(folder):
+    """Margin of the first section's common-mode loop, read at mid, its bp."""
+    plot = one_plot(folder, "bp4_cmfb.raw")
+    common = (plot["v(xdut.midp)"] + plot["v(xdut.midn)"]) / 2
+    return {"pm_deg": reference_loop_margin(plot["frequency"].real, common)}
+
+
 BENCHES = {"typ": typ, "tune": tune, "offset": offset, "headroom": headroom, "gateoffset": gateoffset, "hd3": hd3, "tone": tone,
            "noise": noise_figure, "cmfb": cmfb, "power": power, "coupler": coupler_figures, "startup": startup,
-           "ota_coupler": ota_coupler, "dac_fc": dac_fc, "cb": cb, "damping_select": damping_select}
+           "ota_coupler": ota_coupler, "dac_fc": dac_fc, "cb": cb, "damping_select": damping_select,
+           "bp4": bp4, "bp4_tune": bp4_tune, "bp4_hd3": bp4_hd3, "bp4_noise": noise_figure, "bp4_power": power,
+           "bp4_cmfb": bp4_cmfb, "bp4_startup": startup}
 # benches of a block with no output pair to hold at vcm
 NO_OUTPUT_PAIR = {"dac_fc", "cb", "damping_select"}
 
