@@ -27,3 +27,15 @@
 | Q at Q setting 2 and FC 0, where the coupler's lag is largest against f_c | at least 1.7, at most 2.3 | 1.9 |  | tt | 1.9 | 1.9 | met |
 | Q at Q setting 2 and the top fc code, where the pairs are furthest into moderate inversion | at least 1.7, at most 2.3 | 2.05 |  | tt | 2.05 | 2.05 | met |
 | 100 mVpp differential at 2 MHz, the 2 MHz code, Q setting 2, from the record of the tone bench | at most -55 | -60.5 | dBc | tt | -60.5 | -60.5 | met |
+| centre of the cascade, the geometric mean of its -3 dB edges, at the design codes | at least 1.9, at most 2.1 | 2.0117 | MHz | tt | 2.0117 | 2.0117 | met |
+| largest difference in the passband from the fourth-order Butterworth of the same edges, both taken to 0 dB at the centre, with the codes chosen at tt | at most 1 | 0.021863 | dB | tt | 0.021863 | 0.021863 | met |
+| gain at the centre over the gain at a quarter and at four times the centre, the smaller | at least 25 | 28.639 | dB | tt | 28.639 | 28.639 | met |
+| passband gain of the cascade at its centre, differential output over differential input | at least 0, at most 12 | 6.4501 | dB | tt | 6.4501 | 6.4501 | met |
+| largest swing of mid and of either section's lp at 2 MHz against the output's, so that no inner node clips before the output | at most 0 | -1.4498 | dB | tt | -1.4498 | -1.4498 | met |
+| centre of the cascade at the code pair of the lowest band, bp4_low_upper and bp4_low_lower | at most 1 | 0.9957 | MHz | tt | 0.9957 | 0.9957 | met |
+| centre of the cascade at the code pair of the highest band, bp4_high_upper and bp4_high_lower | at least 3 | 4.3159 | MHz | tt | 4.3159 | 4.3159 | met |
+| 100 mVpp differential at 2 MHz, the worse third harmonic of the output and of mid | at most -40 | -50.069 | dBc | tt | -50.069 | -50.069 | met |
+| input-referred noise of the cascade from 1 to 4 MHz, .noise on the extracted netlist | at most 800 | 402.74 | uVrms | tt | 402.74 | 402.74 | met |
+| supply power of the cascade, reference current included | at most 1 | 0.6247 | mW | tt | 0.6247 | 0.6247 | met |
+| phase margin of the first section's common-mode loop, read at mid, where the second section's input and the added load hang | at least 55 | 77.49 | deg | tt | 77.49 | 77.49 | met |
+| time from the end of a 10 us supply ramp from zero until a 2 MHz, 100 mVpp tone at the output stays within 1 dB of its amplitude in a run started from the operating point; the run reports up to about 20 us | at most 50 | 0 | us | tt | 0 | 0 | met |
