@@ -6,12 +6,17 @@ from typing import NamedTuple
 
 import numpy as np
 
+from measure import MeasureError
 from measure.codes import FC_CODES, Q_CODES
+from measure.coupler import corner
 from model import ModelError
 from model.spice import plots, run, section_subcircuit
 
 FIT_FREQUENCY = 2e6
 AC_SWEEP = "dec 10 100k 20meg"
+# The coupler corner lies at a few hertz at tt and 27 C, lower in the cold and at some kHz at fs and
+# 85 C, so the sweep of the shelf starts where every gate still follows its input.
+SHELF_SWEEP = "dec 10 1u 1meg"
 COMMON_MODE_FREQUENCY = 1e3
 # from below the least damping tail, FC 0 and Q code 0, to above the largest main tail
 # The damping tail reaches 17/8 of the largest main tail at the top Q codes, so the laws of xgq are
@@ -30,6 +35,7 @@ DAC_Q_BITS = DAC_Q_CODES.bit_length() - 1
 OTA_PORTS = ("inp", "inn", "inbp", "inbn", "incp", "incn", "outp", "outn", "vcm", "vbt", "vdd", "vss")
 # C1 segments of the ota as port pairs, the first also the return of its pseudo-resistors
 SEGMENTS = (("inp", "inn"), ("inbp", "inbn"), ("incp", "incn"))
+RETURN_SEGMENT = SEGMENTS[0][0]
 # transresistance of the noiseless output sense
 SENSE_OHMS = 1e4
 
@@ -46,16 +52,21 @@ DAMPING_SELECT_PORTS = ("bpp", "bpn", "vcm", "q4", "segp", "segn", "vdd", "vss")
 DAMPING_SELECT_INPUTS = {"bpp": "bpp", "bpn": "bpn", "vcm": "vcm", "q4": "q4", "vdd": "vdd", "vss": "vss"}
 # model/zarqbp.va follows q4 in the laws of this instance alone
 SELECTED_INSTANCE = "xgq"
+# the section's gain pins, which model/zarqbp.va draws on the input OTA alone
+GAIN_PAIR = ("gainp", "gainn")
+GAIN_INSTANCE = "xgin"
 
 # C_B's cell: one side on each of the first two ports, the bottom plates on vss
 CB_PORTS = ("lpp", "lpn", "vss")
 
 
 class Segments(NamedTuple):
-    """The C1 segments of an ota on its input, and those that damping_select adds to them while q4 is high."""
+    """The C1 segments of an ota on its input, those that damping_select adds to them while q4 is high,
+    and those on the section's gain pins."""
 
     taken: tuple
     selected: tuple = ()
+    gain: tuple = ()
 
 
 def preamble(title, header, netlist):
@@ -207,9 +218,11 @@ def selected_pairs(section, ports):
 def wiring(section, ports, select_ports=DAMPING_SELECT_PORTS):
     """The segments, by their positive port, that each ota instance of SECTION ties to its input, as Segments.
 
-    Every other segment must sit on vss, or for SELECTED_INSTANCE on the outputs of a damping_select
-    whose inputs are its own input pair. Each instance must have the input, output and tail bias of
-    TOPOLOGY, which is the section that model/zarqbp.va is written for.
+    Every other segment must sit on vss, for SELECTED_INSTANCE on the outputs of a damping_select
+    whose inputs are its own input pair, or for GAIN_INSTANCE on the gain pins. Each instance must
+    have the input, output and tail bias of TOPOLOGY, which is the section that model/zarqbp.va is
+    written for. Its input is then also its first segment, which returns the gate's pseudo-resistors,
+    so that the model's shelf holds each gate at its own input's DC.
     """
     selectable = selected_pairs(section, select_ports)
     found = {}
@@ -223,7 +236,7 @@ def wiring(section, ports, select_ports=DAMPING_SELECT_PORTS):
         drawn = ((net["inp"], net["inn"]), (net["outp"], net["outn"]), net["vbt"])
         if drawn != (source, load, bias) or (net["vcm"], net["vdd"], net["vss"]) != ("vcm", "vdd", "vss"):
             raise ModelError(f"{name} in ip/zarqbp.spice is wired {drawn}, where the model has {(source, load, bias)}")
-        taken, selected = [], []
+        taken, selected, gain = [], [], []
         for positive, negative in SEGMENTS:
             pair = (net[positive], net[negative])
             if pair == source:
@@ -232,12 +245,16 @@ def wiring(section, ports, select_ports=DAMPING_SELECT_PORTS):
                 raise ModelError(f"{name} ties its segment {positive} to damping_select, which the model follows in {SELECTED_INSTANCE} alone")
             elif selectable.get(pair) == source:
                 selected.append(positive)
+            elif pair == GAIN_PAIR and name == GAIN_INSTANCE:
+                gain.append(positive)
             elif pair != ("vss", "vss"):
-                raise ModelError(f"{name} ties its segment {positive} to {pair}, neither its input, vss nor its damping_select")
-        found[name] = Segments(tuple(taken), tuple(selected))
+                raise ModelError(f"{name} ties its segment {positive} to {pair}, neither its input, vss, its damping_select nor the gain pins")
+        found[name] = Segments(tuple(taken), tuple(selected), tuple(gain))
     missing = set(TOPOLOGY) - set(found)
     if missing:
         raise ModelError(f"ip/zarqbp.spice lacks the ota instances {sorted(missing)}")
+    if not found[GAIN_INSTANCE].gain:
+        raise ModelError(f"{GAIN_INSTANCE} ties no segment to the gain pins, which model/zarqbp.va draws on it")
     return found
 
 
@@ -248,7 +265,8 @@ def dc_step(source, index):
 
 
 def ota(folder, header, netlist):
-    """One ota against its tail current: admittances of each C1 segment over frequency, DC transfer and noise.
+    """One ota against its tail current: admittances of each C1 segment over frequency, the coupler's
+    shelf, DC transfer and noise.
 
     The tail current is set by an ideal sink on the diode of a dac_fc whose units are all off, so the
     diode carries exactly the swept current and the ota mirrors it as it does in the section. Each
@@ -271,6 +289,7 @@ vs{negative} {negative}d {negative} 0""")
         steps.append(f"alter itail dc = {current:.6e}\nop\nwrite op_{index}.raw i(vddota) v(vbt)\n")
         for positive, _ in SEGMENTS:
             steps.append(f"alter vd{positive} ac = 1\nac {AC_SWEEP}\nwrite input_{positive}_{index}.raw {currents}\nalter vd{positive} ac = 0\n")
+        steps.append(f"alter vd{first} ac = 1\nac {SHELF_SWEEP}\nwrite shelf_{index}.raw i(vsoutp) i(vsoutn)\nalter vd{first} ac = 0\n")
         steps.append(f"""alter vout ac = 1
 ac {AC_SWEEP}
 write output_{index}.raw i(vsoutp) i(vsoutn)
@@ -311,8 +330,8 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
 """
     run(folder, "ota", deck)
 
-    table = {key: [] for key in ("y21", "y11", "y22", "g_cm", "supply", "dc_output", "noise")}
-    frequency = noise_frequency = sweep = None
+    table = {key: [] for key in ("y21", "y11", "y22", "g_cm", "supply", "dc_output", "noise", "shelf")}
+    frequency = noise_frequency = shelf_frequency = sweep = None
     for index, current in enumerate(TAIL_CURRENTS):
         op = plots(folder, f"op_{index}.raw")[-1]
         forward = [plots(folder, f"input_{positive}_{index}.raw")[-1] for positive, _ in SEGMENTS]
@@ -329,16 +348,20 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
             dc = plots(folder, f"dc_{index}.raw")[-1]
             table["dc_output"].append(-(dc["i(vsoutp)"].real - dc["i(vsoutn)"].real) / 2)
             sweep = dc[dc.scale].real
+        shelf = plots(folder, f"shelf_{index}.raw")[-1]
+        table["shelf"].append(-(shelf["i(vsoutp)"] - shelf["i(vsoutn)"]) / 2)
         spectrum = plots(folder, f"noise_{index}.raw")[-1]
         # density of the differential output current i(outp) - i(outn), in A^2/Hz
         table["noise"].append((np.abs(spectrum["onoise_spectrum"]) / SENSE_OHMS) ** 2)
         if frequency is None:
-            frequency, noise_frequency = backward["frequency"].real, spectrum["frequency"].real
+            frequency, noise_frequency, shelf_frequency = backward["frequency"].real, spectrum["frequency"].real, shelf["frequency"].real
         # .ac and .noise step a decade slightly differently, so each keeps its own scale
         scales = [plot["frequency"].real for plot in forward + [backward]]
         if not (all(scale.shape == frequency.shape and np.allclose(frequency, scale, rtol=1e-9) for scale in scales)
                 and spectrum["frequency"].shape == noise_frequency.shape
-                and np.allclose(noise_frequency, spectrum["frequency"].real, rtol=1e-9)):
+                and np.allclose(noise_frequency, spectrum["frequency"].real, rtol=1e-9)
+                and shelf["frequency"].shape == shelf_frequency.shape
+                and np.allclose(shelf_frequency, shelf["frequency"].real, rtol=1e-9)):
             raise ModelError(f"the sweeps of tail current {current:.3g} A have other frequencies")
     result = {key: np.array(values) for key, values in table.items()}
     # The fit reads y21 at each tail current's f_c, under 6 MHz. At 1 uA and fs_hot the excess phase
@@ -349,8 +372,24 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
     if not all(np.all(np.isfinite(values)) for values in result.values()):
         raise ModelError("the ota's block runs hold a value that is not finite")
     result.update(i_t=TAIL_CURRENTS.copy(), dc_index=DC_CURRENTS.copy(), frequency=frequency, noise_frequency=noise_frequency, dc_input=sweep,
-                  segments=tuple(positive for positive, _ in SEGMENTS))
+                  shelf_frequency=shelf_frequency, segments=tuple(positive for positive, _ in SEGMENTS))
+    result["corner"] = coupler_corners(shelf_frequency, result["shelf"])
     return result
+
+
+def coupler_corners(frequency, shelf):
+    """Pole of the coupler's shelf at each tail current, from the first segment's forward admittance.
+
+    Below the pole the pseudo-resistors hold the gate at that segment's input, and above it the
+    gate sees the capacitive divider, so y21 falls from its DC value to a times it.
+    """
+    corners = []
+    for values in shelf:
+        try:
+            corners.append(corner(frequency, values))
+        except MeasureError as error:
+            raise ModelError(f"the ota's coupler shelf: {error}") from None
+    return np.array(corners)
 
 
 def section_capacitors(folder, header, netlist):

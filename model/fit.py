@@ -16,11 +16,21 @@ MODEL_NAME = "zarqbp_fit"
 
 # laws against the tail current, fitted on ln I, and on ln of the value where logarithmic
 # those of each instance follow the C1 segments that it ties to its input
-INSTANCE_LAWS = {"g": ("g", True), "vl": ("v_l", True), "tau": ("tau", True), "sv": ("noise", True), "cin": ("c_in", False)}
+INSTANCE_LAWS = {"g": ("g", True), "vl": ("v_l", True), "tau": ("tau", True), "sv": ("noise", True), "cin": ("c_in", False),
+                 "a": ("a", True), "vos": ("v_os", False)}
+# The segments on the gain pins share the input OTA's gate, and so its lag, linear range, offset
+# and noise. They add their own G, their input capacitance and its coupling to the input pins.
+GAIN_LAWS = {"g": ("g", True), "cin": ("c_in", False), "cx": ("c_x", False)}
 # those of the cell follow its current alone
-CELL_LAWS = {"gcm": ("g_cm", True), "supply": ("supply", True), "go": ("g_o", False), "cout": ("c_out", False)}
+CELL_LAWS = {"gcm": ("g_cm", True), "supply": ("supply", True), "go": ("g_o", False), "cout": ("c_out", False),
+             "tauc": ("tau_c", True)}
 # the suffix of each set of ota laws in model/zarqbp.va, with its instance and whether q4 is high
 LAW_SETS = {"in": ("xgin", False), "2": ("xg2", False), "1": ("xg1", False), "q": ("xgq", False), "q4": ("xgq", True)}
+# the suffix of the laws of the gain pins' segments, and the set whose pins they couple to
+GAIN_SET = "gain"
+GAIN_COUPLED = "in"
+# iterations of a's share of the shelf, each of which shrinks its error by about (1 / x)^2
+SHELF_ITERATIONS = 4
 
 
 def bits(code, count):
@@ -90,21 +100,62 @@ def tanh_curve(x, y):
     return slope, float(v_l), float(v_os)
 
 
-def combined(ota, taken):
-    """Forward and input admittance of an ota whose segments TAKEN share its input, the rest on AC ground."""
+def segment_mask(ota, taken):
     mask = np.array([segment in taken for segment in ota["segments"]])
     if not mask.any() or len(taken) != np.count_nonzero(mask):
         raise ModelError(f"segments {taken} are not all among the ota's {ota['segments']}")
+    return mask
+
+
+def combined(ota, taken):
+    """Forward and input admittance of an ota whose segments TAKEN share its input, the rest on AC ground."""
+    mask = segment_mask(ota, taken)
     return ota["y21"][:, mask].sum(axis=1), ota["y11"][:, mask][:, :, mask].sum(axis=(1, 2))
 
 
-def in_band(ota, norm, segments):
+def shelf(x, share, returned):
+    """Gate over input at x = f / f_p, normalised to 1 far above the coupler's pole f_p.
+
+    The pseudo-resistors return the gate to the first segment's input, so a set that holds that
+    segment passes its input at DC with gain 1 and a set without it passes none at DC. Far
+    above the pole both see their share of the capacitive divider.
+    """
+    return ((1.0 / share if returned else 0.0) + 1j * x) / (1 + 1j * x)
+
+
+def shelf_free(y21, g_dc, x, returned):
+    """y21 with the coupler's shelf divided out, and the share a of the gate's DC G that it gives in band.
+
+    a sets the shelf, and the shelf moves a by about (1 / x)^2, so a few turns settle both.
+    """
+    share = y21.real / g_dc
+    for _ in range(SHELF_ITERATIONS):
+        if np.any(share <= 0):
+            raise ModelError("an ota's segments pass no positive share of its DC transconductance in band")
+        free = y21 / shelf(x, share, returned)
+        share = free.real / g_dc
+    return free, share
+
+
+def cross(ota, rows, columns):
+    """Admittance between two sets of segments: current at the pins of COLUMNS with ROWS driven, both ways."""
+    first, second = segment_mask(ota, rows), segment_mask(ota, columns)
+    if np.any(first & second):
+        raise ModelError(f"segments {rows} and {columns} overlap")
+    forward = ota["y11"][:, first][:, :, second].sum(axis=(1, 2))
+    backward = ota["y11"][:, second][:, :, first].sum(axis=(1, 2))
+    return (forward + backward) / 2
+
+
+def in_band(ota, norm, segments, coupled=None):
     """The ota's admittances and noise at each tail current, read at the f_c that its G gives.
 
     f_c follows G, so a tail current whose low-frequency G is x times that of the 2 MHz code
     is read at x times 2 MHz. The output conductance changes sign within the band, so a
     single frequency would misplace Q at the ends of the code range. The cell's own laws come
-    first, then for each entry of SEGMENTS the laws of the segments on that input.
+    first, then for each entry of SEGMENTS the laws of the segments on that input, with the
+    coupler's shelf divided out, since the model draws the shelf itself. COUPLED names, for a set,
+    another set whose pins its own couple to through the gate.
     """
     currents, frequency = ota["i_t"], ota["frequency"]
     low = ota["y21"].sum(axis=1)[:, 0].real
@@ -118,18 +169,28 @@ def in_band(ota, norm, segments):
         return np.interp(x, np.log(scale), values.real) + 1j * np.interp(x, np.log(scale), values.imag)
 
     omega = 2 * np.pi * where
+    # the shelf's DC G and pole, from the first segment's sweep down to where the gate follows its input
+    g_dc = ota["shelf"][:, 0].real
+    if np.any(g_dc <= 0):
+        raise ModelError("the ota's DC transconductance from its first segment is not positive")
+    pole = ota["corner"]
+    x = where / pole
     y22 = np.array([at(ota["y22"][index], index) for index in range(currents.size)])
     cell = {"i_t": currents, "frequency": where, "g_cm": ota["g_cm"], "supply": ota["supply"],
-            "g_o": y22.real, "c_out": y22.imag / omega}
+            "g_o": y22.real, "c_out": y22.imag / omega, "tau_c": 1 / (2 * np.pi * pole), "g_dc": g_dc}
     instances = {}
     for name, taken in segments.items():
         forward, inward = combined(ota, taken)
         y21 = np.array([at(forward[index], index) for index in range(currents.size)])
         y11 = np.array([at(inward[index], index) for index in range(currents.size)])
+        free, share = shelf_free(y21, g_dc, x, blocks.RETURN_SEGMENT in taken)
         # output noise of i(outp) - i(outn) over the squared gain of that difference, 2 y21
         output = np.array([at(ota["noise"][index], index, ota["noise_frequency"]).real for index in range(currents.size)])
-        instances[name] = {"g": y21.real, "tau": -np.angle(y21) / omega, "c_in": y11.imag / omega,
-                           "noise": output / np.abs(2 * y21) ** 2}
+        instances[name] = {"g": free.real, "tau": -np.angle(free) / omega, "c_in": y11.imag / omega,
+                           "noise": output / np.abs(2 * free) ** 2, "a_ac": share}
+    for name, other in (coupled or {}).items():
+        between = cross(ota, segments[name], segments[other])
+        instances[name]["c_x"] = np.array([at(between[index], index) for index in range(currents.size)]).imag / omega
     return cell, instances
 
 
@@ -140,8 +201,14 @@ def law_segments(wiring):
     for instance, segments in wiring.items():
         if segments.selected and (instance, True) not in LAW_SETS.values():
             raise ModelError(f"{instance} takes segments through damping_select, which the model follows for xgq alone")
-    return {suffix: wiring[instance].taken + (wiring[instance].selected if high else ())
-            for suffix, (instance, high) in LAW_SETS.items()}
+        if segments.gain and instance != LAW_SETS[GAIN_COUPLED][0]:
+            raise ModelError(f"{instance} takes segments from the gain pins, which the model draws on {LAW_SETS[GAIN_COUPLED][0]} alone")
+    found = {suffix: wiring[instance].taken + (wiring[instance].selected if high else ())
+             for suffix, (instance, high) in LAW_SETS.items()}
+    found[GAIN_SET] = wiring[LAW_SETS[GAIN_COUPLED][0]].gain
+    if not found[GAIN_SET]:
+        raise ModelError("the section ties no segment to the gain pins, which the model draws")
+    return found
 
 
 def within_sweep(least, largest, swept):
@@ -216,7 +283,7 @@ def fit(data, reference_current, code_constants):
     within_sweep(least, largest, swept)
 
     # one ota against its tail current, each law read where the section uses it
-    cell, instances = in_band(data["ota"], norm, law_segments(data["wiring"]))
+    cell, instances = in_band(data["ota"], norm, law_segments(data["wiring"]), {GAIN_SET: GAIN_COUPLED})
     currents = cell["i_t"]
     for key, (name, logarithmic) in CELL_LAWS.items():
         coefficients, misfits[name] = law(currents, cell[name], norm, logarithmic)
@@ -227,26 +294,32 @@ def fit(data, reference_current, code_constants):
     curves = np.array([tanh_curve(data["ota"]["dc_input"], output) for output in data["ota"]["dc_output"]])
     g_dc, v_l_gate, v_os_gate = curves.T
 
+    dc_index = data["ota"]["dc_index"]
+    misfits["g_dc_ac"] = float(np.max(np.abs(cell["g_dc"][dc_index] / g_dc - 1)))
+
     # In band the gate sees a = G / G_dc of an instance's input, where G follows its own segments,
-    # so its linear range and offset at the input are those at the gate over a.
+    # so its linear range and offset at the input are those at the gate over a. Below the coupler
+    # corner the gate follows the input itself, which the model's shelf gives from a.
     damping = float(q_codes["i_tq"][dac_code])
-    swept = data["ota"]["dc_index"]
     shares = {}
     for suffix, (instance, _) in LAW_SETS.items():
         table = instances[suffix]
-        a = table["g"][swept] / g_dc
+        a = table["g"][dc_index] / g_dc
+        at_gate = {"v_l": v_l_gate / a, "a": a, "v_os": v_os_gate / a}
         for key, (name, logarithmic) in INSTANCE_LAWS.items():
-            if name == "v_l":
-                coefficients, misfits[f"{name}_{suffix}"] = law(currents[swept], v_l_gate / a, norm, logarithmic)
+            if name in at_gate:
+                coefficients, misfits[f"{name}_{suffix}"] = law(currents[dc_index], at_gate[name], norm, logarithmic)
             else:
                 coefficients, misfits[f"{name}_{suffix}"] = law(currents, table[name], norm, logarithmic)
             for index, value in enumerate(coefficients):
                 parameters[f"{key}_{suffix}_c{index}"] = value
-        # offsets at the 2 MHz code and Q setting 2
+        # a at the 2 MHz code and Q setting 2
         current = damping if instance == "xgq" else norm
-        offset_law, _ = law(currents[swept], v_os_gate / a, norm, False)
-        parameters[f"vos_{suffix}"] = evaluate(offset_law, current, norm, False)
-        shares[suffix] = float(np.interp(np.log(current), np.log(currents[swept]), a))
+        shares[suffix] = float(np.interp(np.log(current), np.log(currents[dc_index]), a))
+    for key, (name, logarithmic) in GAIN_LAWS.items():
+        coefficients, misfits[f"{name}_{GAIN_SET}"] = law(currents, instances[GAIN_SET][name], norm, logarithmic)
+        for index, value in enumerate(coefficients):
+            parameters[f"{key}_{GAIN_SET}_c{index}"] = value
 
     # section capacitors a side
     capacitors = data["capacitors"]
@@ -264,6 +337,7 @@ def fit(data, reference_current, code_constants):
         "i_tail_swept_low": float(swept[0]),
         "i_tail_swept_high": float(swept[-1]),
         "g_xg2_2mhz_code": evaluate([parameters[f"g_2_c{i}"] for i in range(ORDER + 1)], norm, norm, True),
+        "coupler_corner_hz_2mhz_code": 1 / (2 * np.pi * evaluate([parameters[f"tauc_c{i}"] for i in range(ORDER + 1)], norm, norm, True)),
     }
     # each set's a at the current it runs at, the 2 MHz code and Q setting 2
     summary.update({f"a_{suffix}": share for suffix, share in shares.items()})

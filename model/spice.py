@@ -72,15 +72,24 @@ def plots(folder, name):
         raise ModelError(str(error)) from None
 
 
-def section_subcircuit():
-    """The zarqbp subcircuit of ip/zarqbp.spice without its includes, since the netlist brings the cells."""
-    lines = (ROOT / "ip" / "zarqbp.spice").read_text().splitlines()
-    start = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt zarqbp ")]
+def subcircuit(name):
+    """The subcircuit NAME of ip/NAME.spice without its includes, since the deck brings the cells."""
+    path = ROOT / "ip" / f"{name}.spice"
+    lines = path.read_text().splitlines()
+    start = [i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {name} ")]
     end = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(start) != 1 or not end or end[-1] < start[0]:
-        raise ModelError("ip/zarqbp.spice holds no single .subckt zarqbp ... .ends block")
+        raise ModelError(f"ip/{name}.spice holds no single .subckt {name} ... .ends block")
     stop = next(i for i in end if i > start[0])
     return "\n".join(lines[start[0]:stop + 1]) + "\n"
+
+
+def section_subcircuit():
+    return subcircuit("zarqbp")
+
+
+def cascade_subcircuit():
+    return subcircuit("zarqbp4")
 
 
 def codes():
@@ -90,7 +99,7 @@ def codes():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\d+)", line):
                 values[name] = int(value)
-    missing = {"fc_2mhz", "fc_4mhz", "q_setting1", "q_setting2"} - values.keys()
+    missing = {"fc_2mhz", "fc_4mhz", "fc_top", "q_setting1", "q_setting2", "bp4_fc_upper", "bp4_fc_lower"} - values.keys()
     if missing:
         raise ModelError(f"benches/codes.spice lacks {sorted(missing)}")
     return values

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.codes import FC_BAND_HZ, FC_CODES, Q_CODES, largest_step_in_band_pct, smallest_step_pct
+from measure.codes import FC_BAND_HZ, FC_CODES, Q_CODES, error_pct, largest_step_in_band_pct, smallest_step_pct
 from model import ModelError
 from model.fit import MODEL_NAME
 from model.section import Section, in_band_noise_uvrms
@@ -22,6 +22,7 @@ CONFIG = "signoff/zarqbp.toml"
 AMPLITUDES = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 RESPONSE_CODES = (0, 32, 64, 96, 127)
 NOISE_BAND = (1e3, 100e6)
+TYPICAL = "tt"
 
 
 def fitted(sim, corner):
@@ -83,10 +84,10 @@ def main(arguments):
     missing = []
 
     # every code at each corner
-    agreement, fc_rows, q_rows, models = [], [], [], {}
+    agreement, fc_rows, q_rows, models, records = [], [], [], {}, {}
     for corner in configuration(CONFIG)[0]:
         model, record = fitted(options.sim, corner)
-        models[corner] = model
+        models[corner], records[corner] = model, record
         over_fc = model.responses(out / corner, "fc_codes", [(code, q2) for code in range(FC_CODES)])
         over_q = model.responses(out / corner, "q_codes", [(fc_code, code) for code in range(Q_CODES)])
         fc_rows += [[corner, code, number(r["fc_mhz"]), number(r["q"]), number(r["peak_db"], 4)] for code, r in enumerate(over_fc)]
@@ -102,6 +103,10 @@ def main(arguments):
                                       "fc_step_max_pct"], agreement)
     write_csv(out / "fc_codes.csv", ["corner", "fc_code", "fc_mhz", "q", "peak_db"], fc_rows)
     write_csv(out / "q_codes.csv", ["corner", "q_code", "fc_mhz", "q", "peak_db"], q_rows)
+    points, shifts, cascade = bench_tables(records)
+    write_csv(out / "code_points.csv", POINT_COLUMNS, points)
+    write_csv(out / "gate_shifts.csv", SHIFT_COLUMNS, shifts)
+    write_csv(out / "cascade.csv", CASCADE_COLUMNS, cascade)
 
     # responses at tt
     typical = models["tt"]
@@ -134,7 +139,8 @@ def main(arguments):
     write_csv(out / "noise.csv", ["source", "freq_hz", "density_nv_rthz"], rows)
 
     table = report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, gain_points,
-                   in_band_noise_uvrms(frequency, density), None if measured is None else in_band_noise_uvrms(*measured), missing)
+                   in_band_noise_uvrms(frequency, density), None if measured is None else in_band_noise_uvrms(*measured), missing,
+                   (points, shifts, cascade, records))
     (ROOT / options.table).write_text(table)
     if missing:
         print("make model: no figure for " + ", ".join(missing), file=sys.stderr)
@@ -142,7 +148,83 @@ def main(arguments):
     return 0
 
 
-def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, gain_points, noise_model, noise_transistors, missing):
+POINT_COLUMNS = ["corner", "fc_code", "q_code", "fc_model_mhz", "fc_transistor_mhz", "fc_error_pct", "q_model", "q_transistor", "q_error_pct"]
+SHIFT_COLUMNS = ["corner", "fc_code", "q_code", "instance", "bp_model", "bp_transistor", "lp_model", "lp_transistor"]
+CASCADE_COLUMNS = ["corner", "centre_model_mhz", "centre_transistor_mhz", "centre_error_pct", "bandwidth_model_mhz",
+                   "bandwidth_transistor_mhz", "bandwidth_error_pct"]
+
+
+def bench_tables(records):
+    """Rows of the six code points, the gate shifts and the cascade, from the model bench's record at each corner."""
+    points, shifts, cascade = [], [], []
+    for corner, record in records.items():
+        try:
+            for point in record["points"]:
+                m, t = point["model"], point["transistors"]
+                points.append([corner, point["fc_code"], point["q_code"], number(m["fc_mhz"]), number(t["fc_mhz"]),
+                               number(error_pct(m["fc_mhz"], t["fc_mhz"]), 4), number(m["q"]), number(t["q"]), number(error_pct(m["q"], t["q"]), 4)])
+            for case in record["gate_shifts"]["gains"]:
+                m, t = case["model"], case["transistors"]
+                shifts.append([corner, case["fc_code"], case["q_code"], case["instance"], number(m["bp"], 4), number(t["bp"], 4),
+                               number(m["lp"], 4), number(t["lp"], 4)])
+            figures = record["figures"]
+            # the text reads these, so a record without them fails here
+            for value in (record["fit"]["a_2"], record["fit"]["coupler_corner_hz_2mhz_code"], record["gate_shifts"]["gate_shift_v"],
+                          figures["dc_shift_error_max_pct"], *record["gate_shifts"]["unshifted_mv"].values()):
+                float(value)
+            cascade.append([corner] + [number(figures[f"bp4_{name}"], 5) for name in
+                                       ("centre_model_mhz", "centre_transistor_mhz", "centre_error_pct", "bandwidth_model_mhz",
+                                        "bandwidth_transistor_mhz", "bandwidth_error_pct")])
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"the model bench's record at {corner} lacks {error}, so it came from another version of the bench") from None
+    if TYPICAL not in records:
+        raise ModelError(f"the model bench has no record at {TYPICAL}")
+    return points, shifts, cascade
+
+
+def bench_text(points, shifts, cascade, records):
+    corners = list(records)
+    lines = ["", "## Agreement over the fc and Q codes", "",
+             "The model bench holds the model against the transistor section at FC 0, the 2 MHz code and the top",
+             "code, each at Q settings 1 and 2. Its figures fc_error_max_pct and q_error_max_pct are the largest",
+             "errors over these six points.", "",
+             "| corner | fc code | Q code | f_c model (MHz) | f_c transistors (MHz) | f_c error (%) | Q model | Q transistors | Q error (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in points]
+    typical = records[TYPICAL]
+    share, corner_hz = typical["fit"]["a_2"], typical["fit"]["coupler_corner_hz_2mhz_code"]
+    lines += ["", "## DC offsets", "",
+              "Below the coupler corner the pseudo-resistors hold each OTA's gate at its input's DC, so the gate sees",
+              "its input with gain 1 there and with the capacitive divider's a in band. The model draws this shelf,",
+              "with the corner and a fitted from the OTA's block runs, so that an offset at a gate reaches bp and lp",
+              "as it does on the transistors. A model that took the in-band G at DC would pass it 1/a times as",
+              f"strongly, {1 / share:.2f} times for the integrators' a of {share:.3f} at tt, where the corner lies at {corner_hz:.3g} Hz",
+              "at the 2 MHz code.", "",
+              "With no mismatch the section's DC offset is microvolts, so the model bench shifts one gate at a time",
+              f"by {1e3 * typical['gate_shifts']['gate_shift_v']:g} mV, in both the model and the transistor section, at FC 0 and the top code",
+              "at Q setting 2 (the offset bench's codes). The table gives the DC of bp and lp per volt of that shift",
+              "at tt. The bench's figure dc_shift_error_max_pct is the largest error over these cases, in percent of",
+              "the larger transistor value of each case.", "",
+              "| fc code | Q code | gate shifted | bp model | bp transistors | lp model | lp transistors |",
+              "|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(str(value) for value in row[1:]) + " |" for row in shifts if row[0] == "tt"]
+    lines += ["", "| corner | largest error (%) | DC without a shift, model (mV) | DC without a shift, transistors (mV) |", "|---|---|---|---|"]
+    for corner in corners:
+        record = records[corner]
+        lines.append(f"| {corner} | {number(record['figures']['dc_shift_error_max_pct'], 3)} "
+                     f"| {number(record['gate_shifts']['unshifted_mv']['model'], 2)} | {number(record['gate_shifts']['unshifted_mv']['transistors'], 2)} |")
+    lines += ["", "## The cascade at the 2 MHz design codes", "",
+              "The model bench runs two model sections wired as zarqbp4 (gain pins on the inputs, the first",
+              "section's load trim, a reference copy each) beside the transistor cascade with every leaf extracted,",
+              "at the design codes of benches/codes.spice. Centre and bandwidth are those of the -3 dB edges.", "",
+              "| corner | centre model (MHz) | centre transistors (MHz) | centre error (%) | bandwidth model (MHz) "
+              "| bandwidth transistors (MHz) | bandwidth error (%) |",
+              "|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in cascade]
+    return lines
+
+
+def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, gain_points, noise_model, noise_transistors, missing, bench):
     lines = [provenance("model/sweep.py", options.command, options.started), ""]
     lines += ["# Fitted model over every code", "",
               "The model (model/zarqbp.va) was fitted at each corner by the model bench from block runs of",
@@ -153,6 +235,7 @@ def report(options, agreement, fc_rows, q_rows, distortion, gain, hd3_points, ga
               f"| largest f_c step, {FC_BAND_HZ[0] / 1e6:g} to {FC_BAND_HZ[1] / 1e6:g} MHz (%) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in agreement]
+    lines += bench_text(*bench)
     corners = [row[0] for row in agreement]
     for title, column in (("f_c (MHz)", 2), ("Q", 3), ("peak gain (dB)", 4)):
         lines += ["", f"## {title} at Q setting 2 against fc code (model)", ""] + code_table("fc code", fc_rows, column, corners)

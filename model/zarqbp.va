@@ -2,12 +2,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss);
-    inout inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss;
-    electrical inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss;
+module zarqbp_model(inp, inn, gainp, gainn, bpp, bpn, lpp, lpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss);
+    inout inp, inn, gainp, gainn, bpp, bpn, lpp, lpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss;
+    electrical inp, inn, gainp, gainn, bpp, bpn, lpp, lpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5, fc6, q0, q1, q2, q3, q4, vdd, vss;
 
-    // integrator outputs
-    electrical lpp, lpn;
+    // low-frequency part of the coupler shelf of xgin, xg2, xg1 and xgq
+    electrical shelf_in, shelf_2, shelf_1, shelf_q;
     // lagged inputs of xgin, xg2, xg1 and xgq
     electrical lag_in, lag_2, lag_1, lag_q;
     // input-referred noise of each transconductor, as a voltage on 1 ohm
@@ -79,6 +79,24 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
     parameter real sv_1_c0 = -32, sv_1_c1 = -0.8, sv_1_c2 = 0, sv_1_c3 = 0;
     parameter real sv_q_c0 = -30.6, sv_q_c1 = -0.8, sv_q_c2 = 0, sv_q_c3 = 0;
     parameter real sv_q4_c0 = -32, sv_q4_c1 = -0.8, sv_q4_c2 = 0, sv_q4_c3 = 0;
+    // in-band share a of the gate's DC G, which the gate passes below the coupler corner, exp(poly)
+    parameter real a_in_c0 = -1.4, a_in_c1 = 0, a_in_c2 = 0, a_in_c3 = 0;
+    parameter real a_2_c0 = -1.0, a_2_c1 = 0, a_2_c2 = 0, a_2_c3 = 0;
+    parameter real a_1_c0 = -1.0, a_1_c1 = 0, a_1_c2 = 0, a_1_c3 = 0;
+    parameter real a_q_c0 = -1.7, a_q_c1 = 0, a_q_c2 = 0, a_q_c3 = 0;
+    parameter real a_q4_c0 = -1.0, a_q4_c1 = 0, a_q4_c2 = 0, a_q4_c3 = 0;
+    // input offsets, poly
+    parameter real vos_in_c0 = 0, vos_in_c1 = 0, vos_in_c2 = 0, vos_in_c3 = 0;
+    parameter real vos_2_c0 = 0, vos_2_c1 = 0, vos_2_c2 = 0, vos_2_c3 = 0;
+    parameter real vos_1_c0 = 0, vos_1_c1 = 0, vos_1_c2 = 0, vos_1_c3 = 0;
+    parameter real vos_q_c0 = 0, vos_q_c1 = 0, vos_q_c2 = 0, vos_q_c3 = 0;
+    parameter real vos_q4_c0 = 0, vos_q4_c1 = 0, vos_q4_c2 = 0, vos_q4_c3 = 0;
+
+    // The gain pins' segments share xgin's gate, so they add G, with xgin's lag and linear range,
+    // and input capacitance, with a coupling cx to the input pins through the gate.
+    parameter real g_gain_c0 = -12.3, g_gain_c1 = 0.8, g_gain_c2 = 0, g_gain_c3 = 0;
+    parameter real cin_gain_c0 = 0.06e-12, cin_gain_c1 = 0, cin_gain_c2 = 0, cin_gain_c3 = 0;
+    parameter real cx_gain_c0 = -0.015e-12, cx_gain_c1 = 0, cx_gain_c2 = 0, cx_gain_c3 = 0;
 
     // laws of the cell, the same in every instance at the same tail current
     // output conductance, poly
@@ -89,9 +107,8 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
     parameter real cout_c0 = 0.15e-12, cout_c1 = 0, cout_c2 = 0, cout_c3 = 0;
     // supply current of one ota, exp(poly)
     parameter real supply_c0 = -10.7, supply_c1 = 1, supply_c2 = 0, supply_c3 = 0;
-
-    // input offsets
-    parameter real vos_in = 0, vos_2 = 0, vos_1 = 0, vos_q = 0, vos_q4 = 0;
+    // time constant of the coupler's pole, pseudo-resistance times the gate's capacitance, exp(poly)
+    parameter real tauc_c0 = -7.1, tauc_c1 = 0, tauc_c2 = 0, tauc_c3 = 0;
 
     // section capacitance to vss of bp and lp a side, less the ota ports
     parameter real c_bp = 30e-15 from [0:inf);
@@ -100,12 +117,19 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
     // width of the code pins' logic threshold
     parameter real bit_width = 0.02 from (0:inf);
 
+    // DC shift at the gate of each instance, differential, such as a mismatch offset
+    (* type="instance" *) parameter real shift_in = 0;
+    (* type="instance" *) parameter real shift_2 = 0;
+    (* type="instance" *) parameter real shift_1 = 0;
+    (* type="instance" *) parameter real shift_q = 0;
+
     real scale, b0, b1, b2, b3, b4, b5, b6, c0, c1, c2, c3, c4, half;
     real i_fine, i_coarse, i_t, i_tq, l_t, l_q;
     real g_in, g_2, g_1, g_q, vl_in, vl_2, vl_1, vl_q, tau_in, tau_2, tau_1, tau_q;
     real cin_in, cin_2, cin_1, cin_q, sv_in, sv_2, sv_1, sv_q;
     real go, gcm, cout, supply, go_q, gcm_q, cout_q, supply_q;
     real i_in, i_2, i_1, i_q, v_cm_bp, v_cm_lp, offset_q;
+    real a_in, a_2, a_1, a_q, vos_in, vos_2, vos_1, tauc, tauc_q, g_gain, ratio_gain, cin_gain, cx_gain;
 
     analog function real poly;
         input c0, c1, c2, c3, x;
@@ -171,7 +195,20 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         sv_1 = exp(poly(sv_1_c0, sv_1_c1, sv_1_c2, sv_1_c3, l_t));
         sv_q = (1 - c4) * exp(poly(sv_q_c0, sv_q_c1, sv_q_c2, sv_q_c3, l_q))
                + c4 * exp(poly(sv_q4_c0, sv_q4_c1, sv_q4_c2, sv_q4_c3, l_q));
-        offset_q = (1 - c4) * vos_q + c4 * vos_q4;
+        a_in = exp(poly(a_in_c0, a_in_c1, a_in_c2, a_in_c3, l_t));
+        a_2 = exp(poly(a_2_c0, a_2_c1, a_2_c2, a_2_c3, l_t));
+        a_1 = exp(poly(a_1_c0, a_1_c1, a_1_c2, a_1_c3, l_t));
+        a_q = (1 - c4) * exp(poly(a_q_c0, a_q_c1, a_q_c2, a_q_c3, l_q))
+              + c4 * exp(poly(a_q4_c0, a_q4_c1, a_q4_c2, a_q4_c3, l_q));
+        vos_in = poly(vos_in_c0, vos_in_c1, vos_in_c2, vos_in_c3, l_t);
+        vos_2 = poly(vos_2_c0, vos_2_c1, vos_2_c2, vos_2_c3, l_t);
+        vos_1 = poly(vos_1_c0, vos_1_c1, vos_1_c2, vos_1_c3, l_t);
+        offset_q = (1 - c4) * poly(vos_q_c0, vos_q_c1, vos_q_c2, vos_q_c3, l_q)
+                   + c4 * poly(vos_q4_c0, vos_q4_c1, vos_q4_c2, vos_q4_c3, l_q);
+        g_gain = exp(poly(g_gain_c0, g_gain_c1, g_gain_c2, g_gain_c3, l_t));
+        ratio_gain = g_gain / g_in;
+        cin_gain = poly(cin_gain_c0, cin_gain_c1, cin_gain_c2, cin_gain_c3, l_t);
+        cx_gain = poly(cx_gain_c0, cx_gain_c1, cx_gain_c2, cx_gain_c3, l_t);
 
         // cell laws at each tail current
         go = poly(go_c0, go_c1, go_c2, go_c3, l_t);
@@ -182,6 +219,8 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         gcm_q = exp(poly(gcm_c0, gcm_c1, gcm_c2, gcm_c3, l_q));
         cout_q = poly(cout_c0, cout_c1, cout_c2, cout_c3, l_q);
         supply_q = exp(poly(supply_c0, supply_c1, supply_c2, supply_c3, l_q));
+        tauc = exp(poly(tauc_c0, tauc_c1, tauc_c2, tauc_c3, l_t));
+        tauc_q = exp(poly(tauc_c0, tauc_c1, tauc_c2, tauc_c3, l_q));
 
         // input noise sources
         I(noise_in) <+ V(noise_in);
@@ -193,11 +232,21 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         I(noise_q) <+ V(noise_q);
         I(noise_q) <+ white_noise(sv_q, "xgq");
 
-        // lagged inputs, v_lag (1 + s tau) = v_in + v_noise - V_os
-        I(lag_in) <+ V(lag_in) - (V(inp, inn) + V(noise_in) - vos_in) + ddt(tau_in * V(lag_in));
-        I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(noise_2) - vos_2) + ddt(tau_2 * V(lag_2));
-        I(lag_1) <+ V(lag_1) - (V(lpp, lpn) + V(noise_1) - vos_1) + ddt(tau_1 * V(lag_1));
-        I(lag_q) <+ V(lag_q) - (V(bpp, bpn) + V(noise_q) - offset_q) + ddt(tau_q * V(lag_q));
+        // Coupler shelves. In band an instance sees v_in (xgin adds its gain pins' share), and below
+        // the coupler corner the pseudo-resistors hold the gate at the input, which is v_in / a in
+        // the same units. Each shelf node carries only the low-frequency difference,
+        // v_shelf (1 + s tauc) = (1 / a - 1) v_in - (G_gain / G_in) v_gain, so that it stays small in band.
+        I(shelf_in) <+ V(shelf_in) - ((1 / a_in - 1) * V(inp, inn) - ratio_gain * V(gainp, gainn)) + ddt(tauc * V(shelf_in));
+        I(shelf_2) <+ V(shelf_2) - (1 / a_2 - 1) * V(bpp, bpn) + ddt(tauc * V(shelf_2));
+        I(shelf_1) <+ V(shelf_1) - (1 / a_1 - 1) * V(lpp, lpn) + ddt(tauc * V(shelf_1));
+        I(shelf_q) <+ V(shelf_q) - (1 / a_q - 1) * V(bpp, bpn) + ddt(tauc_q * V(shelf_q));
+
+        // lagged inputs, v_lag (1 + s tau) = v_in + v_shelf + v_noise - V_os, a gate's shift counting 1 / a
+        I(lag_in) <+ V(lag_in) - (V(inp, inn) + ratio_gain * V(gainp, gainn) + V(shelf_in) + V(noise_in) - vos_in + shift_in / a_in)
+                     + ddt(tau_in * V(lag_in));
+        I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(shelf_2) + V(noise_2) - vos_2 + shift_2 / a_2) + ddt(tau_2 * V(lag_2));
+        I(lag_1) <+ V(lag_1) - (V(lpp, lpn) + V(shelf_1) + V(noise_1) - vos_1 + shift_1 / a_1) + ddt(tau_1 * V(lag_1));
+        I(lag_q) <+ V(lag_q) - (V(bpp, bpn) + V(shelf_q) + V(noise_q) - offset_q + shift_q / a_q) + ddt(tau_q * V(lag_q));
 
         // transconductors, G V_L tanh(v / V_L) into each output a side
         i_in = g_in * vl_in * tanh(V(lag_in) / vl_in);
@@ -225,8 +274,10 @@ module zarqbp_model(inp, inn, bpp, bpn, vcm, iref, fc0, fc1, fc2, fc3, fc4, fc5,
         I(lpn, vss) <+ gcm * v_cm_lp;
 
         // capacitance a side: the section's own, the ota outputs and the ota inputs on each net
-        I(inp, vss) <+ ddt(cin_in * V(inp, vss));
-        I(inn, vss) <+ ddt(cin_in * V(inn, vss));
+        I(inp, vss) <+ ddt(cin_in * V(inp, vss) + cx_gain * V(gainp, vss));
+        I(inn, vss) <+ ddt(cin_in * V(inn, vss) + cx_gain * V(gainn, vss));
+        I(gainp, vss) <+ ddt(cin_gain * V(gainp, vss) + cx_gain * V(inp, vss));
+        I(gainn, vss) <+ ddt(cin_gain * V(gainn, vss) + cx_gain * V(inn, vss));
         I(bpp, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin_2 + cin_q) * V(bpp, vss));
         I(bpn, vss) <+ ddt((c_bp + 2 * cout + cout_q + cin_2 + cin_q) * V(bpn, vss));
         I(lpp, vss) <+ ddt((c_lp + cout + cin_1) * V(lpp, vss));
