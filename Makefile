@@ -135,6 +135,24 @@ model: $(VENV)/installed $(LAYOUT_GDS)
 	python3 -m model.sweep --started "$$started" --command "$(MODEL_RUN)" --command "$(POINTS_RUN)" --command "$(NOISE_RUN)" \
 		|| status=1; exit $$status
 
+# the cascade's codes for each target centre, searched on the model fitted at tt, with the
+# transistor cascade at three of them, outside CI
+.PHONY: cascade-codes
+CASCADE_CODES_RUN = signoff sim $(CONFIG) model --corner tt --samples 0 --out build/cascade_codes/sim
+CASCADE_CODES_JOBS := 3
+
+# the table is written whatever signoff sim returned, as long as the bench left its fit, and the
+# target keeps signoff sim's status
+cascade-codes: $(VENV)/installed $(LAYOUT_GDS)
+	rm -rf build/cascade_codes
+	mkdir -p build/cascade_codes
+	started="$$(python3 doc/runs.py)"; status=0; \
+	timeout 1800 $(CASCADE_CODES_RUN) > build/cascade_codes/sim.log 2>&1 || status=$$?; \
+	python3 -m model.cascade_codes --sim build/cascade_codes/sim --jobs $(CASCADE_CODES_JOBS) --started "$$started" \
+		--command "$(CASCADE_CODES_RUN)" --status $$status --output doc/cascade_codes.md --table doc/cascade_codes.csv \
+		|| status=1; \
+	exit $$status
+
 # linear range and noise at both Q settings at tt, outside CI
 # SIM_FLAGS=--schematic simulates the OTA from its schematic, with no layout needed
 .PHONY: range
