@@ -241,7 +241,7 @@ module zarqbp_model(inp, inn, gainp, gainn, bpp, bpn, lpp, lpn, vcm, iref, fc0, 
         I(shelf_1) <+ V(shelf_1) - (1 / a_1 - 1) * V(lpp, lpn) + ddt(tauc * V(shelf_1));
         I(shelf_q) <+ V(shelf_q) - (1 / a_q - 1) * V(bpp, bpn) + ddt(tauc_q * V(shelf_q));
 
-        // lagged inputs, v_lag (1 + s tau) = v_in + v_shelf + v_noise - V_os, a gate's shift counting 1 / a
+        // lagged inputs, v_lag (1 + s tau) = v_in + v_shelf + v_noise - V_os, with a gate's shift as shift / a
         I(lag_in) <+ V(lag_in) - (V(inp, inn) + ratio_gain * V(gainp, gainn) + V(shelf_in) + V(noise_in) - vos_in + shift_in / a_in)
                      + ddt(tau_in * V(lag_in));
         I(lag_2) <+ V(lag_2) - (V(bpp, bpn) + V(shelf_2) + V(noise_2) - vos_2 + shift_2 / a_2) + ddt(tau_2 * V(lag_2));
