@@ -21,7 +21,7 @@ COMMON_MODE_FREQUENCY = 1e3
 # from below the least damping tail, FC 0 and Q code 0, to above the largest main tail
 # The damping tail reaches 17/8 of the largest main tail at the top Q codes, so the laws of xgq are
 # extrapolated there, while the model's code sweeps stay within this range.
-TAIL_CURRENTS = np.geomspace(1e-6, 60e-6, 17)
+TAIL_CURRENTS = np.geomspace(0.8e-6, 60e-6, 17)
 DC_SWEEP = (-0.3, 0.3, 0.005)
 # The DC sweep is most of the bench's time, so it runs at every other tail current, both ends
 # included, and the laws of V_L and V_os are fitted over those nine.
@@ -364,7 +364,7 @@ hsensen sensen 0 vsoutn {SENSE_OHMS:g}
                 and np.allclose(shelf_frequency, shelf["frequency"].real, rtol=1e-9)):
             raise ModelError(f"the sweeps of tail current {current:.3g} A have other frequencies")
     result = {key: np.array(values) for key, values in table.items()}
-    # The fit reads y21 at each tail current's f_c, under 6 MHz. At 1 uA and fs_hot the excess phase
+    # The fit reads y21 at each tail current's f_c, under 6 MHz. At 0.8 uA and fs_hot the excess phase
     # reaches 90 degrees near the sweep's 20 MHz top, so the sum is held positive up to 10 MHz only.
     in_band = frequency <= 10e6
     if np.any(result["y21"].sum(axis=1)[:, in_band].real <= 0) or np.any(result["y21"][:, :, 0].real <= 0):
