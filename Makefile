@@ -38,6 +38,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # beside it, each into its own log, printed in turn once all have ended
 CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
+# signoff shares its cores evenly among the faults, which then run two jobs each on 8 cores and
+# leave the model's six corners to three rounds, so the run gets one core more than the machine
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 check: $(VENV)/installed layout
 	mkdir -p build/check
 	status=0; \
@@ -45,7 +49,7 @@ check: $(VENV)/installed layout
 	( cells=0; for config in $(CELL_CONFIGS); do \
 		signoff run -j 2 $$config > build/check/$$(basename $$config .toml).log 2>&1 || cells=1; done; \
 		exit $$cells ) & cells_pid=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG) || status=$$?; \
 	wait $$cells_pid || { [ $$status -ne 0 ] || status=1; }; \
 	wait $$tests_pid || { [ $$status -ne 0 ] || status=1; }; \
 	for config in $(CELL_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
@@ -117,7 +121,7 @@ mc: $(VENV)/installed $(LAYOUT_GDS) $(MODEL_AGREEMENT)
 # the fitted model at every corner over every code, beside transistor points at tt, outside CI
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold,fs_hot,sf_cold
 AMPLITUDES := 0.1,0.2,0.4,0.6,0.8,1.0,1.2
-MODEL_RUN = signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model/sim
+MODEL_RUN = signoff sim $(CONFIG) model_notes --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model/sim
 POINTS_RUN = signoff sim $(CONFIG) hd3 tone --corner tt --samples 0 --at amplitude=$(AMPLITUDES) -j 3 --out build/model/transistor
 NOISE_RUN = signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/model/transistor_noise
 

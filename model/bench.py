@@ -158,7 +158,9 @@ def cascade_agreement(folder, header, netlist, model, constants):
     return figures, {"codes": point, **found}
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["--gate-shifts"]):
+        raise ModelError(f"the model bench takes only --gate-shifts, not {' '.join(arguments)}")
     paths = environment()
     folder, header, netlist = paths["SIGNOFF_DIR"], paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
     constants = codes()
@@ -166,8 +168,10 @@ def main():
     model, summary = fitted_model(folder, header, netlist)
     figures, record = section_agreement(folder, header, netlist, model, constants)
     record["fit"] = summary
-    offset_figures, record["gate_shifts"] = offset_agreement(folder / "offsets", header, netlist, model, constants)
-    figures.update(offset_figures)
+    # The gate shifts take a seventh of the bench and no row reads them, so only make model asks.
+    if arguments:
+        offset_figures, record["gate_shifts"] = offset_agreement(folder / "offsets", header, netlist, model, constants)
+        figures.update(offset_figures)
     cascade_figures, record["cascade"] = cascade_agreement(folder / "cascade", header, netlist, model, constants)
     figures.update(cascade_figures)
     record["figures"] = figures
@@ -178,6 +182,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (ModelError, MeasureError) as error:
         sys.exit(f"model bench: {error}")

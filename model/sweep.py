@@ -27,7 +27,7 @@ TYPICAL = "tt"
 
 def fitted(sim, corner):
     """The model that the bench fitted at CORNER, and the bench's own record."""
-    folder = ROOT / sim / "spec" / "model" / corner
+    folder = ROOT / sim / "spec" / "model_notes" / corner
     card, osdi, header = folder / "fit" / f"{MODEL_NAME}.model", folder / "zarqbp.osdi", folder / "header.spice"
     record = folder / "agreement.json"
     for path in (card, osdi, header, record):
