@@ -213,6 +213,21 @@ fc steps of 9.5% near 1 MHz
    held off in a scratch copy, the model bench read a largest step of 71% and a smallest of -42% at
    tt, so both step rows fail without the fine range.
 
+FC 0 too high for the cascade
+   The cascade's lower section sits at 0.768 of the cascade's centre, so the cascade reaches a
+   centre of 1.0 MHz only where FC 0 gives at most 0.768 MHz. With a fine range of I_c (20 + code) / 2,
+   FC 0 gave 0.768 MHz at tt and 0.831 MHz at ff_cold, and the cascade's lowest centre was 1.08 MHz
+   there. The base of both ranges went from 20 to 17 units and the coarse base from 23 to 24, so the
+   fine range is now I_c (17 + code) / 2 (3.6 to 16.8 uA at tt) and the coarse range I_c (41 + code)
+   (17.1 to 43.4 uA). The step at a given f_c stays where it was, because it depends only on the
+   unit, and the range step from FC 63 to 64 falls from 3.3% to 2.2% in I_T (2.7% to 1.8% in f_c at
+   tt). The odd base unit takes the end of the centre row of the drawn array, beside a dummy tied to
+   ``base``, which leaves the coarse centroid exact and the base centroid 0.09 finger off centre. FC 0
+   now gives 0.667 MHz at tt and 0.722 MHz at ff_cold, the top code at least 4.77 MHz (tune bench at
+   five corners), the 2 MHz and 4 MHz codes moved to FC 44 and FC 93, and the smallest rise of I_T
+   between codes over 30 seeds at six corners is 137 nA (``signoff/dac_fc.toml``). The sign-off run
+   at 72485d5 gives the cascade's lowest centre at most 0.959 MHz (ff_cold).
+
 The model's steps against the transistors
    ``signoff sim signoff/zarqbp.toml typ --at fc_code=0,...,127`` at tt and ff_cold at commit
    af32e16 ran the transistor section at every fc code, beside ``make model`` at the same commit.
@@ -461,6 +476,76 @@ Sign-off time
    loop leaves ``typ`` with no figure at all and signoff counts only a row that goes from pass to
    fail. The fault stays on ``function``.
 
+Cascade
+-------
+
+These notes come from scratch decks of the cascade with every leaf extracted, one bench at one corner,
+unless they say otherwise.
+
+The 10 uA reference cannot be shared as a node
+   Each section's ``iref`` pin is the gate and drain of its own ``bias`` diodes, and in the fine
+   range ``dac_fc`` adds 24 more to that node. Tying the two sections' ``iref`` pins to one 10 uA
+   source would halve every unit current, and a section's range bit would move the other's f_c. The
+   cascade therefore takes the pin's 10 uA into eight nMOS units and hands each section its own copy
+   from one pMOS diode and two equal pMOS outputs, so the two sections' currents differ only by the
+   mismatch of those outputs, and every change of the reference moves both alike.
+
+The passband at -1.6 dB with the section's own gain
+   A section at Q setting 2 has a peak gain G_in/G_q of 4/3. At the cascade's centre each section
+   stands 3.3 dB below its own peak, so two such sections give about -1.6 dB, under the 0 dB that the
+   cascade must keep. The section's pins ``gainp`` and ``gainn`` take the input OTA's last two C1
+   units. Tied to ``vss`` they leave the section as it is signed off, and tied to the inputs they
+   give G_in = G, a peak gain of 2, with f_c and Q unchanged, because neither depends on G_in. Both
+   sections take them on their inputs in the cascade.
+
+Order of the sections
+   At its own centre a section's ``lp`` swings G/(omega C_B) times ``bp``, so at the cascade's centre
+   the upper section's ``lp`` carries about 1.36 times its ``bp`` and the lower section's about 0.80
+   times. With the lower section last, its ``lp`` stays under the output, and the upper section's
+   ``lp`` ends at the output's swing when the lower section's gain is 2. With the upper section last,
+   its ``lp`` would carry 1.36 times the output whatever the gains.
+
+First section's load
+   The second section's input measures 0.17 pF a side at 2 MHz and tt (an .ac of the section with its
+   gain pins on its inputs, driven differentially from ideal sources). One 30 x 30 um
+   ``cap_mim_m3_1`` a side (1.82 pF at tt, 1.61 pF at ff_cold and 2.04 pF at ss_hot) and 20 fF of
+   wire bring ``mid`` back to 2.0 pF at tt. The trim is MIM, so it follows the MIM corners where the
+   bench's 2 pF does not.
+
+Codes
+   The design codes come from the cascade's own .ac at tt over eight pairs near 1.302 and 0.768
+   times 2 MHz, since the first section's load and drive differ a little from the section's bench.
+   FC 64 over FC 28 gives a centre of 1.999 MHz, 0.06 dB from the Butterworth, and FC 65 over FC 28
+   gives 2.019 MHz and 0.001 dB. The sections' f_c ratio at these codes is 1.659 against the
+   prototype's 1.695, because the cascade's centre is read from its edges. The end pairs keep that
+   ratio at tt: FC 14 over FC 0 and FC 127 over FC 79.
+
+Benches within the CI budget
+   The first draft of ``bp4_startup`` kept the section's step sizes and took 122 s of one core a
+   corner, and ``bp4_hd3`` over 7 us took 44 s. Steps of at most 1/8 of a period (32 points a
+   period kept) read the tone 0.4 dB low in the ramped and the steady run alike, so the settling
+   time is unbiased, and took 42 s. ``bp4_hd3`` settles for 5 periods, after which the tone moves by
+   0.002 dB over the record and HD3 by 0.1 dB, and takes 38 s. The ramped run ends 25 us after the
+   ramp, so the bench reports settling up to about 20 us and gives no value, which fails, beyond.
+   The sign-off run at 72485d5 with the cascade took 11 min 19 s on 8 cores (while another job used
+   up to three of them), 439 s of spec and 238 s of faults. Each of the three faults ran with two
+   jobs, so the layout fault's model bench ran its six corners in three rounds. The gate shifts left
+   the model bench for ``make model``, and the run now gets one job more than the machine's cores,
+   which gives each fault three.
+
+First section's load left off one side
+   With ``xloadn`` missing (the fault ``cascade_load_missing``), the deviation from the Butterworth
+   rises to 0.98 dB at tt, 0.65 dB at ss_hot and 1.39 dB at ff_cold, so its 1 dB row would catch it at
+   one corner only. The attenuation at a quarter and four times the centre falls from 28.2 to 29.3 dB
+   to 22.8 to 23.9 dB at every corner, so the fault is aimed at ``bp4_attenuation``.
+
+Closest rows
+   In the sign-off run at 72485d5 the upper section's ``lp`` at fs_hot sits 0.13 dB under the output
+   (``bp4_internal_swing``), as the ideal gains of 2 predict. HD3 is worst at ``mid``, the first
+   section's ``bp``: -48.6 dBc at sf_cold against -60.6 dBc at the output, since the second section
+   passes 6 MHz about 14 dB less than 2 MHz (Q 2 at 1.54 MHz).
+
+
 Behavioural model
 -----------------
 
@@ -479,7 +564,7 @@ capacitors, read from ``ip/zarqbp.spice`` and the netlist, and simulated with th
 ``model/fit.py`` takes every parameter from block runs at the corner, through the header and netlist
 that signoff hands the model bench. These are the currents of ``dac_fc`` at all 128 codes, of
 ``dac_q`` at its 16 codes and all fc codes and at its least (FC 0 and Q code 0), and one extracted
-``ota`` at 17 tail currents from 1 to 60 uA, set by an ideal sink on the ``dac_fc`` diode (its DC
+``ota`` at 17 tail currents from 0.8 to 60 uA, set by an ideal sink on the ``dac_fc`` diode (its DC
 transfer at every other one of them). The fit
 stops when the least damping tail or the largest tail of the model's code sweeps falls outside that
 sweep. The damping tail reaches 17/8 of the top main tail (about 94 uA at tt) only at high fc codes
@@ -499,8 +584,10 @@ The fit met three failures on the way, each at tt in scratch runs of the bench.
 Laws over too wide a range
    Over 0.3 to 60 uA, the cubic for G missed the simulated G by up to 6.8% at the ends, because G
    goes from weak to moderate inversion there. The sweep now starts at 1 uA, and the worst misfit of G
-   is 0.4%. The least tail of any code is that of ``xgq`` at FC 0 and Q code 0, 2/8 of 4.2 uA, which
-   is 1.07 uA at tt and 1.08 uA at fs_hot.
+   is 0.4%. The least tail of any code is that of ``xgq`` at FC 0 and Q code 0. With the DAC's floor
+   lowered for the cascade it fell to 0.91 uA, under the sweep, and the model bench stopped with no
+   figure. The sweep now starts at 0.8 uA, and the bench at tt gives a smallest f_c step of 0.77% and a
+   largest in-band step of 3.19%, against 0.75% and 3.19% before the floor moved.
 
 Laws read at one frequency
    Reading every admittance at 2 MHz put Q at FC 0 4.7% above the transistors (2.093 against 1.999),
@@ -532,3 +619,24 @@ OTA block refused after the coupler split
    same ground as ``vss``, and the fit sums the segments that each instance of ``ip/zarqbp.spice``
    ties to its input. The bench stops when the netlist's ``ota`` has other ports, or when a segment
    sits on anything but its instance's input or ``vss``.
+
+Coupler shelf, gain pins and more code points
+   The model applied the in-band G at DC, but the coupler passes the whole input to the gate below its
+   corner and a of it above, so the model's DC offset at ``bp`` and ``lp`` was about 2.8 times the
+   transistors'. Each instance's gate now follows its input below the coupler corner and sees a above
+   it, with the corner and a fitted from a sweep that starts at 1 uHz in the ``ota`` block runs. With
+   no mismatch the section's DC offset is microvolts, so ``make model`` shifts one gate at a time by
+   5 mV in both the model and the transistor section, at FC 0 and the top code; the model notes give
+   the result. The gain pins ``gainp`` and ``gainn`` are ports of the model, and their segment counts
+   in the input transconductor's G. The model bench now compares the model with the transistors at
+   FC 0, the 2 MHz code and the top code, each at both Q settings, and holds the largest Q error to 3%
+   (``model_q_over_codes``). In the sign-off run at 72485d5 the largest is 1.74% (sf_cold), where the
+   model was 2.8% low at FC 0 and fs_hot before the shelf. The gate shifts took a seventh of the bench
+   and no row reads them, so they run only in ``make model``, through the bench ``model_notes``.
+
+Cascade in the model
+   Two model sections wired as ``ip/zarqbp4.spice`` (gain pins on the inputs, the mid load) run beside
+   the transistor cascade at the design codes in the same bench, so the fit serves both. In the
+   sign-off run at 72485d5 the model's centre is 0.08% and its bandwidth 0.45% from the transistors'
+   at tt.
+
