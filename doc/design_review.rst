@@ -87,7 +87,7 @@ at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the seco
      - The 2 pF to ``vss`` on each output is part of the filter and is stated so in the ports of the
        section. The cascade, when it is built, adds a ``cap_mim_m3_1`` per side that brings the first
        section's ``bp`` load to 2 pF, and its CMFB bench runs there.
-     - not built yet: the project row ``cascade_load`` in ``signoff/pending``
+     - ``bp4_cmfb`` (73.2 degrees at fs_hot, the least) and every ``bp4`` row, with the trim in place
    * - V1
      - The coupler corner was 22.1 kHz at fs, 85 C, 1.7 V (1.9 V alike) and MIM low, against at
        most 20 kHz. In this kit fs makes ``pfet_01v8_lvt`` about three times faster in weak
@@ -200,8 +200,10 @@ names another run.
      - The model applies the in-band G at DC, so its DC offset at ``bp`` and ``lp`` is about 2.8 times
        the transistors'.
      - moderate
-     - In the cascade's issue, with the cascade's model.
-     - none yet
+     - Each gate follows its input below the coupler corner and sees a above it, fitted from block
+       runs down to 1 uHz.
+     - ``make model`` shifts each gate by 5 mV in the model and the transistors; the model notes
+       give the result
    * - W6
      - The m4 lanes of ``gp`` and ``gn`` crossed every unit of the coupler array: 21.96 fF from gate to
        gate, 8.94 fF from ``gp`` to ``inn`` against 5.80 fF from ``gn`` to ``inp``, and a side
@@ -214,8 +216,8 @@ names another run.
    * - W7
      - The model was judged at the 2 MHz code only, and its Q was 2.8% low at FC 0 at fs_hot.
      - moderate
-     - In the cascade's issue, with the cascade's model.
-     - none yet
+     - The model bench compares at FC 0, the 2 MHz code and the top code, each at both Q settings.
+     - ``model_q_over_codes`` (3% at most; 1.74% at sf_cold in the sign-off run at 72485d5)
    * - W8
      - Stale text: the C_B comment, the ``dac_q`` unit width in the design notes, and the row V5,
        which said its miss was in ``signoff/pending``.
@@ -370,4 +372,56 @@ one corner and from ``make check`` runs of the work in progress; the design note
        sweep at nine tail currents, the headroom split from ``offset``, and the cells' runs and
        pytest beside the section's.
      - ``.ci/run`` on a clean clone
+
+The fourth-order cascade ``zarqbp4`` was then built and run at the six corners with every leaf
+extracted, which gave the cases K1 to K6. Their figures come from scratch runs at one corner and from
+the sign-off run of ``signoff/zarqbp.toml`` at 72485d5; the design notes give each in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - K1
+     - Two sections of peak gain 4/3 at Q setting 2 give the cascade about -1.6 dB in its passband,
+       under the 0 dB it must keep.
+     - serious
+     - The section's pins ``gainp`` and ``gainn`` take the input OTA's last two C1 units. Tied to the
+       inputs they give a peak gain of 2 with f_c and Q unchanged; both sections of the cascade do so.
+     - ``bp4_gain`` (5.48 to 7.64 dB)
+   * - K2
+     - One 10 uA into both sections' ``iref`` pins would halve every unit current, and one section's
+       range bit would move the other's f_c, because the fine range adds diodes to the node.
+     - serious
+     - A mirror in the cascade gives each section its own copy from one pMOS diode and two equal
+       outputs.
+     - ``bp4_centre``, ``bp4_deviation``
+   * - K3
+     - FC 0 gave 0.831 MHz at ff_cold, so the cascade's lowest centre was 1.08 MHz against 1.0 MHz.
+     - moderate
+     - The ``dac_fc`` base went from 20 to 17 units and the coarse base from 23 to 24.
+     - ``bp4_lowest_centre`` (0.959 MHz at ff_cold), ``fc_step_max``, ``fc_current_rise``
+   * - K4
+     - With the lower floor the least damping tail fell to 0.91 uA, under the model's sweep, and the
+       model bench stopped with no figure.
+     - moderate
+     - The sweep starts at 0.8 uA.
+     - the model bench at every corner
+   * - K5
+     - With the cascade, ``signoff run signoff/zarqbp.toml`` took 11 min 19 s on 8 cores, and its
+       layout fault ran the model bench at six corners on two jobs.
+     - moderate
+     - The gate shifts went to ``make model``, and the run gets one job more than the machine's
+       cores, so each of the three faults gets three.
+     - ``.ci/run`` on a clean clone
+   * - K6
+     - With one side of the first section's load left off, the deviation from the Butterworth passes
+       1 dB at ff_cold only.
+     - minor
+     - The fault is aimed at ``bp4_attenuation``, which falls to 22.8 to 23.9 dB at every corner.
+     - the fault ``cascade_load_missing``
 
