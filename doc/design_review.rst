@@ -4,7 +4,7 @@ Design review
 The plan of the section was reviewed before any design work, by reading and hand calculation from the
 SKY130 model cards, and one device check confirmed the first finding. Each finding below was fixed in
 the plan or is covered by a run. A second reading of the plan added the case C1, which concerns the
-fourth-order cascade that is not built yet. The first cut was then read as netlists and run at the
+fourth-order cascade. The first cut was then read as netlists and run at the
 crossings of the specification's ranges and over 30 seeds, which gave the cases V1 to V5. The drawn OTA,
 the model and the datasheet were read and run in turn, at eleven further conditions of the ranges and
 at FC 0, 16 and 63 at both Q settings, which gave the cases W1 to W9 in the second table.
