@@ -153,6 +153,24 @@ cascade-codes: $(VENV)/installed $(LAYOUT_GDS)
 		|| status=1; \
 	exit $$status
 
+# HD3 at the cascade's output and mid, and its tone gain, against amplitude at tt, outside CI
+.PHONY: cascade-range
+CASCADE_RANGE_AMPLITUDES := 0.02,0.05,0.1,0.15,0.2,0.3,0.4,0.6
+CASCADE_RANGE_RUN = signoff sim $(CONFIG) bp4_hd3 --corner tt --samples 0 --at amplitude=$(CASCADE_RANGE_AMPLITUDES) -j 3 --out build/cascade_range/sim
+
+# signoff sim judges bp4_hd3 at every amplitude and exits 1 where the row misses, so the status is
+# recorded beside the log for the datasheet, which fails where a figure is missing; a run that
+# stopped before its closing line fails the target
+cascade-range: $(VENV)/installed $(LAYOUT_GDS)
+	rm -rf build/cascade_range
+	mkdir -p build/cascade_range
+	started="$$(python3 doc/runs.py)"; status=0; \
+	timeout 3600 $(CASCADE_RANGE_RUN) > build/cascade_range/sim.log 2>&1 || status=$$?; \
+	printf 'command = %s\nstarted = %s\nstatus = %s\n' "$(CASCADE_RANGE_RUN)" "$$started" "$$status" > build/cascade_range/run.txt; \
+	grep -q '^Not a sign-off\. ' build/cascade_range/sim.log || { \
+		echo "make cascade-range: signoff sim exited $$status before its last line, see build/cascade_range/sim.log"; exit 1; }; \
+	[ $$status -eq 0 ] || echo "make cascade-range: signoff sim exited $$status, see the row lines of build/cascade_range/sim.log"
+
 # linear range and noise at both Q settings at tt, outside CI
 # SIM_FLAGS=--schematic simulates the OTA from its schematic, with no layout needed
 .PHONY: range

@@ -286,11 +286,14 @@ def bp4_tune(folder):
 
 
 def bp4_hd3(folder):
+    """HD3 at the output and at mid, and the gain of the tone from the input to the output."""
     plot = one_plot(folder, "bp4_hd3.raw")
     time, source = plot["time"].real, signal(plot, "v(inp)", "v(inn)").real
-    output = passed_hd3(time, source, signal(plot, "v(bpp)", "v(bpn)").real)
+    output = signal(plot, "v(bpp)", "v(bpn)").real
+    hd3 = passed_hd3(time, source, output)
     mid = passed_hd3(time, source, signal(plot, "v(xdut.midp)", "v(xdut.midn)").real)
-    return {"hd3_dbc": output, "hd3_mid_dbc": mid, "hd3_worst_dbc": worst.largest([output, mid])}
+    return {"hd3_dbc": hd3, "hd3_mid_dbc": mid, "hd3_worst_dbc": worst.largest([hd3, mid]),
+            "gain_db": spectrum.gain_db(time, source, output, TONE, MEASURED_CYCLES)}
 
 
 def bp4_cmfb(folder):

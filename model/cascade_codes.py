@@ -115,6 +115,7 @@ class Search:
             # a code set whose response has no -3 dB edges in the sweep is no Butterworth response
             try:
                 figures = response_figures(result["frequency"], result["h"])
+                figures.update(frequency=result["frequency"], h=result["h"])
                 figures["deviation_db"], figures["shape_deviation_db"] = (
                     target_deviation_db(result["frequency"], result["h"], self.target_hz), figures["deviation_db"])
             except MeasureError:
@@ -149,10 +150,11 @@ def search_target(arguments):
     return {"target_hz": target_hz, "tried": len(search.found), "unmeasured": search.unmeasured, **result}
 
 
-def transistor_point(arguments):
+def cascade_point(arguments):
+    """Figures and response of one cascade, model or transistors, at one code set."""
     cascade, folder, codes_ = arguments
     result = cascade.responses(folder, "cascade", [dict(zip(CODE_KEYS, codes_))])[0]
-    return response_figures(result["frequency"], result["h"])
+    return {"frequency": result["frequency"], "h": result["h"], **response_figures(result["frequency"], result["h"])}
 
 
 def bench_files(sim):
@@ -187,6 +189,24 @@ def table_rows(results, checks):
     return rows
 
 
+CURVE_COLUMNS = ("curve", "target_mhz", "source", *CODE_KEYS, "freq_hz", "gain_db")
+
+
+def curve_rows(curve, target_hz, source, codes_, result):
+    target = "" if target_hz is None else number(target_hz / 1e6)
+    return [[curve, target, source, *codes_, number(frequency, 8), number(20 * np.log10(abs(h)), 6)]
+            for frequency, h in zip(result["frequency"], result["h"])]
+
+
+def write_csv(path, comment, columns, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {comment}\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
 COLUMNS = ("target_mhz", "fca_code", "qa_code", "fcb_code", "qb_code", "centre_mhz", "bandwidth_mhz", "bandwidth_ratio",
            "deviation_db", "shape_deviation_db", "gain_db", "transistor_centre_mhz", "transistor_bandwidth_mhz",
            "centre_error_pct", "bandwidth_error_pct")
@@ -202,7 +222,8 @@ def report(options, results, checks, q_codes, q_values, status):
              "nearest the fourth-order Butterworth bandpass centred at f_0. That ideal is the second-order Butterworth",
              f"lowpass moved to the band with a -3 dB bandwidth of {BANDWIDTH_RATIO:g} f_0, so its edges lie at {low:.3f} f_0 and",
              f"{high:.3f} f_0, and its sections at {lower:.3f} f_0 and {upper:.3f} f_0 with Q {quality:.2f}. `make cascade-codes`",
-             "writes this page and the same table as doc/cascade_codes.csv.", "",
+             f"writes this page, the same table as {options.table} and the responses behind it, with those of the",
+             f"design codes of benches/codes.spice, as {options.curves}.", "",
              "## Search", "",
              "Each target starts from the fc codes whose model f_c (Q setting 2, from the model's sweep over every fc",
              f"code) lies nearest the two section centres, and from the Q code nearest Q {SECTION_Q:g}. A round then tries",
@@ -246,6 +267,8 @@ def main(arguments):
     parser.add_argument("--status", type=int, default=0, help="signoff sim's exit status on the model bench")
     parser.add_argument("--output", type=Path, default=Path("doc/cascade_codes.md"))
     parser.add_argument("--table", type=Path, default=Path("doc/cascade_codes.csv"))
+    parser.add_argument("--curves", type=Path, default=Path("build/cascade_codes/responses.csv"),
+                        help="the responses that the datasheet draws")
     options = parser.parse_args(arguments)
     paths = bench_files(options.sim)
     out = ROOT / options.out
@@ -259,11 +282,15 @@ def main(arguments):
 
     model = Cascade(paths["header"], osdi=paths["osdi"], card=paths["card"])
     transistors = Cascade(paths["header"], netlist=paths["netlist"])
+    design = (constants["bp4_fc_upper"], constants["q_setting2"], constants["bp4_fc_lower"], constants["q_setting2"])
     with Pool(options.jobs) as pool:
         results = pool.map(search_target, [(model, out / f"model_{target / 1e6:g}mhz", target, fc_values, q_codes) for target in TARGETS_HZ])
         chosen = {result["target_hz"]: result for result in results}
-        measured = pool.map(transistor_point, [(transistors, out / f"transistors_{target / 1e6:g}mhz", chosen[target]["codes"])
-                                               for target in TRANSISTOR_TARGETS_HZ])
+        # the design codes of benches/codes.spice on both, for the datasheet's response at 2 MHz
+        *measured, design_transistors, design_model = pool.map(
+            cascade_point, [*[(transistors, out / f"transistors_{target / 1e6:g}mhz", chosen[target]["codes"])
+                              for target in TRANSISTOR_TARGETS_HZ],
+                            (transistors, out / "transistors_design", design), (model, out / "model_design", design)])
     checks = {}
     for target, figures in zip(TRANSISTOR_TARGETS_HZ, measured):
         modelled = chosen[target]
@@ -272,10 +299,14 @@ def main(arguments):
                           "centre_error_pct": error_pct(modelled["centre_hz"], figures["centre_hz"]),
                           "bandwidth_error_pct": error_pct(modelled["high_edge_hz"] - modelled["low_edge_hz"], bandwidth)}
 
-    with open(ROOT / options.table, "w", newline="") as stream:
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        writer.writerows(table_rows(results, checks))
+    comment = provenance("model/cascade_codes.py", options.command, options.started)
+    write_csv(ROOT / options.table, comment, COLUMNS, table_rows(results, checks))
+    curves = [row for result in results for row in curve_rows("target", result["target_hz"], "model", result["codes"], result)]
+    curves += [row for target, figures in zip(TRANSISTOR_TARGETS_HZ, measured)
+               for row in curve_rows("target", target, "transistors", chosen[target]["codes"], figures)]
+    curves += curve_rows("design", None, "transistors", design, design_transistors)
+    curves += curve_rows("design", None, "model", design, design_model)
+    write_csv(ROOT / options.curves, comment, CURVE_COLUMNS, curves)
     (ROOT / options.output).write_text(report(options, results, checks, q_codes, q_values, options.status))
     return 1 if options.status else 0
 

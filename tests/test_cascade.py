@@ -316,6 +316,13 @@ def test_bp4_hd3_takes_the_worse_node(tmp_path):
     assert figures["hd3_worst_dbc"] == figures["hd3_mid_dbc"]
 
 
+@pytest.mark.parametrize("output_gain", [2.0, 0.5])
+def test_bp4_hd3_gain_is_the_tones(tmp_path, output_gain):
+    # the output's third harmonic adds to its rms, not to the tone's amplitude
+    write_cascade_tone(tmp_path / "bp4_hd3.raw", mid_hd3=0.01, output_hd3=0.1, output_gain=output_gain)
+    assert post.bp4_hd3(tmp_path)["gain_db"] == pytest.approx(20 * np.log10(output_gain), abs=1e-6)
+
+
 def test_bp4_hd3_of_a_dead_cascade_fails(tmp_path):
     write_cascade_tone(tmp_path / "bp4_hd3.raw", mid_hd3=0.01, output_hd3=0.001, output_gain=1e-3)
     with pytest.raises(MeasureError, match="does not pass"):
