@@ -77,6 +77,8 @@ RANGE_RUN_LINE = re.compile(r"^run (\w+), exit status (\d+): (.+)$")
 
 PINS = [
     (["inp", "inn"], "input", "differential input, biased at the common mode by the source"),
+    (["gainp", "gainn"], "input", "the input OTA's last two C1 units, on `vss` for a peak gain of 4/3 at Q setting 2 or on "
+                                  "`inp` and `inn` for 2"),
     (["bpp", "bpn"], "output", "bandpass output, with its load capacitor to `vss`"),
     (["vcm"], "input", "common-mode reference of the four CMFB loops"),
     (["iref"], "input", "reference current, drawn from `vdd` into the pin"),
@@ -97,9 +99,9 @@ Four identical OTAs form a two-integrator loop. `xgin` drives the bandpass node 
 sets f_c, and `dac_q` scales the damping OTA's tail from it, so Q stays put when the fc code moves. Each OTA input is
 a `pfet_01v8_lvt` pair whose gates sit on a MIM divider of six coupling units against eight to `vss`, and a pair of
 diode-connected pseudo-resistors returns each gate to the DC of its driving net. The integrators drive all six units,
-so their pairs see about 0.3 of the input swing. `xgin` drives four units, with the other two on `vss`. `xgq` drives
-three, and `damping_select` ties its other three to `vcm`, or to `bp` as well when `q4` is set. G_in = 2/3 G and
-G_q = G/2 or G then follow unit ratios at equal current densities.
+so their pairs see about 0.3 of the input swing. `xgin` drives four units from the input and two from `gainp` and
+`gainn`, which the user ties to `vss` or to the input. `xgq` drives three, and `damping_select` ties its other three to `vcm`, or to `bp` as well when `q4` is set. G_in = 2/3 G and
+G_q = G/2 or G then follow unit ratios at equal current densities, and G_in is G with the gain pins on the input.
 
 With C_A on `bp` and C_B on `lp`, f_c = sqrt(G_1 G_2 / (C_A C_B)) / 2 pi and Q = (G / G_q) sqrt(C_A / C_B)."""
 
@@ -604,6 +606,16 @@ def code_constants():
     return constants
 
 
+def dac_fc_units():
+    """Units of dac_fc's base and of its coarse base, counted in its netlist: I_T is I_c (base + n) / 2 in the
+    fine range and I_c (base + coarse + n) in the coarse range."""
+    text = need_file(ROOT / "ip" / "dac_fc.spice").read_text()
+    counts = [len(re.findall(rf"^x{name}\d+ {name} ", text, re.MULTILINE)) for name in ("base", "coarse")]
+    if not all(counts):
+        raise RunError("ip/dac_fc.spice holds no xbase or no xcoarse units")
+    return counts
+
+
 def section_pins():
     match = re.search(r"^\.subckt zarqbp (.+)$", need_file(ROOT / "ip" / "zarqbp.spice").read_text(), re.MULTILINE)
     if not match:
@@ -946,6 +958,7 @@ def tuning_text(tables, steps, corners, codes, names):
         return f"{value_text(at(name, key, chosen[0], column))} to {value_text(at(name, key, chosen[-1], column))}"
 
     fine, coarse = FC_CODES[:FC_HALF], FC_CODES[FC_HALF:]
+    base, extra = dac_fc_units()
     low_q, high_q = Q_CODES[:Q_HALF], Q_CODES[Q_HALF:]
     named = [("2 MHz code", "fc_2mhz", "FC", "fc_codes.csv", "fc_code", "fc_mhz", "MHz"),
              ("4 MHz code", "fc_4mhz", "FC", "fc_codes.csv", "fc_code", "fc_mhz", "MHz"),
@@ -960,8 +973,8 @@ def tuning_text(tables, steps, corners, codes, names):
              "top and moves by a whole unit, so f_c rises at every code while the low end of the band keeps its steps "
              "small. The f_c columns of these tables are the model's at tt and Q setting 2 in run model.", "",
              "| fc code | `fc6` | I_T | f_c at tt (MHz) |", "|---|---|---|---|",
-             f"| {fine[0]} to {fine[-1]} | 0 | I_c (20 + n) / 2 | {span('fc_codes.csv', 'fc_code', fine, 'fc_mhz')} |",
-             f"| {coarse[0]} to {coarse[-1]} | 1 | I_c (43 + n) | {span('fc_codes.csv', 'fc_code', coarse, 'fc_mhz')} |", "",
+             f"| {fine[0]} to {fine[-1]} | 0 | I_c ({base} + n) / 2 | {span('fc_codes.csv', 'fc_code', fine, 'fc_mhz')} |",
+             f"| {coarse[0]} to {coarse[-1]} | 1 | I_c ({base + extra} + n) | {span('fc_codes.csv', 'fc_code', coarse, 'fc_mhz')} |", "",
              f"The Q code runs from Q code 0 to Q code {Q_CODES[-1]} on `q4` to `q0`. n, the value of `q3` to `q0`, sets "
              "the damping tail of `dac_q`, and `q4` has `damping_select` put the damping OTA's other three C1 units on "
              "`bp`, which doubles G_q at the same tail current. Q therefore falls across each half and rises again "

@@ -69,7 +69,7 @@ def test_values_land_in_the_tables(case):
     # the code ranges: pins, codes, steps and the rows on them
     assert "| `fc6` | digital input |" in text and "| `q4` | digital input |" in text
     assert "A 7-bit code tunes its centre frequency f_c over 1 to 4 MHz and a 5-bit code sets its Q." in text
-    assert f"| {FC_CODES // 2} to {FC_CODES - 1} | 1 | I_c (43 + n) |" in text
+    assert f"| {FC_CODES // 2} to {FC_CODES - 1} | 1 | I_c (41 + n) |" in text
     assert "| top fc code | `fc_top` | FC 127 | 5.665 MHz |" in text
     assert "| Q setting 1 | `q_setting1` | Q code 22 | 0.986 |" in text
     assert "| tt | 3.221 | FC 6 and 7 (0.9719 and 1.003 MHz) | 0.7993 | FC 126 and 127 (5.62 and 5.665 MHz) |" in text

@@ -27,6 +27,7 @@
 | Q at Q setting 2 and FC 0, where the coupler's lag is largest against f_c | at least 1.7, at most 2.3 | 1.9 |  | tt | 1.9 | 1.9 | met |
 | Q at Q setting 2 and the top fc code, where the pairs are furthest into moderate inversion | at least 1.7, at most 2.3 | 2.05 |  | tt | 2.05 | 2.05 | met |
 | 100 mVpp differential at 2 MHz, the 2 MHz code, Q setting 2, from the record of the tone bench | at most -55 | -60.5 | dBc | tt | -60.5 | -60.5 | met |
+| largest error of the model's Q against the transistor section over FC 0, the 2 MHz code and the top code, each at Q settings 1 and 2 | at most 3 | 1.21 | % | tt | 1.21 | 1.21 | met |
 | centre of the cascade, the geometric mean of its -3 dB edges, at the design codes | at least 1.9, at most 2.1 | 2.0117 | MHz | tt | 2.0117 | 2.0117 | met |
 | largest difference in the passband from the fourth-order Butterworth of the same edges, both taken to 0 dB at the centre, with the codes chosen at tt | at most 1 | 0.021863 | dB | tt | 0.021863 | 0.021863 | met |
 | gain at the centre over the gain at a quarter and at four times the centre, the smaller | at least 25 | 28.639 | dB | tt | 28.639 | 28.639 | met |
@@ -39,3 +40,5 @@
 | supply power of the cascade, reference current included | at most 1 | 0.6247 | mW | tt | 0.6247 | 0.6247 | met |
 | phase margin of the first section's common-mode loop, read at mid, where the second section's input and the added load hang | at least 55 | 77.49 | deg | tt | 77.49 | 77.49 | met |
 | time from the end of a 10 us supply ramp from zero until a 2 MHz, 100 mVpp tone at the output stays within 1 dB of its amplitude in a run started from the operating point; the run reports up to about 20 us | at most 50 | 0 | us | tt | 0 | 0 | met |
+| centre of two model sections in cascade against the transistor cascade at the 2 MHz design codes | at most 3 | 0.13 | % | tt | 0.13 | 0.13 | met |
+| -3 dB bandwidth of two model sections in cascade against the transistor cascade at the 2 MHz design codes | at most 3 | 0.28 | % | tt | 0.28 | 0.28 | met |
