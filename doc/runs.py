@@ -97,7 +97,8 @@ def bench_names(path):
 
 
 GENERATED = {"doc/crossings.md", "doc/mismatch.md", "doc/mismatch_seeds.csv", "doc/model.md", "doc/datasheet.md",
-             "doc/range.md", "doc/range.csv"}
+             "doc/range.md", "doc/range.csv", "doc/cascade_codes.md", "doc/cascade_codes.csv",
+             "doc/datasheet_cascade_response.png", "doc/datasheet_cascade_codes.png", "doc/datasheet_cascade_amplitude.png"}
 
 
 def source_state():

@@ -23,6 +23,7 @@ def generate(folder):
     return datasheet.main(["--build", str(folder), "--crossings", str(folder / "crossings.md"),
                            "--mismatch", str(folder / "mismatch.md"), "--seeds", str(folder / "mismatch_seeds.csv"),
                            "--range", str(folder / "range.csv"),
+                           "--cascade-codes", str(folder / "cascade_codes.md"), "--cascade-table", str(folder / "cascade_codes.csv"),
                            "--pending", str(folder / "pending"), "--readme", str(folder / "README.md"),
                            "--pictures", str(folder / "pictures"),
                            "--output", str(folder / "out" / "datasheet.md")])
@@ -42,7 +43,7 @@ def test_values_land_in_the_tables(case):
     assert "| `differential_dc` (zarqbp) | mV | 1.237 to 3.02 (2 seeds) |" in text
     assert table_line(text, "| `model_agreement` (model) |").split(" | ")[2] == "0.99"
     assert "| `ota_coupler_corner` | `ota_coupler.hp_khz` | at most 20 kHz |" in text
-    assert len(list((case / "out").glob("datasheet_*.png"))) == 9
+    assert len(list((case / "out").glob("datasheet_*.png"))) == 12
 
     # the project's new rows, q_mismatch at both of its corners, and the drawn OTA's divider row
     assert table_line(text, "| `q_lowest_code` (zarqbp) |").split(" | ")[2] == "1.9"
@@ -79,13 +80,60 @@ def test_values_land_in_the_tables(case):
     assert table_line(text, "| `fc_current_rise` |").split(" | ")[4:6] == ["extracted bias and dac_fc", "dac_fc"]
     assert table_line(text, "| `q_setting_1` (zarqbp) |").split(" | ")[2] == "1.01"
     assert "The conditions of `fc_highest_code` and `differential_dc` quote signoff's configuration" in text
-    assert "6-bit" not in text and "4-bit" not in text and "FC 14" not in text and "Q code 15)" not in text
+    # FC 14 is the upper section's code of the cascade's lowest band, and no code of the section
+    section = text[:text.index("## Fourth-order cascade")]
+    assert "6-bit" not in section and "4-bit" not in section and "FC 14" not in section and "Q code 15)" not in section
     assert (case / "out" / "datasheet_fc_steps.png").stat().st_size > 0
 
     readme = (case / "README.md").read_text()
     assert f"| `power` | zarqbp | {EVERY_LEAF} | at most 0.7 mW | 0.5751 | 0.5751 | tt | met |" in readme
     assert "| `q_tail_ratio` | dac_q | extracted dac_q | at least 0.95, at most 1.05 |  | 0.97 | ss_cold, seed 1 | met |" in readme
-    assert readme.endswith("<!-- end of layout -->\n\nThe OTA's coupler array sits at the top.\n\n## Use\n")
+    assert "<!-- end of layout -->\n\nThe OTA's coupler array sits at the top.\n\n## Fourth-order cascade\n" in readme
+    assert readme.endswith("<!-- end of cascade results -->\n\n## Use\n")
+
+
+def test_the_cascade_part(case):
+    assert generate(case) == 0
+    text = (case / "out" / "datasheet.md").read_text()
+    specification = text[text.index("## Specification"):text.index("## Layout")]
+    cascade = text[text.index("## Fourth-order cascade"):text.index("## Open items")]
+    assert "bp4_" not in specification
+    assert "The rows of the cascade zarqbp4 stand under Fourth-order cascade." in specification
+
+    # pins, diagram and codes
+    assert "| `fca0` to `fca6` | digital input |" in cascade and "| `qb0` to `qb4` | digital input |" in cascade
+    assert "inp inn bpp bpn vcm iref fca0 fca1 fca2 fca3 fca4 fca5 fca6 qa0" in cascade
+    assert "  inp/inn --> [xa] --> mid --> [xb] --> bp" in cascade
+    assert "| fc codes of the highest band | `bp4_high_upper`, `bp4_high_lower` | FC 127 and FC 79 |" in cascade
+
+    # the rows, with their sources
+    assert table_line(cascade, "| `bp4_centre` |").split(" | ")[4] == EVERY_LEAF.replace("section", "cascade")
+    assert table_line(cascade, "| `bp4_model_centre` |").split(" | ")[4] == "model"
+    assert table_line(cascade, "| `bp4_hd3` (zarqbp) |").split(" | ")[1:3] == ["dBc", "-50.07"]
+    assert "with its two sections, each with every leaf as signoff extracts it from its layout" in cascade
+
+    # the design codes, the code table and the amplitude sweep, each from its run
+    assert table_line(cascade, "| transistors | 1.992 |").endswith("| 5.196 | 0.085 |")
+    assert "The model's centre lies 0.378% and its bandwidth 0.271% from the transistors'." in cascade
+    assert "| 2 | 63 | 7 | 24 | 7 | 2 | 1.433 | 0.108 | 5.462 | 1.993 | 0.374 | 1.429 | 0.275 |" in cascade
+    assert "| 2.5 | 76 | 18 | 38 | 18 | 2.498 | 1.817 | 0.006 | 5.429 |  |  |  |  |" in cascade
+    assert "| 0.6 | -20.87 | -18.94 | 5.95 |" in cascade
+    assert "- row bp4_hd3, missed: -18.9439 dBc (at most -40) at tt amplitude=0.6;" in cascade
+    assert "| cascade_range | `make cascade-range`, which runs `signoff sim signoff/zarqbp.toml bp4_hd3 --corner tt " \
+           "--samples 0 --at amplitude=0.02,0.05,0.1,0.2,0.4,0.6 -j 3 --out build/cascade_range/sim` " \
+           "| Wed Dec 23 09:00:00 UTC 2026 at commit 000000000000 | signoff sim exited with status 1 |" in text
+    assert "| cascade_codes | `make cascade-codes`, which runs `signoff sim signoff/zarqbp.toml model " in text
+    for name in ("cascade_response", "cascade_codes", "cascade_amplitude"):
+        assert f"(datasheet_{name}.png)" in cascade
+        assert (case / "out" / f"datasheet_{name}.png").stat().st_size > 0
+
+    readme = (case / "README.md").read_text()
+    results = readme[readme.index("<!-- results: generated"):readme.index("<!-- end of results -->")]
+    block = readme[readme.index("<!-- cascade results: generated"):readme.index("<!-- end of cascade results -->")]
+    assert "bp4_" not in results
+    assert block.startswith("<!-- cascade results: generated by doc/datasheet.py -->\n"
+                            "Generated by doc/datasheet.py from `signoff run signoff/zarqbp.toml`, run on inputs of commit ")
+    assert f"| `bp4_power` | zarqbp | {EVERY_LEAF.replace('section', 'cascade')} | at most 1 mW | 0.6247 | 0.6247 | tt | met |" in block
 
 
 def test_every_configuration_and_its_source(case):
@@ -179,6 +227,25 @@ def test_same_inputs_give_the_same_bytes(case):
     ("pictures/bias_layout.png", "build/layout/bias.gds", "build/layout/ota.gds", "drawn from build/layout/bias.gds"),
     ("README.md", "<!-- end of layout -->\n", "", "followed by <!-- end of layout --> once"),
     ("README.md", "\n## Layout\n", "\n## Pictures\n", "must stand under ## Layout"),
+    ("README.md", "<!-- end of cascade results -->\n", "", "followed by <!-- end of cascade results --> once"),
+    ("README.md", "## Fourth-order cascade\n", "## Cascade\n", "has no heading ## Fourth-order cascade"),
+    ("cascade_codes.md", None, None, "cascade_codes.md is missing"),
+    ("cascade_codes.md", "run on Wed", "run on Thu", "name different runs"),
+    ("cascade_codes.csv", ",bandwidth_error_pct\n", "\n", "the header must be"),
+    ("cascade_codes.csv", "2.5,76,18,38,18,2.4982,", "2.5,76,18,38,18,2.5982,", "does not follow from the model curve"),
+    ("cascade_codes.csv", ",1.9929,1.4286,0.374,0.275", ",1.9929,1.4286,0.374,", "must all be given or all be empty"),
+    ("cascade_codes.csv", ",1.9929,1.4286,0.374,0.275", ",1.9929,1.4286,0.474,0.275", "centre_error_pct 0.474 does not follow"),
+    ("cascade_codes.csv", "\n3,89,6,51,", "\n3,88,6,51,", "at other codes"),
+    ("cascade_codes/responses.csv", None, None, "responses.csv is missing"),
+    ("cascade_codes/responses.csv", "design,,model,64,6,28,6,", "design,,model,65,6,28,6,", "the codes change within one curve"),
+    ("cascade_codes/responses.csv", "target,2.5,model,76,18,38,18,100000,", "target,2.5,model,76,18,38,18,1e5x,", "is not a number"),
+    ("cascade_range/run.txt", None, None, "run.txt is missing"),
+    ("cascade_range/run.txt", "status = 1", "status = killed", "is not a number"),
+    ("cascade_range/run.txt", " bp4_hd3 ", " bp4 ", "is not a sweep of bp4_hd3"),
+    ("cascade_range/sim.log", "Not a sign-off.", "Traceback", "lacks signoff sim's closing line"),
+    ("cascade_range/sim.log", "bp4_hd3 tt amplitude=0.2:", "bp4_hd3 tt amplitude=0.3:", "0 lines of bp4_hd3 at tt and 0.2 Vpp"),
+    ("cascade_range/sim.log", ", gain_db=5.95\n", "\n", "printed no gain_db"),
+    ("cascade_range/sim.log", "hd3_mid_dbc=-62.111,", "hd3_mid_dbc=-62.1.11,", "gave no figures"),
 ])
 def test_a_missing_or_garbled_input_fails(case, capsys, path, old, new, message):
     target = case / path
