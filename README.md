@@ -33,7 +33,7 @@ theirs. The input OTA takes two thirds of the integrators' share, which sets the
 
 The fc code has two ranges of 64 codes, with `fc6` as the range bit, so the 7-bit code raises f_c at
 every step. With c the value of `fc0` to `fc5` and I_c about 0.417 uA (the 10 uA reference over 24
-units), I_T is I_c (20 + c) / 2 in the fine range (`fc6` low) and I_c (43 + c) in the coarse range. The
+units), I_T is I_c (17 + c) / 2 in the fine range (`fc6` low) and I_c (41 + c) in the coarse range. The
 fine range doubles the reference, so every DAC unit keeps its device in both ranges, and its steps
 stay under 4% from 1 MHz up at every corner.
 
@@ -57,7 +57,7 @@ MIM low), and at two corners of the project's own, fs_hot (fs, 1.7 V, 85 C, MIM 
 0 C). Every section bench runs every leaf as signoff extracts it from its layout, the OTA in all four
 places. The section's own wiring is not drawn yet, so `ip/zarqbp.spice` keeps estimated wire loads on
 `bp` and `lp`.
-A row judged over 30 seeds gives the least and greatest of the seeds at tt. The three model rows come from the
+A row judged over 30 seeds gives the least and greatest of the seeds at tt. The model rows come from the
 `model` bench, which fits the behavioural model at each corner and holds it against the transistor section
 (see Model below).
 
@@ -256,6 +256,7 @@ reference.
 | port | direction | description |
 |---|---|---|
 | `inp`, `inn` | input | 0.8 V common mode, driven from 25 ohm per leg (50 ohm differential) |
+| `gainp`, `gainn` | input | the input OTA's last two C1 units: to `vss` for a peak gain of 4/3 at Q setting 2, to `inp` and `inn` for 2 |
 | `bpp`, `bpn` | output | bandpass output of `xb`, 2 pF to `vss` on each |
 | `vcm` | input | 0.8 V CMFB reference of both sections |
 | `iref` | input | 10 uA reference current into the IP, copied to each section |
@@ -286,6 +287,8 @@ make typ      # the typ bench at typical: prints fc_mhz, q and peak_gain_db
 make check    # make layout, then pytest and signoff run on every configuration in signoff/, then prints signoff/pending
 make model     # the model bench at every corner, the model's code sweeps, and its large-signal and noise runs
 make range     # gain and HD3 against amplitude and the noise at tt, at both Q settings: doc/range.md
+make cascade-codes # the cascade's codes for centres of 1 to 3.5 MHz on the model at tt: doc/cascade_codes.md
+make cascade-range # the cascade's HD3 and gain against amplitude at tt, for the datasheet
 make datasheet # the sign-off runs whose report is missing, make model, then doc/datasheet.py
 ```
 
@@ -293,8 +296,8 @@ Each target first builds a Python environment in `build/venv` from `requirements
 SciPy, Matplotlib and pytest), and `make check` draws every cell with `make layout`, so these commands are
 the whole set-up on a fresh machine that has the tools below. `make typ`, `make crossings` and `make mc` build
 the layout first where it is missing, since the section runs the extracted leaves. `make check` runs the
-section's configuration on every core and, beside it, pytest and the cells' configurations on two cores, and
-prints their logs in turn. `.ci/run` installs the few Debian packages it uses and calls `make check`. Five
+section's configuration with one job more than the machine has cores and, beside it, pytest and the cells' configurations on two cores, and
+prints their logs in turn. `.ci/run` installs the few Debian packages it uses and calls `make check`. Seven
 targets are not part
 of CI. `make range` runs `tone` (Q setting 2) and `hd3` (Q setting 1) from 10 mVpp to 1.6 Vpp and
 `noise` at both Q settings at tt, and writes the 1 dB compression point, the amplitudes where HD3
@@ -325,6 +328,7 @@ project has no logic bench, no Verilog and no digital flow, and signoff has no l
 | port | direction | description |
 |---|---|---|
 | `inp`, `inn` | input | 0.8 V common mode, driven from 25 ohm per leg (50 ohm differential) |
+| `gainp`, `gainn` | input | the input OTA's last two C1 units: to `vss` for a peak gain of 4/3 at Q setting 2, to `inp` and `inn` for 2 |
 | `bpp`, `bpn` | output | bandpass output |
 | `vcm` | input | 0.8 V CMFB reference |
 | `iref` | input | 10 uA reference current into the IP |
