@@ -503,7 +503,9 @@ Order of the sections
    the upper section's ``lp`` carries about 1.36 times its ``bp`` and the lower section's about 0.80
    times. With the lower section last, its ``lp`` stays under the output, and the upper section's
    ``lp`` ends at the output's swing when the lower section's gain is 2. With the upper section last,
-   its ``lp`` would carry 1.36 times the output whatever the gains.
+   its ``lp`` would carry 1.36 times the output whatever the gains. With the second section's gain
+   pins on ``vss`` in a scratch copy at tt, the passband fell to 3.28 dB and the upper section's ``lp``
+   rose 1.76 dB above the output, so ``bp4_internal_swing`` fails without them.
 
 First section's load
    The second section's input measures 0.17 pF a side at 2 MHz and tt (an .ac of the section with its
