@@ -200,7 +200,7 @@ def bench_text(points, shifts, cascade, records):
               "as it does on the transistors. A model that took the in-band G at DC would pass it 1/a times as",
               f"strongly, {1 / share:.2f} times for the integrators' a of {share:.3f} at tt, where the corner lies at {corner_hz:.3g} Hz",
               "at the 2 MHz code.", "",
-              "With no mismatch the section's DC offset is microvolts, so the model bench shifts one gate at a time",
+              "With no mismatch the section's DC offset is microvolts, so make model runs the model bench as model_notes, which shifts one gate at a time",
               f"by {1e3 * typical['gate_shifts']['gate_shift_v']:g} mV, in both the model and the transistor section, at FC 0 and the top code",
               "at Q setting 2 (the offset bench's codes). The table gives the DC of bp and lp per volt of that shift",
               "at tt. The bench's figure dc_shift_error_max_pct is the largest error over these cases, in percent of",
