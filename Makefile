@@ -80,7 +80,7 @@ datasheet: $(VENV)/installed $(SIGNOFF_REPORTS) $(MODEL_AGREEMENT)
 	python3 doc/datasheet.py
 
 # crossings of the specification's ranges, one sample each, outside CI
-BENCHES := typ tune offset headroom gateoffset hd3 tone noise cmfb power coupler startup dac_fc
+BENCHES := typ tune offset headroom gateoffset hd3 tone noise cmfb power coupler startup dac_fc bp4 bp4_tune
 COLD_CROSSINGS := ss_cold,ss_cold_mim_low,sf_cold_mim_low,sf_cold_mim_high,ff_cold_mim_high
 FF_HOT_CROSSINGS := ff_hot_1v7_mim_low,ff_hot_1v7_mim_high,ff_hot_1v9_mim_low,ff_hot_1v9_mim_high
 FS_HOT_CROSSINGS := fs_hot,fs_hot_1v7_mim_high,fs_hot_1v9_mim_low,fs_hot_1v9_mim_high

@@ -541,6 +541,15 @@ First section's load left off one side
    one corner only. The attenuation at a quarter and four times the centre falls from 28.2 to 29.3 dB
    to 22.8 to 23.9 dB at every corner, so the fault is aimed at ``bp4_attenuation``.
 
+Cascade at the crossings
+   ``bp4`` and ``bp4_tune`` ran once at the thirteen crossings of ``crossings/zarqbp.toml`` (``signoff
+   sim crossings/zarqbp.toml bp4 bp4_tune`` at 865c889), and ``make crossings`` now runs them with the
+   section's benches. Every cascade row held there. The closest are the lowest centre, 0.988 MHz at
+   sf, 0 C, 1.7 V and MIM low against 1.0 MHz, the deviation, 0.328 dB at ss, 0 C, 1.7 V and MIM low,
+   and the upper section's ``lp``, 0.13 dB under the output at fs_hot. The centre at the design codes
+   spans 1.659 to 2.267 MHz over the crossings, as the section's f_c does; its 1.9 to 2.1 MHz row is
+   held at tt only, where the codes are chosen.
+
 Closest rows
    In the sign-off run at 72485d5 the upper section's ``lp`` at fs_hot sits 0.13 dB under the output
    (``bp4_internal_swing``), as the ideal gains of 2 predict. HD3 is worst at ``mid``, the first
