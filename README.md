@@ -256,7 +256,6 @@ reference.
 | port | direction | description |
 |---|---|---|
 | `inp`, `inn` | input | 0.8 V common mode, driven from 25 ohm per leg (50 ohm differential) |
-| `gainp`, `gainn` | input | the input OTA's last two C1 units: to `vss` for a peak gain of 4/3 at Q setting 2, to `inp` and `inn` for 2 |
 | `bpp`, `bpn` | output | bandpass output of `xb`, 2 pF to `vss` on each |
 | `vcm` | input | 0.8 V CMFB reference of both sections |
 | `iref` | input | 10 uA reference current into the IP, copied to each section |
