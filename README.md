@@ -113,25 +113,27 @@ through the model), `damping_select` and `cb`, and each is caught.
 
 `make crossings` ran every bench once at 13 crossings of the specification's ranges (ss and sf at
 0 C and 1.7 V, ff and fs at 85 C at both supplies, ff at 0 C and 1.9 V, each with MIM low or high),
-with every leaf extracted, on commit a9bf80b, and no figure missed its row. The closest were HD3 at Q
-setting 2 of -55.63 dBc (sf, 0 C, MIM low) against -55 dBc, Q at setting 2 of 2.141 (fs_hot) and 2.129
-(ss, 0 C, MIM low), Q at FC 0 of 2.186 (fs_hot) and 1.857 (ff, 0 C, 1.9 V, MIM high), f_c at the top
-code of 4.54 MHz (fs, 85 C, 1.7 V, MIM high) and at FC 0 of 0.863 MHz (sf, 0 C, MIM low), the tail
-margin of 75.9 mV (sf, 0 C, MIM low) and the power of 0.655 mW (ff, 85 C, 1.9 V, MIM low), which the
-specification holds at tt only. Q setting 1 spans 0.929 to 1.062 over the crossings. The whole table
-is in `doc/crossings.md`.
+with every leaf extracted, on commit d1b5f50, and no figure missed its row. The closest were HD3 at Q
+setting 2 of -55.38 dBc (sf, 0 C, MIM low) against -55 dBc, Q at setting 2 of 2.141 (fs_hot) and 2.129
+(fs, 85 C, 1.9 V, MIM low), Q at FC 0 of 2.194 (fs_hot) and 1.855 (ff, 0 C, 1.9 V, MIM high), f_c at
+the top code of 4.47 MHz (fs, 85 C, 1.7 V, MIM high) and at FC 0 of 0.750 MHz (sf, 0 C, MIM low), the
+tail margin of 78.5 mV (sf, 0 C, MIM low) and the power of 0.664 mW (ff, 85 C, 1.9 V, MIM low), which
+the specification holds at tt only. Q setting 1 spans 0.929 to 1.062 over the crossings. The cascade's
+`bp4` and `bp4_tune` ran there too, and its closest rows were the lowest centre, 0.988 MHz (sf, 0 C,
+MIM low) against 1.0 MHz, and the deviation from the Butterworth, 0.328 dB (ss, 0 C, MIM low). The
+whole table is in `doc/crossings.md`.
 
-`make mc` ran 300 seeds at tt on commit a9bf80b with every leaf extracted (`doc/mismatch.md`). Q at
-setting 2 has a sigma of 0.0413, so its 4.5-sigma span at tt is 1.81 to 2.18. At fs_hot, the highest Q
+`make mc` ran 300 seeds at tt on commit f6b02be with every leaf extracted (`doc/mismatch.md`). Q at
+setting 2 has a sigma of 0.0412, so its 4.5-sigma span at tt is 1.81 to 2.18. At fs_hot, the highest Q
 at setting 2 over the corners and crossings (2.141), the same sigma reaches about 2.33, which stands in
-`signoff/pending`. f_c at the 2 MHz code has a sigma of 0.0203 MHz about 1.966 MHz. The signed
-differential DC has its largest sigma at `lp` at FC 0, 6.73 mV, which spans about 30 mV either side at
-4.5 sigma against the 200 mV limit, and the worst of 300 seeds is 22.5 mV. The gate-referred offset
+`signoff/pending`. f_c at the 2 MHz code has a sigma of 0.0213 MHz about 1.995 MHz. The signed
+differential DC has its largest sigma at `lp` at FC 0, 6.75 mV, which spans about 30 mV either side at
+4.5 sigma against the 200 mV limit, and the worst of 300 seeds is 22.6 mV. The gate-referred offset
 sigma over the same seeds is 3.51 mV and the coupler corner at 85 C spans 0.088 to 0.165 kHz at tt. The
 `dac_fc` seeds, run alone on the extracted cell, give a smallest rise of the tail current between
-neighbouring fc codes of 142 nA. Taken through the model's f_c at tt, the smallest f_c step of a seed
-is 0.657% at worst (4.5-sigma span 0.68 to 0.81%) and the largest step in 1 to 4 MHz 3.885% (span up
-to 3.92%), against 0.25% and 4%.
+neighbouring fc codes of 136 nA. Taken through the model's f_c at tt, the smallest f_c step of a seed
+is 0.699% at worst (4.5-sigma span 0.70 to 0.81%) and the largest step in 1 to 4 MHz 3.693% (span up
+to 3.68%), against 0.25% and 4%.
 
 `make range` drove the section at tt with a 2 MHz tone from 10 mVpp to 1.6 Vpp at both Q settings
 (`doc/range.md`, on commit 6691a78, whose circuits and benches are those of a9bf80b). At Q setting 2
