@@ -136,12 +136,12 @@ is 0.699% at worst (4.5-sigma span 0.70 to 0.81%) and the largest step in 1 to 4
 to 3.68%), against 0.25% and 4%.
 
 `make range` drove the section at tt with a 2 MHz tone from 10 mVpp to 1.6 Vpp at both Q settings
-(`doc/range.md`, on commit 6691a78, whose circuits and benches are those of a9bf80b). At Q setting 2
-the gain holds at 3.15 dB up to 0.1 Vpp and falls 1 dB at 0.430 Vpp, with no expansion on the way.
-HD3 reaches -40 dBc at 0.665 Vpp at Q setting 2 and 0.663 Vpp at Q setting 1. The input-referred noise
-from 1 to 4 MHz is 407.9 uVrms at both settings, since both run the damping OTA at I_T and its noise
-current reaches the input through G_in alone. The dynamic range is 51.4 dB to 1 dB compression and
-55.2 dB to -40 dBc at both Q settings.
+(`doc/range.md`, on commit f6b02be). At Q setting 2 the gain holds at 3.14 to 3.17 dB up to 0.2 Vpp
+and falls 1 dB at 0.451 Vpp, with under 0.03 dB of expansion on the way. HD3 reaches -40 dBc at
+0.665 Vpp at Q setting 2 and 0.675 Vpp at Q setting 1. The input-referred noise from 1 to 4 MHz is
+405.8 uVrms at both settings, since both run the damping OTA at I_T and its noise current reaches the
+input through G_in alone. The dynamic range is 51.9 dB to 1 dB compression and 55.3 dB to -40 dBc at
+Q setting 2, and 55.4 dB to -40 dBc at Q setting 1.
 
 ## Model
 
