@@ -554,7 +554,12 @@ Closest rows
    In the sign-off run at 72485d5 the upper section's ``lp`` at fs_hot sits 0.13 dB under the output
    (``bp4_internal_swing``), as the ideal gains of 2 predict. HD3 is worst at ``mid``, the first
    section's ``bp``: -48.6 dBc at sf_cold against -60.6 dBc at the output, since the second section
-   passes 6 MHz about 14 dB less than 2 MHz (Q 2 at 1.54 MHz).
+   passes 6 MHz about 14 dB less than 2 MHz (Q 2 at 1.54 MHz). ``make cascade-range`` at tt puts HD3
+   at ``mid`` at -42.8 dBc for 0.15 Vpp in and -37.0 dBc for 0.2 Vpp, where the section alone reaches
+   -40 dBc only at 0.665 Vpp (``make range``). The first section runs at a peak gain of 2, so ``mid``
+   carries about 1.4 times the input, and its damping OTA sees ``mid`` on three units. The cascade's
+   linear range is therefore about a quarter of the section's, about 44 dB of dynamic range to -40 dBc
+   over its 401 uVrms of noise at tt.
 
 
 Behavioural model
