@@ -533,7 +533,13 @@ Benches within the CI budget
    up to three of them), 439 s of spec and 238 s of faults. Each of the three faults ran with two
    jobs, so the layout fault's model bench ran its six corners in three rounds. The gate shifts left
    the model bench for ``make model``, and the run now gets one job more than the machine's cores,
-   which gives each fault three.
+   which gives each fault three. ``.ci/run`` on a clean clone of a5e1558 then passed in 17 min 11 s
+   with 114 min of CPU (zarqbp spec 782 s, faults 226 s, pytest 291 s beside them). The host ran
+   about 1.5 times slower than earlier that day: the ``startup`` bench of the unchanged 7e78a2d at tt
+   took 116 s against 74.5 s at 02:20, so the run would take about 11.5 min at the earlier speed,
+   still over the 10 min that CI is held to here. ``ci_time`` in ``signoff/pending`` keeps it open.
+   The cascade's benches take about 12 min of CPU at the earlier speed, and the model bench with its
+   layout fault about 6 min more than before the cascade.
 
 First section's load left off one side
    With ``xloadn`` missing (the fault ``cascade_load_missing``), the deviation from the Butterworth

@@ -416,8 +416,10 @@ the sign-off run of ``signoff/zarqbp.toml`` at 72485d5; the design notes give ea
        layout fault ran the model bench at six corners on two jobs.
      - moderate
      - The gate shifts went to ``make model``, and the run gets one job more than the machine's
-       cores, so each of the three faults gets three.
-     - ``.ci/run`` on a clean clone
+       cores, so each of the three faults gets three. Not enough: ``.ci/run`` on a clean clone of
+       a5e1558 took 17 min 11 s on a host running 1.5 times slower than earlier that day, about
+       11.5 min at the earlier speed, against 10 min.
+     - ``.ci/run`` on a clean clone; ``ci_time`` in ``signoff/pending``
    * - K6
      - With one side of the first section's load left off, the deviation from the Butterworth passes
        1 dB at ff_cold only.

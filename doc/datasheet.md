@@ -508,3 +508,4 @@ These items stand in the pending list of signoff as this datasheet is generated.
 | item | reason |
 |---|---|
 | `q_spread` | Q at setting 2 at 4.5 sigma of mismatch where Q is highest over the corners and make crossings (fs_hot: 2.141, every leaf extracted), estimated with the 300-seed sigma at tt (0.0412 in make mc at f6b02be), is 2.33 against 2.3; the next highest (fs, 85 C, 1.9 V, MIM low: 2.129, and ss, 0 C, 1.7 V, MIM low: 2.126) reach 2.31. The 30 seeds of q_mismatch reach 2.229 at fs_hot in the sign-off run at 72485d5. Two attempts on dac_q (twice its units, twice its copy) narrowed the sigma too little, and a study of the mirrors puts most of the current spread in the 96/1 tails of the OTA cells and in the dac_q units (q_tail_ratio sigma 2.3% over 30 seeds); see the design notes |
+| `ci_time` | .ci/run on a clean clone of a5e1558 took 17 min 11 s on 8 cores (114 min of CPU; zarqbp spec 782 s and faults 226 s), against 10 min. The host ran about 1.5 times slower than earlier the same day (the startup bench of the unchanged 7e78a2d at tt took 116 s against 74.5 s), which scales to about 11.5 min. The cascade's benches take about 12 min of CPU at that earlier speed and the model bench about 6 min more with its layout fault; the next cuts are shorter bp4_startup and bp4_hd3 records and a cheaper model fit, each judged against its figure |
