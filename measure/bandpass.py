@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure import MeasureError
-from measure.checks import falling_crossings, log_interpolate, sweep
+from measure.checks import falling_crossings, half_power_edges, log_interpolate, sweep
 
 PEAK_PHASE_LIMIT_DEG = 45.0
 
@@ -33,16 +33,7 @@ def figures(freq, h):
     nearest = crossings[np.argmin(np.abs(crossings - peak))]
     fc = log_interpolate(freq, phase_deg, nearest, 0.0)
 
-    # -3 dB edges on either side of the peak
-    edge_db = magnitude_db[peak] - 10 * np.log10(2)
-    below = np.flatnonzero(magnitude_db[:peak] < edge_db)
-    above = np.flatnonzero(magnitude_db[peak:] < edge_db)
-    if below.size == 0 or above.size == 0:
-        raise MeasureError("a -3 dB edge lies outside the sweep")
-    low = below[-1]
-    high = peak + above[0] - 1
-    f_low = log_interpolate(freq, magnitude_db, low, edge_db)
-    f_high = log_interpolate(freq, magnitude_db, high, edge_db)
+    f_low, f_high = half_power_edges(freq, magnitude_db, peak)
 
     q = fc / (f_high - f_low)
     peak_gain_db = float(magnitude_db[peak])

@@ -8,9 +8,8 @@ edges and B their difference, W is -1 and 1 at the edges, so the ideal has its -
 import numpy as np
 
 from measure import MeasureError
-from measure.checks import log_interpolate, sweep
+from measure.checks import half_power_edges, sweep
 
-EDGE_DB = 10 * np.log10(2)
 STOPBAND_FACTOR = 4.0
 # points of the sweep between the edges, fewer of which cannot show the passband's shape
 LEAST_PASSBAND_POINTS = 3
@@ -32,23 +31,6 @@ def gain_at(frequency_hz, magnitude_db, at_hz, what):
     return float(np.interp(np.log(at_hz), np.log(frequency_hz), magnitude_db))
 
 
-def edges(frequency_hz, magnitude_db):
-    """The -3 dB points either side of the peak, and the peak's index."""
-    peak = int(np.argmax(magnitude_db))
-    if peak == 0 or peak == frequency_hz.size - 1:
-        raise MeasureError("the response has no peak inside the sweep, its largest value lies at an end")
-    level = magnitude_db[peak] - EDGE_DB
-    below = np.flatnonzero(magnitude_db[:peak] < level)
-    above = np.flatnonzero(magnitude_db[peak:] < level)
-    if below.size == 0:
-        raise MeasureError("the low -3 dB edge lies below the sweep")
-    if above.size == 0:
-        raise MeasureError("the high -3 dB edge lies above the sweep")
-    low = below[-1]
-    high = peak + above[0] - 1
-    return log_interpolate(frequency_hz, magnitude_db, low, level), log_interpolate(frequency_hz, magnitude_db, high, level)
-
-
 def response_figures(frequency_hz, h):
     """Figures of the cascade's response h (differential output over differential input)."""
     frequency_hz, h = sweep(frequency_hz, h, "h")
@@ -57,7 +39,10 @@ def response_figures(frequency_hz, h):
         raise MeasureError("the response is zero at a point of the sweep")
     magnitude_db = 20 * np.log10(magnitude)
 
-    low_hz, high_hz = edges(frequency_hz, magnitude_db)
+    peak = int(np.argmax(magnitude_db))
+    if peak == 0 or peak == frequency_hz.size - 1:
+        raise MeasureError("the response has no peak inside the sweep, its largest value lies at an end")
+    low_hz, high_hz = half_power_edges(frequency_hz, magnitude_db, peak)
     centre_hz = float(np.sqrt(low_hz * high_hz))
     bandwidth_hz = high_hz - low_hz
     gain_db = gain_at(frequency_hz, magnitude_db, centre_hz, "the centre")

@@ -46,3 +46,16 @@ def log_interpolate(freq, values, index, level):
 def falling_crossings(values, level):
     """Indices i where values[i] >= level > values[i + 1]."""
     return np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
+
+
+def half_power_edges(freq, magnitude_db, peak):
+    """Frequencies of the -3 dB points either side of the peak at index PEAK."""
+    level = magnitude_db[peak] - 10 * np.log10(2)
+    below = np.flatnonzero(magnitude_db[:peak] < level)
+    above = np.flatnonzero(magnitude_db[peak:] < level)
+    if below.size == 0:
+        raise MeasureError("the low -3 dB edge lies below the sweep")
+    if above.size == 0:
+        raise MeasureError("the high -3 dB edge lies above the sweep")
+    return log_interpolate(freq, magnitude_db, below[-1], level), log_interpolate(freq, magnitude_db, peak + above[0] - 1, level)
+

@@ -2,29 +2,14 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, post
+from raw_writer import write_plot
 
 FREQ = np.logspace(-2, 7, 181)
 
 
 def write_raw(path, plotname, scale, columns):
-    complex_data = any(np.iscomplexobj(column) for column in columns.values())
-    names = [scale] + list(columns)
-    rows = [np.asarray(columns[name]) for name in columns]
-    points = len(rows[0])
-
-    def number(value):
-        return f"{value.real:.15e},{value.imag:.15e}" if complex_data else f"{value.real:.15e}"
-
-    lines = ["Title: written by the test", "Date: Wed Dec 23 00:00:00  2026", f"Plotname: {plotname}",
-             f"Flags: {'complex' if complex_data else 'real'}", f"No. Variables: {len(names)}", f"No. Points: {points}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    scale_values = FREQ if scale == "frequency" else np.zeros(points)
-    for point in range(points):
-        lines.append(f" {point}\t{number(complex(scale_values[point]))}")
-        lines += [f"\t{number(complex(row[point]))}" for row in rows]
-    path.write_text("\n".join(lines) + "\n\n")
+    points = len(next(iter(columns.values())))
+    write_plot(path, {scale: FREQ if scale == "frequency" else np.zeros(points), **columns}, plotname)
 
 
 def shelf(plateau, pole):
